@@ -1,0 +1,75 @@
+# ==============================================================================
+# Makefile  Build, test and sign-off of the Avrel library
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+PYTHON312      ?= python3.12
+VENV            = .venv
+PY              = $(VENV)/bin/python
+UV              = $(VENV)/bin/uv
+UV_VERSION      = 0.13.15
+IHP_GDSFACTORY  = ihp-gdsfactory==2.0.1
+
+# ngspice finds the kit's models only through PDK, and the machine's default
+# PDK is another kit.
+export PDK := ihp-sg13g2
+
+# Bytecode and the pytest cache go under build/, so that the targets CI calls
+# write nothing into the source folders.
+export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
+PYTEST_CACHE = build/pytest_cache
+
+# pyenv's python3.12 shim runs only while a 3.12 version is selected
+PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+)?$$' | tail -n 1)
+
+.DEFAULT_GOAL := all
+.NOTPARALLEL:
+.PHONY: all setup gds lef signoff test views clean
+
+# ------------------------------------------------------------------------------
+# Pipeline
+# ------------------------------------------------------------------------------
+
+all: setup gds lef signoff
+
+setup: $(PY)
+
+$(PY):
+	@command -v $(PYTHON312) >/dev/null 2>&1 || \
+	  { echo "setup: $(PYTHON312) not found; set PYTHON312 to a Python 3.12 interpreter" >&2; exit 1; }
+	@export PYENV_VERSION="$${PYENV_VERSION:-$(PYENV_312)}"; \
+	  $(PYTHON312) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null || \
+	  { echo "setup: $(PYTHON312) does not run Python 3.12 (with pyenv, install 3.12 or set PYENV_VERSION)" >&2; exit 1; }; \
+	  echo "$(PYTHON312) -m venv $(VENV)"; \
+	  $(PYTHON312) -m venv $(VENV)
+	$(PY) -m pip install --quiet uv==$(UV_VERSION) \
+	  && $(UV) pip install --python $(PY) -r requirements.txt \
+	  && $(UV) pip install --python $(PY) --no-deps $(IHP_GDSFACTORY) \
+	  || { rm -rf $(VENV); exit 1; }
+
+gds: $(PY)
+	$(PY) -m avrel.build
+
+lef: gds
+	$(PY) -m avrel.lef
+
+signoff:
+	signoff run signoff/avrel.toml
+
+test: setup
+	$(PY) -m pytest -q -o cache_dir=$(PYTEST_CACHE) tests
+
+# ------------------------------------------------------------------------------
+# Developer targets
+# ------------------------------------------------------------------------------
+
+# views copies the built abstracts into the committed folder, so neither all,
+# test nor CI may call it.
+views: lef
+	cp build/lef/avr_*.lef lef/
+
+clean:
+	rm -rf build

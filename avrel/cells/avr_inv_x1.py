@@ -1,0 +1,30 @@
+# ==============================================================================
+# avr_inv_x1.py  Inverter layout on the avrel template
+# ==============================================================================
+
+from avrel.draw import Canvas, devices, pair as stack, rings
+from avrel.template import SITE
+
+WIDTH = 4 * SITE
+WN    = 800
+WP    = 1430
+
+
+def build():
+    canvas = Canvas("avr_inv_x1")
+    pair = stack.pair(canvas, WN, WP)
+    n, p = pair.nmos, pair.pmos
+
+    # input across the rings, on the Metal2 track left of the gate
+    a_left, a_right = stack.strip(720)
+    canvas.pin("Metal1", "A", a_left, pair.low, a_right, pair.high)
+
+    # output from drain to drain, on the next track
+    y_left, y_right = stack.strip(1200)
+    n_low, _ = devices.terminal(canvas, n, n.drain_x, n.bottom, n.top)
+    _, p_high = devices.terminal(canvas, p, p.drain_x, p.bottom, p.top)
+    canvas.pin("Metal1", "Y", y_left, n_low, y_right, p_high)
+
+    stack.sources(canvas, pair)
+    rings.frame(canvas, WIDTH, [(a_left, a_right), (y_left, y_right)])
+    return canvas

@@ -1,0 +1,9 @@
+* ==========================================================================
+* avr_inv_x1.cdl  Inverter schematic
+* ==========================================================================
+
+.SUBCKT avr_inv_x1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+MP Y A VDD VDD sg13_lv_pmos w=1.43u l=0.13u ng=1 m=1
+.ENDS

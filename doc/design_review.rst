@@ -1,0 +1,249 @@
+..
+   ==============================================================================
+   design_review.rst  Review table of the Avrel plan
+   ==============================================================================
+
+===================
+Design review table
+===================
+
+This table holds every finding of the Design review of the plan, section 1,
+with the fix made for it and the test or run that covers it. The library now
+contains the row template and three cells (avr_inv_x1, avr_tie and avr_fill).
+Where a finding concerns a part that is not built yet, the table names the
+issue step that will cover it and the key in ``signoff/pending`` that holds it
+open until then. Severity is given as the design review marks it.
+
+1. Findings of the design review
+================================
+
+Table 1 lists the thirteen findings.
+
+.. list-table:: Table 1. Findings of the design review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``make`` copied the built views into the committed folders before
+       sign-off, so the rebuilt check compared each file with itself and a
+       stale Liberty passed.
+     - serious
+     - Only ``make views`` writes committed views. Neither ``make`` nor
+       ``.ci/run`` calls it.
+     - ``tests/test_makefile.py`` (the CI targets write nothing outside
+       build/) and the signoff rebuilt check with a [[rebuilt]] entry for
+       lef/. The Liberty, Verilog and datasheet entries come with the
+       characteriser issue and the datasheet step (``plan:rebuilt_lib``,
+       ``plan:rebuilt_verilog``, ``plan:rebuilt_datasheets``).
+   * - 2
+     - The taps of ihp-gdsfactory refuse Activ below 0.78 um, and its ntap1
+       carries nSD, which the kit's LVS does not take as an ntap1. Rings that
+       wide leave no room for a PMOS in an 18-track P band.
+     - serious
+     - Taps and rings are drawn with klayout.db at 0.30 um of Activ, without
+       nSD on ntap1 (``avrel/draw/rings.py``).
+     - signoff drc and lvs on avr_inv_x1, avr_tie and avr_fill.
+       ``tests/test_budget.py`` runs the three template test layouts through
+       the kit's KLayout DRC deck.
+   * - 3
+     - An 18-track P band is 2.22 um high. After the ring legs, the gate
+       contact and the pSD spacing, a PMOS could be at most 0.76 um wide
+       against the required 1.12 um.
+     - serious
+     - ``avrel/template.py`` derives the height as the smallest even number
+       of tracks over the two band minimums, which gives 22 tracks (9.24 um).
+     - ``tests/test_template.py`` and ``tests/test_budget.py``.
+   * - 4
+     - VDDH is not joined across rows, so two islands facing each other
+       across a shared VSS rail are different nets and need 1.80 um of PWell
+       (NW.b1). The plan allowed 0.62 to 0.78 um.
+     - moderate
+     - ``ISLAND_BOTTOM`` in ``avrel/template.py`` keeps the island 0.90 um
+       above the VSS edge.
+     - Abutment run with avr_lsup_x1 and avr_lsup_x2 in every pair and flip,
+       step 4 of the issue "The PSLC up-converter avr_lsup_x1"
+       (``plan:avr_lsup_x1``, ``plan:avr_lsup_x2``).
+   * - 5
+     - An island 0.31 um from the cell side comes within 0.16 um of a ring's
+       P+ tap, below NW.f (0.24 um) and NW.f1 (0.62 um, tap in ThickGateOx).
+     - moderate
+     - ``ISLAND_SIDE`` and ``ISLAND_SIDE_TGO`` in ``avrel/template.py`` hold
+       the island sides at those two distances.
+     - Abutment run with avr_lsup_x1 beside itself and beside avr_inv_x1, in
+       the same step and under the same keys as finding 4.
+   * - 6
+     - Sizing only at VDD 1.08 V with VDDH 3.0 V misses the hard case. At
+       VDDH 3.3 V, ss and 125 C, a PSLC with an NMOS to PMOS ratio of 1.25
+       and a DCVS at 3.0 left X stuck high. The DCVS needed 4.0 at sf and
+       -40 C.
+     - serious
+     - Both converters are sized at each corner's VDD with VDDH from 3.0 V to
+       3.6 V, at -40 C and 125 C, with a stated ratio margin. The study runs
+       sf.
+     - Locked rows lsup_x1_converts, lsup_x2_converts and
+       lsup_dcvs_x1_converts on extracted netlists, steps 2, 3 and 5 of the
+       PSLC issue (``avrel:spec:lsup_x1_converts`` and the keys of the other
+       two rows).
+   * - 7
+     - With VDDH up and VDD at 0, both inputs are low and a symmetric PSLC
+       leaves QB floating at 1.76 V, drawing 82 uA from VDDH at tt.
+     - serious
+     - The latch is biased so that the QB side wins with both inputs low. The
+       datasheet states the supply order.
+     - Locked rows powerup_x_share and powerup_iddh with 30 mismatch samples
+       at both corners, in the same PSLC issue steps
+       (``avrel:spec:powerup_x_share``, ``avrel:spec:powerup_iddh``).
+   * - 8
+     - HR.2 allowed 1.0 um between ring contacts, but a contact removed from
+       the 0.34 um grid leaves only 0.68 um. A clean cell with crossing pins
+       can need a 1.31 um cut, so no single gap limit works.
+     - serious
+     - HR.2 checks every site of the contact grid and allows a cut only under
+       a crossing Metal1 wire, no wider than the wire plus its Metal1 spacing.
+     - The ring-contact fault must fail the QA, a clean avr_inv_x1 with
+       adjacent crossings must pass, and a cut 0.01 um too wide must fail
+       (``plan:hardening_qa``).
+   * - 9
+     - Two C-element copies that only drive each other's keeper form one
+       latch loop. In the hold state 24 fC on one node flipped its partner
+       and Y at tt.
+     - serious
+     - avr_c2_x1 is interlocked like a DICE cell, with four nodes whose
+       keepers are each gated from two other nodes.
+     - Critical charge on every node in both hold states, with no
+       single-node upset reaching Y up to the stated charge
+       (``plan:avr_c2_x1``).
+   * - 10
+     - The mutex holds its grant in one NAND latch. 24 fC swapped the grants
+       while R1 was held, and a QA that looked only at labelled pairs passed
+       it.
+     - serious
+     - The mutex is listed as unhardened with its critical charge. HR.4 fails
+       a storage cell that neither labels its interlocked nodes nor is
+       listed.
+     - A QA case with an unlabelled latch must fail. Critical charge on both
+       latch nodes while one grant is held and the other request waits
+       (``plan:avr_mutex_x1``).
+   * - 11
+     - A bisection that never sees an upset, or sees one at its lowest
+       charge, would report its end value as the critical charge.
+     - serious
+     - The search simulates both ends first and reports "no upset up to
+       Qmax" or "upset at Qmin".
+     - Unit tests of the search with a node that never flips and one that
+       flips at the lowest charge (``plan:study_hardening``).
+   * - 12
+     - The hardening study at 20 bisection steps would take about 20 minutes
+       on two cores and push CI to about 65 minutes.
+     - serious
+     - The search brackets from the node's capacitance times VDD, stops at
+       5 % (at most eight steps) and runs one ngspice process per node.
+     - ``.ci/run`` prints each stage's wall time now. The two-core CI run
+       under 60 minutes with the hardening study waits for the study
+       (``plan:study_hardening``).
+   * - 13
+     - The block merged both grants into one pipeline, which needs an OR gate
+       the library lacks, and a waiting requester saw the other's
+       acknowledge.
+     - moderate
+     - One pipeline per grant, each acknowledge through its own converter,
+       steered with avr_c2_x1.
+     - Icarus simulation of the block netlist, in the issue "First routed
+       block with the central cells" (``avrel:routed``,
+       ``plan:block_pipeline``).
+
+Note that the MOS devices are drawn with klayout.db as well
+(``avrel/draw/devices.py``). Importing ``ihp.cells`` imports the kit's standard
+cells (``ihp.cells.stdcells``), which the project never imports.
+
+2. Findings of the first issue
+==============================
+
+One fault was found while the first issue was built. Table 2 lists it in the
+same form.
+
+.. list-table:: Table 2. Findings of the first issue
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - The ring runs under the VDD and VSS rails are shared with the mirrored
+       row, whose cells lie at other x offsets. Contacts on a 0.34 um grid
+       there overlapped the other row's contacts into ContBar shapes (signoff
+       abutment reported CntB.a1, CntB.b and CntB.b2).
+     - The runs under the rails carry one contact on each site centre
+       (x = 0.24 + 0.48 k), which every row shares. Every other ring run
+       keeps the 0.34 um grid.
+     - signoff abutment on avr_inv_x1, avr_tie and avr_fill, which passes
+       after the fix.
+
+Note that HR.2 (finding 8) must therefore take the site centres as the contact
+grid of the runs under the rails.
+
+3. Cases from the second review
+===============================
+
+The issue "Cases from a second review of the plan" adds four cases. Each
+concerns a part that is not built yet, so nothing was simulated for them in the
+first issue. The rules are recorded here and in ``signoff/pending``. Table 3
+lists the cases with the rule that each sets.
+
+.. list-table:: Table 3. Cases from the second review
+   :header-rows: 1
+   :widths: 4 34 34 10 18
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+     - Pending key
+   * - 1
+     - In avr_hsctl_x1 (Rout = C(Rin, !Aout)) one struck !Aout inverter can
+       write the whole interlocked core. With Aout = 1, Rout = 0 and Rin = 1,
+       Rout rises early and two tokens merge.
+     - The redundant input stacks are driven from separate !Aout inverters
+       spaced by HR.1. The hold state must survive a strike on either
+       inverter.
+     - not built yet
+     - ``case:hsctl_aout_strike``
+   * - 2
+     - With A = 1 and VDDH held, QB is low, Q is at VDDH, MP3 is on and MP4
+       is off. When VDD is lost, MN1 and MN2 turn off and nothing pulls QB
+       up, so X stays at VDDH or QB drifts towards mid-rail. The power-up
+       bench ramps VDDH only from discharged nodes and does not reach this
+       state. The reasoning follows the PSLC topology of Avrel architecture,
+       section 5.2.
+     - A bench case removes VDD with A = 1 and VDDH held, under the same
+       limits on X and on the VDDH current. The bias must restore QB from
+       this state and not rely on a sizing imbalance alone.
+     - not built yet
+     - ``case:lsup_vdd_loss``
+   * - 3
+     - No row covers sf (slow NMOS, fast PMOS), the converters' worst
+       process, because the slow NMOS must overpower the fast pull-up.
+     - A gated bench of the project requires every converter to convert at
+       sf, VDD 1.08 V, VDDH 3.0 V and 3.6 V, -40 C and 125 C, with the load
+       and time limits of the locked lsup rows.
+     - not built yet
+     - ``case:lsup_sf_converts``
+   * - 4
+     - The pin access count takes a point whose Via1 fits the pin's Metal1,
+       even when the via's Metal2 would short to Metal2 of another net in the
+       cell.
+     - A point counts only if its via's Metal2 clears every Metal2 pin and
+       obstruction of another net in the LEF by the Metal2 spacing rule. A
+       test with a blocked point covers the count.
+     - not built yet
+     - ``case:pinaccess_metal2_blocked``
+
+Note that avr_inv_x1, avr_tie and avr_fill have no Metal2, so case 4 cannot
+arise in the cells built so far.

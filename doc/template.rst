@@ -1,0 +1,295 @@
+..
+   ==============================================================================
+   template.rst  Avrel row template for IHP SG13G2
+   ==============================================================================
+
+==================
+Avrel row template
+==================
+
+Every Avrel cell is drawn on one row template for IHP SG13G2. A VSS ring
+encloses the NMOS devices, a VDD ring encloses the PMOS devices, and level
+up-converters hold a 3.3 V NWell island beside their NMOS. The row is taller
+than the kit's own 3.78 um row, so Avrel cells do not abut the kit's
+sg13g2_stdcell cells. Every number of the template is derived from the kit's
+design rules in the Python package (avrel/template.py) and is listed with the
+rules that set it in section 6. Rule names are those of the SG13G2 layout
+rules.
+
+
+1. The row
+==========
+
+The site is avrel_site, of class CORE with SYMMETRY X, and is defined in
+lef/avrel_site.lef. It is 0.48 um wide, which is one Metal2 pitch, and every
+cell is a whole number of sites wide. Rows alternate in orientation, so two
+neighbouring rows share either the VSS rail or the VDD rail together with the
+ring run under it.
+
+The row is 22 Metal1 tracks of 0.42 um high (9.24 um). This is the smallest
+even number of tracks that holds the N region minimum and the P band minimum
+of section 2 together. The two minimums add up to 8.58 um, or 20.4 tracks. An
+even number of tracks places the middle of the row on a track, and the VDDH
+Metal3 track of section 5 runs there.
+
+
+2. Vertical budget
+==================
+
+The 1.2 V NWell edge divides the row into the N region below it and the P band
+above it. The N region holds every NMOS, both 1.2 V and 3.3 V, inside the VSS
+ring, and in up-converters the 3.3 V NWell island. The P band holds only 1.2 V
+PMOS devices inside the VDD ring.
+
+The P band minimum holds a 1.12 um sg13_lv_pmos in one finger. From the NWell
+edge up to the centre of the VDD rail it contains:
+
+* the NWell enclosure of the VDD ring's ntap Activ (NW.e),
+* the lower run of the VDD ring,
+* the PMOS gate contact, which keeps Cnt.e to the ring Activ and to the PMOS
+  Activ (Cnt.e + Cnt.a + Cnt.e),
+* the PMOS Activ,
+* the pSD enclosure of the gate (pSD.i) and the pSD space to the N+ ring Activ
+  (pSD.d1),
+* the lower half of the VDD ring's upper run, which is centred on the rail.
+
+The N region minimum is set by the island of an up-converter. The island's
+lower edge lies NW.b1 / 2 above the VSS edge, so an island in the mirrored row
+below is a full NW.b1 away. The island holds a 1.00 um sg13_hv_pmos in one
+finger with the VDDH ring around it. Below and above the PMOS it needs NW.e,
+the ring run, TGO.b from the ring Activ to the ThickGateOx edge and TGO.c from
+that edge to the end of the PMOS gate over Activ. The island's upper edge keeps
+NW.b1 to the 1.2 V NWell, which belongs to another net. Cells without an island
+use the same N region for their NMOS.
+
+The row leaves 0.66 um above the sum of the two minimums. The slack is given to
+the P band first so that a wider PMOS fits in one finger. The NWell edge is
+placed at y = 6.18 um, so the P band holds a 1.60 um sg13_lv_pmos in one finger
+and the N region keeps 0.18 um above its minimum.
+
+
+3. Rails and rings
+==================
+
+The VSS and VDD rails are Metal1 over the full cell width, centred on y = 0 and
+on the row height. They are as wide as the rails of the kit's sg13g2_stdcell
+cells. Both are pins with SHAPE ABUTMENT in the LEF abstracts.
+
+Each ring is 0.30 um of Activ, which is one contact with Cnt.c on either side,
+and is closed in Activ. The VSS ring is a ptap ring around the N region. Its
+lower run is centred on the VSS rail, and its upper run ends NW.f below the
+NWell edge. pSD encloses its Activ by pSD.c1. The VDD ring is an ntap ring
+around the P band. Its lower run starts NW.e above the NWell edge, and its
+upper run is centred on the VDD rail. It carries no nSD, because the kit's LVS
+does not take an nSD-covered tap as an ntap1. The side legs of both rings lie
+on the cell sides and merge with those of the neighbouring cell. A cell without
+devices (avr_fill) carries the runs without side legs.
+
+The P-band NWell reaches from its edge up to NW.e beyond the VDD ring's upper
+run, which is past the VDD rail, and NW.e past both cell sides, so it encloses
+every ntap Activ of the ring. The NWell of the mirrored row above overlaps it
+on the same net.
+
+A run that lies inside the cell has its contacts on a 0.34 um grid (Cnt.a +
+Cnt.b). The first contact centre is 0.22 um from the cell's left side, so the
+run's Metal1 stays M1.b / 2 inside the cell (M1.b / 2 + M1.c1 + Cnt.a / 2). A
+Metal1 wire that crosses a run removes contacts only where the wire and its
+Metal1 spacing need room.
+
+The runs under the rails have one contact on each site centre (x = 0.24 +
+0.48 k). These runs are shared with the mirrored row, whose cells lie at other
+offsets, and contacts on site centres coincide from both rows. A 0.34 um grid
+on these runs placed overlapping contacts of the two rows, which the abutment
+check (signoff run --only abutment) reported as ContBar shapes under the rules
+CntB.a1, CntB.b and CntB.b2 on avr_inv_x1, avr_tie and avr_fill.
+
+
+4. Pin tracks
+=============
+
+Metal2 tracks run vertically on the site centres (x = 0.24 + 0.48 k). Metal1
+tracks run horizontally at y = 0.42 k between the rails. A signal pin is a
+vertical Metal1 strip 0.30 um wide, centred on a Metal2 track, and Metal2
+reaches it through Via1 wherever it crosses a Metal1 track. The strip width is
+the site width less M1.b, so strips on neighbouring tracks keep their Metal1
+space, and it holds a Via1 with V1.c1 on both sides. Gates pass from the N
+region to the P band in Metal1 between poly contacts, because poly may not
+cross the ring Activ.
+
+
+5. Island clearances and the VDDH track
+=======================================
+
+Only up-converters contain a 3.3 V NWell island, which is tied to VDDH through
+its own ntap ring. The abutment check joins no VDDH across rows, so an island
+in the mirrored row below belongs to another net. The island's lower edge is
+therefore at least NW.b1 / 2 above the VSS edge, and its upper edge at least
+NW.b1 below the 1.2 V NWell edge. The island sides keep NW.f from any P+ tap
+Activ, which includes the VSS ring legs of the cell and of its neighbour, and
+NW.f1 where that tap Activ lies in ThickGateOx.
+
+VDDH never uses the VDD or VSS rails. It runs on a Metal3 track one track wide,
+centred on half the row height, over the full cell width. A flipped row leaves
+the middle of the row in place, so the block can lay one Metal3 VDDH stripe
+along every row. Cells without VDDH contain no Metal3, which leaves the track
+free. Inside an up-converter, VDDH reaches the island through Via2, Metal2 and
+Via1.
+
+
+6. Template numbers
+===================
+
+Table 1 gives every number of the template and the rules that set it. Items
+marked "(layout)" are not stored in the template. They follow from it or from
+the named rule in the cell generators.
+
+.. list-table:: Table 1. Template numbers
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Item
+     - Value (um)
+     - Set by
+   * - Track pitch
+     - 0.42
+     - Metal1 and Metal3 pitch of the kit's technology LEF
+   * - Site width
+     - 0.48
+     - Metal2 pitch of the kit's technology LEF
+   * - Metal2 track offset
+     - 0.24
+     - Site width / 2, so Metal2 tracks lie on site centres (x = 0.24 + 0.48 k)
+   * - Row height
+     - 9.24 (22 tracks)
+     - Smallest even number of tracks not below N region minimum + P band
+       minimum = 8.58 um
+   * - P band minimum
+     - 2.58
+     - NW.e + ring + Cnt.e + Cnt.a + Cnt.e + 1.12 um PMOS + pSD.i + pSD.d1 +
+       half ring = 0.24 + 0.30 + 0.44 + 1.12 + 0.48
+   * - P band ring enclosure
+     - 0.24
+     - NW.e
+   * - P band gate contact gap
+     - 0.44
+     - Cnt.e + Cnt.a + Cnt.e
+   * - PMOS width in the P band minimum
+     - 1.12
+     - One finger of sg13_lv_pmos, the PMOS width of the kit's sg13g2_inv_1
+   * - P band top gap
+     - 0.48
+     - pSD.i + pSD.d1 + half ring
+   * - N region minimum
+     - 6.00
+     - Island bottom + island minimum + NW.b1 = 0.90 + 3.30 + 1.80
+   * - 1.2 V NWell edge
+     - 6.18
+     - N region minimum + 0.18 um, P band minimum + 0.48 um of slack
+   * - Widest PMOS in one finger (layout)
+     - 1.60
+     - Row height − NWell edge − (P band minimum − 1.12 um)
+   * - NWell top
+     - 9.63
+     - VDD ring top + NW.e
+   * - NWell past each cell side (layout)
+     - 0.24
+     - NW.e
+   * - VSS and VDD rail width
+     - 0.44
+     - Rail width of the kit's sg13g2_stdcell cells, centred on y = 0 (VSS)
+       and on the row height (VDD)
+   * - Ring Activ width
+     - 0.30
+     - Cnt.a + 2 Cnt.c
+   * - Ring contact pitch
+     - 0.34
+     - Cnt.a + Cnt.b
+   * - First ring contact from the left cell side
+     - 0.22
+     - M1.b / 2 + M1.c1 + Cnt.a / 2
+   * - VSS ring bottom
+     - -0.15
+     - Half ring below the VSS rail centre
+   * - VSS ring top
+     - 5.94
+     - NWell edge − NW.f
+   * - VDD ring bottom
+     - 6.42
+     - NWell edge + NW.e
+   * - VDD ring top
+     - 9.39
+     - Row height + half ring
+   * - pSD past the VSS ring Activ (layout)
+     - 0.03
+     - pSD.c1
+   * - pSD past the PMOS Activ at its sides (layout)
+     - 0.18
+     - pSD.c
+   * - pSD past the PMOS Activ at the gate ends (layout)
+     - 0.30
+     - pSD.i
+   * - Signal pin strip width (layout)
+     - 0.30
+     - Site width − M1.b, holds V1.a + 2 V1.c1 = 0.29
+   * - Island bottom
+     - 0.90
+     - NW.b1 / 2 above the VSS edge
+   * - Island ring and oxide gap
+     - 0.61
+     - TGO.b + TGO.c
+   * - 3.3 V PMOS width in the island
+     - 1.00
+     - One finger of sg13_hv_pmos
+   * - 3.3 V NMOS width in the N region
+     - 1.50
+     - One finger of sg13_hv_nmos in ThickGateOx, beside the island
+   * - Island minimum height
+     - 3.30
+     - 2 × (NW.e + ring + TGO.b + TGO.c) + 1.00 um PMOS
+   * - Island top to 1.2 V NWell
+     - 1.80
+     - NW.b1
+   * - Island top maximum
+     - 4.38
+     - NWell edge − NW.b1
+   * - Island side to P+ tap Activ
+     - 0.24
+     - NW.f
+   * - Island side to P+ tap Activ in ThickGateOx
+     - 0.62
+     - NW.f1
+   * - VDDH Metal3 width
+     - 0.42
+     - One track
+   * - VDDH Metal3 centre
+     - 4.62
+     - Row height / 2, on track 11
+
+
+7. Budget test layouts
+======================
+
+Three test layouts place the devices of Table 4b of the Avrel architecture
+(section 4) in the template's budgets, each in one finger. The generator
+avrel/budget.py draws them into build/gds, and ``make test`` runs the kit's
+KLayout DRC deck over them. Its option --shrink takes the given number of
+nanometres from each budget. Table 2 lists what each layout contains.
+
+.. list-table:: Table 2. Budget test layouts
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Layout
+     - Contents
+   * - budget_pband.gds
+     - The P band at its minimum height with a 1.12 um sg13_lv_pmos between the
+       VDD ring runs. The gate leaves through a poly contact and a Metal1 wire
+       across the lower run, and the upper run lies under the VDD rail.
+   * - budget_nregion.gds
+     - A 1.50 um sg13_hv_nmos in ThickGateOx inside the VSS ring. The gate
+       leaves through a poly contact and a Metal1 wire across the upper run,
+       and the lower run lies under the VSS rail.
+   * - budget_island.gds
+     - The 3.3 V island at its minimum height with a 1.00 um sg13_hv_pmos
+       inside its VDDH ring. A VSS run lies at the VSS edge below the island,
+       and the 1.2 V NWell with a VDD run starts NW.b1 above it.

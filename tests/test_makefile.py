@@ -1,0 +1,231 @@
+# ==============================================================================
+# test_makefile.py  Makefile targets that CI calls write only build/
+# ==============================================================================
+
+import hashlib
+import os
+import pathlib
+import posixpath
+import re
+import shlex
+import shutil
+import subprocess
+
+import pytest
+
+ROOT      = pathlib.Path(__file__).resolve().parents[1]
+COMMITTED = ("lef/", "lib/", "verilog/", "doc/cells/")
+TIMEOUT   = 120
+
+# variables of a calling make or test run that would mask the Makefile's own
+INHERITED = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "PYTHONPYCACHEPREFIX", "PYTHONDONTWRITEBYTECODE"}
+
+# commands whose last operand is written, and commands that write every operand
+DESTINATION_LAST = {"cp", "mv", "install", "ln", "rsync"}
+EVERY_OPERAND    = {"touch", "mkdir", "rm", "tee", "truncate"}
+
+
+class MakeError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def make(folder, *arguments):
+    """Completed `make ARGUMENTS` in folder, or MakeError when it fails."""
+    environment = {key: value for key, value in os.environ.items() if key not in INHERITED}
+    try:
+        run = subprocess.run(["make", *arguments], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MakeError(f"make {' '.join(arguments)} did not end within {TIMEOUT} s") from None
+    if run.returncode:
+        raise MakeError(f"make {' '.join(arguments)} exited {run.returncode}: {run.stderr.strip()[-2000:]}")
+    return run
+
+
+def project_copy(folder):
+    """Copy of the tracked and unignored project files, with the project's venv linked in."""
+    venv = ROOT / ".venv"
+    if not (venv / "bin" / "python").exists():
+        pytest.fail(f"{venv} holds no venv; run make setup first")
+    listing = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
+                             capture_output=True, check=True).stdout.decode()
+    for name in filter(None, listing.split("\0")):
+        source = ROOT / name
+        if source.is_file():
+            (folder / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, folder / name)
+    (folder / ".venv").symlink_to(venv)
+    return folder
+
+
+def snapshot(folder):
+    """{relative path: state} of every file, folder and link, without entering links."""
+    state = {}
+    for top, folders, files in os.walk(folder):
+        for name in folders + files:
+            path = pathlib.Path(top, name)
+            key = path.relative_to(folder).as_posix()
+            if path.is_symlink():
+                state[key] = ("link", os.readlink(path))
+            elif path.is_dir():
+                state[key] = ("folder",)
+            else:
+                state[key] = (hashlib.sha256(path.read_bytes()).hexdigest(), path.stat().st_mtime_ns)
+    return state
+
+
+def writes_outside_build(folder, *targets):
+    """Paths outside build/ that `make TARGETS` adds, changes or removes in folder."""
+    before = snapshot(folder)
+    make(folder, *targets)
+    after = snapshot(folder)
+    changed = {key for key in before.keys() | after.keys() if before.get(key) != after.get(key)}
+    return sorted(key for key in changed if key != "build" and not key.startswith("build/"))
+
+
+def add_to_recipe(folder, target, line):
+    """Appends one recipe line to a target of the folder's Makefile."""
+    makefile = folder / "Makefile"
+    text = makefile.read_text()
+    rule = re.search(rf"^{re.escape(target)}:.*\n(?:\t.*\n)*", text, re.M)
+    assert rule, f"the Makefile has no rule {target}"
+    makefile.write_text(text[:rule.end()] + f"\t{line}\n" + text[rule.end():])
+
+
+def recipe_lines(*arguments):
+    """Recipe lines that `make -n ARGUMENTS` prints in the project, continuations joined."""
+    text = make(ROOT, "-n", *arguments).stdout
+    return [line for line in text.replace("\\\n", " ").splitlines() if line.strip()]
+
+
+def committed_writes(lines, root=ROOT):
+    """Recipe lines that write into a committed view folder."""
+    found = []
+    for line in lines:
+        written = re.findall(r">>?\s*([^\s&;|]\S*)", line)
+        for command in re.split(r"&&|\|\||[;|]", line):
+            try:
+                words = shlex.split(command)
+            except ValueError:
+                words = command.split()
+            while words and re.match(r"^\w+=", words[0]):
+                words.pop(0)
+            if not words:
+                continue
+            program, operands = posixpath.basename(words[0]), [word for word in words[1:] if not word.startswith("-")]
+            if "-t" in words[1:-1]:
+                written.append(words[words.index("-t") + 1])
+            elif program in DESTINATION_LAST and operands:
+                written.append(operands[-1])
+            elif program in EVERY_OPERAND or (program == "sed" and "-i" in words):
+                written.extend(operands)
+        for target in written:
+            path = pathlib.PurePosixPath(target)
+            if path.is_absolute():
+                try:
+                    path = path.relative_to(root)
+                except ValueError:
+                    continue
+            folder = posixpath.normpath(str(path)) + "/"
+            if folder.startswith(COMMITTED):
+                found.append(line)
+                break
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Targets that CI calls
+# ------------------------------------------------------------------------------
+
+def test_gds_and_lef_write_only_build(tmp_path):
+    folder = project_copy(tmp_path)
+    assert writes_outside_build(folder, "gds", "lef") == []
+    for schematic in (folder / "cells").glob("*.cdl"):
+        assert (folder / "build" / "gds" / f"{schematic.stem}.gds").is_file()
+        assert (folder / "build" / "lef" / f"{schematic.stem}.lef").is_file()
+    assert (folder / ".venv").is_symlink()
+
+
+@pytest.mark.parametrize("goal, last", [("all", "signoff run signoff/avrel.toml"), ("test", "-m pytest")])
+def test_dry_run_writes_no_committed_folder(goal, last):
+    lines = recipe_lines(goal)
+    assert last in lines[-1]
+    assert committed_writes(lines) == []
+
+
+@pytest.mark.parametrize("goal, last", [("all", "signoff"), ("test", "test")])
+def test_views_is_no_prerequisite(goal, last):
+    trace = make(ROOT, "-n", "--trace", goal).stdout
+    assert f"update target '{last}'" in trace
+    assert "target 'views'" not in trace
+
+
+# ------------------------------------------------------------------------------
+# Developer target, which must be told apart
+# ------------------------------------------------------------------------------
+
+def test_views_writes_lef(tmp_path):
+    folder = project_copy(tmp_path)
+    cells = sorted(schematic.stem for schematic in (folder / "cells").glob("*.cdl"))
+    assert writes_outside_build(folder, "views") == [f"lef/{cell}.lef" for cell in cells]
+
+
+def test_dry_run_of_views_is_caught():
+    assert "target 'views'" in make(ROOT, "-n", "--trace", "views").stdout
+    assert committed_writes(recipe_lines("views")) != []
+
+
+# ------------------------------------------------------------------------------
+# Detection on modified Makefiles
+# ------------------------------------------------------------------------------
+
+def test_gds_copying_into_lef_is_caught(tmp_path):
+    folder = project_copy(tmp_path)
+    add_to_recipe(folder, "gds", "cp lef/avrel_site.lef lef/avr_stray.lef")
+    assert writes_outside_build(folder, "gds") == ["lef/avr_stray.lef"]
+
+
+def test_gds_changing_a_committed_file_is_caught(tmp_path):
+    folder = project_copy(tmp_path)
+    add_to_recipe(folder, "gds", "echo >> verilog/avr_inv_x1.v")
+    assert writes_outside_build(folder, "gds") == ["verilog/avr_inv_x1.v"]
+
+
+def test_folder_just_past_build_is_caught(tmp_path):
+    folder = project_copy(tmp_path)
+    add_to_recipe(folder, "gds", "mkdir -p build/stray buildx && touch build/stray/kept buildx/stray")
+    assert writes_outside_build(folder, "gds") == ["buildx", "buildx/stray"]
+
+
+def test_garbled_makefile_fails(tmp_path):
+    folder = project_copy(tmp_path)
+    makefile = folder / "Makefile"
+    makefile.write_text(makefile.read_text().replace("\t$(PY) -m avrel.build", "    $(PY) -m avrel.build"))
+    with pytest.raises(MakeError, match="missing separator"):
+        writes_outside_build(folder, "gds")
+
+
+def test_missing_makefile_fails(tmp_path):
+    folder = project_copy(tmp_path)
+    (folder / "Makefile").unlink()
+    with pytest.raises(MakeError, match="No rule to make target"):
+        writes_outside_build(folder, "gds")
+
+
+@pytest.mark.parametrize("line, caught", [
+    ("cp build/lef/avr_inv_x1.lef lef/",                   True),
+    ("cat build/verilog/avr_inv_x1.v > verilog/avr_inv_x1.v", True),
+    ("install -m 644 -t doc/cells build/doc/avr_tie.rst",   True),
+    (f"cp build/lib/avrel_typ.lib {ROOT}/lib",              True),
+    ("cp 'build/lef/avr_tie.lef lef/",                      True),
+    ("cp lef/avrel_site.lef build/lef/",                    False),
+    ("cp build/lef/avr_tie.lef lefx/",                      False),
+    ("cp build/doc/avr_tie.rst doc/",                       False),
+    ("echo setup failed >&2; exit 1",                       False),
+])
+def test_committed_writes(line, caught):
+    assert (committed_writes([line]) == [line]) is caught
