@@ -18,9 +18,10 @@ HALF     = R["Cnt.a"] // 2
 LAYOUTS = ["budget_pband", "budget_nregion", "budget_island"]
 
 
-def tap_ring(canvas, tap, width, bottom, top, crossing, rail_run=None):
-    """A closed tap ring over the test cell, its runs crossed by one Metal1 wire."""
-    rings.ring(canvas, tap, width, bottom, top, [crossing], {rail_run} if rail_run else set())
+def tap_ring(canvas, tap, width, bottom, top, crossing, rail_run):
+    """A closed tap ring over the test cell, its inner run crossed by one Metal1 wire."""
+    inner = "top" if rail_run == "bottom" else "bottom"
+    rings.ring(canvas, tap, width, bottom, top, {inner: [crossing]}, {rail_run})
 
 
 def gate_wire(canvas, device, y, far):
@@ -84,8 +85,12 @@ def island(shrink=0):
     gate_y = bottom - R["Cnt.e"] - HALF
     crossing = gate_wire(canvas, pmos, gate_y, base - R["NW.e"])
     island_ring = (R["NW.e"], ISLAND_WIDTH - R["NW.e"])
-    rings.ring(canvas, "ntap", island_ring[1] - island_ring[0], ring_bottom, base + T.ISLAND_MIN - R["NW.e"], [crossing], set(),
+    ring_top = base + T.ISLAND_MIN - R["NW.e"]
+    rings.ring(canvas, "ntap", island_ring[1] - island_ring[0], ring_bottom, ring_top, {"bottom": [crossing]}, set(),
                origin=island_ring[0])
+
+    # VDDH from the Metal3 track at mid-height down to the ring's upper run
+    vddh(canvas, T.M2_OFFSET + 3 * T.SITE, ring_top - T.RING // 2)
 
     # source and drain pads
     clear = gate_y + HALF + R["M1.c1"] + R["M1.b"] + R["M1.c1"]
@@ -106,6 +111,15 @@ def island(shrink=0):
         for x in T.m2_tracks(ISLAND_WIDTH):
             contacts.one(canvas, x, y)
     return canvas
+
+
+def vddh(canvas, x, y):
+    """The VDDH Metal3 track over the test cell, joined to Metal1 at (x, y) through Via2, Metal2 and Via1."""
+    canvas.rect("Metal3", 0, T.VDDH_Y - T.VDDH_TRACK // 2, ISLAND_WIDTH, T.VDDH_Y + T.VDDH_TRACK // 2)
+    half, cap = R["V1.a"] // 2, R["M2.c1"]
+    canvas.rect("Via1", x - half, y - half, x + half, y + half)
+    canvas.rect("Via2", x - half, T.VDDH_Y - half, x + half, T.VDDH_Y + half)
+    canvas.rect("Metal2", x - half - cap, y - half - cap, x + half + cap, T.VDDH_Y + half + cap)
 
 
 BUILDERS = {"budget_pband": pband, "budget_nregion": nregion, "budget_island": island}

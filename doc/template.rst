@@ -273,7 +273,9 @@ Three test layouts place the devices of Table 4b of the Avrel architecture
 (section 4) in the template's budgets, each in one finger. The generator
 avrel/budget.py draws them into build/gds, and ``make test`` runs the kit's
 KLayout DRC deck over them. Its option --shrink takes the given number of
-nanometres from each budget. Table 2 lists what each layout contains.
+nanometres from each budget, and ``make test`` also checks that each layout
+5 nm short of its budget breaks the rule that set it (pSD.d1 in the P band,
+TGO.b in the N region, NW.b1 above the island). Table 2 lists what each layout contains.
 
 .. list-table:: Table 2. Budget test layouts
    :header-rows: 1
@@ -292,4 +294,6 @@ nanometres from each budget. Table 2 lists what each layout contains.
    * - budget_island.gds
      - The 3.3 V island at its minimum height with a 1.00 um sg13_hv_pmos
        inside its VDDH ring. A VSS run lies at the VSS edge below the island,
-       and the 1.2 V NWell with a VDD run starts NW.b1 above it.
+       and the 1.2 V NWell with a VDD run starts NW.b1 above it. The VDDH
+       Metal3 track at half the row height reaches the ring's upper run
+       through Via2, Metal2 and Via1.

@@ -44,7 +44,10 @@ def run_contacts(canvas, width, y, crossings, under_rail, origin=0):
 
 
 def ring(canvas, tap, width, bottom, top, crossings, rail_runs, legs=True, origin=0):
-    """A ring of tap Activ over width from bottom to top, its left side at origin; tap is 'ptap' or 'ntap'."""
+    """A ring of tap Activ over width from bottom to top, its left side at origin; tap is 'ptap' or 'ntap'.
+
+    crossings maps a run ('bottom' or 'top') to the x extents of the Metal1 wires that cross it.
+    """
     outer = db.Region(db.Box(0, bottom, width, top))
     if legs:
         inner = db.Region(db.Box(T.RING, bottom + T.RING, width - T.RING, top - T.RING))
@@ -55,8 +58,8 @@ def ring(canvas, tap, width, bottom, top, crossings, rail_runs, legs=True, origi
     canvas.region("Activ", activ.transformed(shift))
     if tap == "ptap":
         canvas.region("pSD", activ.sized(R["pSD.c1"]).transformed(shift))
-    local = [(left - origin, right - origin) for left, right in crossings]
     for y, run in ((bottom + T.RING // 2, "bottom"), (top - T.RING // 2, "top")):
+        local = [(left - origin, right - origin) for left, right in crossings.get(run, ())]
         run_contacts(canvas, width, y, local, run in rail_runs, origin)
 
 
@@ -70,8 +73,8 @@ def frame(canvas, width, crossings=(), legs=True):
     canvas.pin("Metal1", "VDD", 0, T.HEIGHT - half, width, T.HEIGHT + half)
 
     # VSS ring around the N region, VDD ring around the P band
-    ring(canvas, "ptap", width, T.VSS_RING_BOTTOM, T.VSS_RING_TOP, crossings, {"bottom"}, legs)
-    ring(canvas, "ntap", width, T.VDD_RING_BOTTOM, T.VDD_RING_TOP, crossings, {"top"}, legs)
+    ring(canvas, "ptap", width, T.VSS_RING_BOTTOM, T.VSS_RING_TOP, {"top": crossings}, {"bottom"}, legs)
+    ring(canvas, "ntap", width, T.VDD_RING_BOTTOM, T.VDD_RING_TOP, {"bottom": crossings}, {"top"}, legs)
 
     # P-band NWell, past both sides to enclose the side runs
     canvas.rect("NWell", -R["NW.e"], T.NWELL_Y, width + R["NW.e"], T.NWELL_TOP)
