@@ -100,7 +100,3 @@ def m2_tracks(width):
     """Metal2 track x positions inside a cell of this width."""
     return list(range(M2_OFFSET, width, SITE))
 
-
-def m1_tracks():
-    """Metal1 track y positions between the rails."""
-    return list(range(TRACK, HEIGHT, TRACK))

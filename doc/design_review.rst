@@ -187,7 +187,8 @@ same form.
        after the fix.
 
 Note that HR.2 (finding 8) must therefore take the site centres as the contact
-grid of the runs under the rails.
+grid of the runs under the rails, and must leave out the side legs of each
+ring, which carry no contacts (doc/template.rst, section 3).
 
 3. Cases from the second review
 ===============================

@@ -82,8 +82,10 @@ NWell edge. pSD encloses its Activ by pSD.c1. The VDD ring is an ntap ring
 around the P band. Its lower run starts NW.e above the NWell edge, and its
 upper run is centred on the VDD rail. It carries no nSD, because the kit's LVS
 does not take an nSD-covered tap as an ntap1. The side legs of both rings lie
-on the cell sides and merge with those of the neighbouring cell. A cell without
-devices (avr_fill) carries the runs without side legs.
+on the cell sides and merge with those of the neighbouring cell. They carry no
+contacts, because a contact in each of two abutted legs would lie 0.14 um
+apart, under Cnt.b (0.18 um), and the legs reach the rails through the ring
+Activ. A cell without devices (avr_fill) carries the runs without side legs.
 
 The P-band NWell reaches from its edge up to NW.e beyond the VDD ring's upper
 run, which is past the VDD rail, and NW.e past both cell sides, so it encloses

@@ -37,10 +37,6 @@ class Mos:
         return self.bottom + self.width
 
     @property
-    def gate_x(self):
-        return self.left + SD + self.length // 2
-
-    @property
     def source_x(self):
         near = self.left + R["Cnt.c"] + R["Cnt.a"] // 2
         far = self.right - R["Cnt.c"] - R["Cnt.a"] // 2

@@ -49,6 +49,9 @@ def ring(canvas, tap, width, bottom, top, crossings, rail_runs, legs=True, origi
     crossings maps a run ('bottom' or 'top') to the x extents of the Metal1 wires that cross it.
     """
     outer = db.Region(db.Box(0, bottom, width, top))
+
+    # Side legs carry no contacts: the abutted neighbour's leg would put its
+    # contact 0.14 um away, under Cnt.b.
     if legs:
         inner = db.Region(db.Box(T.RING, bottom + T.RING, width - T.RING, top - T.RING))
         activ = outer - inner
