@@ -22,7 +22,7 @@ def results(tmp_path_factory):
         for shrink in (0, SHRINK):
             key = (name, shrink)
             jobs[key] = builder(shrink).write(folder / f"{name}_{shrink}.gds")
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {key: pool.submit(kitdrc.run, path, folder / f"run_{key[0]}_{key[1]}") for key, path in jobs.items()}
     return {key: future.result() for key, future in futures.items()}

@@ -36,7 +36,7 @@ Table 2 lists the versions of the main packages.
 
 The architecture names gdsfactory 9.51.x and ihp-gdsfactory 2.0.1. PyPI serves every exact version pinned here, so no stand-in is needed.
 
-ihp-gdsfactory is installed for the set-up that the architecture names, but its cells package is not imported. Importing ihp.cells imports the kit's standard cells (ihp.cells.stdcells), which the project never uses. Taps, rings and devices are drawn with klayout.db.
+ihp-gdsfactory is installed for the set-up that the architecture names, but no module of it is imported. Importing any part of the package runs its package initialisation, which imports the kit's standard cells (ihp.cells.stdcells), and the project never uses those. Taps, rings and devices are therefore drawn with klayout.db, and no generator imports gdsfactory either. The package's layer map (layers.yaml) is read as a data file by tests/test_tech.py, which checks the layer numbers of avrel/tech.py against it and against the kit's own KLayout layer properties.
 
 ## 4. Continuous integration
 
