@@ -116,10 +116,10 @@ def island(shrink=0):
 def vddh(canvas, x, y):
     """The VDDH Metal3 track over the test cell, joined to Metal1 at (x, y) through Via2, Metal2 and Via1."""
     canvas.rect("Metal3", 0, T.VDDH_Y - T.VDDH_TRACK // 2, ISLAND_WIDTH, T.VDDH_Y + T.VDDH_TRACK // 2)
-    half, cap = R["V1.a"] // 2, R["M2.c1"]
+    half, side = R["V1.a"] // 2, max(R["M2.c1"], R["V2.c1"])
     canvas.rect("Via1", x - half, y - half, x + half, y + half)
     canvas.rect("Via2", x - half, T.VDDH_Y - half, x + half, T.VDDH_Y + half)
-    canvas.rect("Metal2", x - half - cap, y - half - cap, x + half + cap, T.VDDH_Y + half + cap)
+    canvas.rect("Metal2", x - half - side, y - half - R["M2.c1"], x + half + side, T.VDDH_Y + half + R["V2.c1"])
 
 
 BUILDERS = {"budget_pband": pband, "budget_nregion": nregion, "budget_island": island}

@@ -89,9 +89,6 @@ RULES = {
     "M2.c":      5,   # Metal2 enclosure of Via1
     "M2.c1":    50,   # Metal2 end-cap enclosure of Via1
     "V2.a":    190,   # Via2 width
-    "V2.c":      5,   # Metal2 enclosure of Via2
     "V2.c1":    50,   # Metal2 end-cap enclosure of Via2
     "M3.a":    200,   # Metal3 width
-    "M3.c":      5,   # Metal3 enclosure of Via2
-    "M3.c1":    50,   # Metal3 end-cap enclosure of Via2
 }

@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import os
+import sys
 
 import pytest
 
@@ -76,3 +77,44 @@ def test_missing_runner_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kitdrc.DrcError, match="runner is missing"):
         kitdrc.run(tmp_path / "x.gds", tmp_path / "run")
+
+
+# runner outcomes, with a stand-in for the kit's runner
+
+def fake_kit(tmp_path, monkeypatch, finished, items, code):
+    """A PDK_ROOT whose run_drc.py writes a report of items rules and exits with code."""
+    runner = tmp_path / "kit" / kitdrc.RUNNER
+    runner.parent.mkdir(parents=True)
+    item = "<item><category>'{}'</category></item>"
+    report = "<report-database><items>" + "".join(item.format(rule) for rule in items) + "</items></report-database>"
+    runner.write_text(
+        "import pathlib, sys\n"
+        "folder = pathlib.Path(next(a for a in sys.argv if a.startswith('--run_dir='))[10:])\n"
+        f"(folder / 'x_full.lyrdb').write_text({report!r})\n"
+        f"print({'maximum ruleSet completed' if finished else 'stopped'!r})\n"
+        f"sys.exit({code})\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setenv("PYTHON_EXE", sys.executable)
+
+
+def test_runner_that_stops_early_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, finished=False, items=[], code=0)
+    with pytest.raises(kitdrc.DrcError, match="did not run its extra rules"):
+        kitdrc.run(tmp_path / "x.gds", tmp_path / "run")
+
+
+def test_exit_zero_with_violations_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, finished=True, items=["M1.b"], code=0)
+    with pytest.raises(kitdrc.DrcError, match="disagrees"):
+        kitdrc.run(tmp_path / "x.gds", tmp_path / "run")
+
+
+def test_exit_one_without_violations_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, finished=True, items=[], code=1)
+    with pytest.raises(kitdrc.DrcError, match="disagrees"):
+        kitdrc.run(tmp_path / "x.gds", tmp_path / "run")
+
+
+def test_agreeing_runner_gives_its_rules(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, finished=True, items=["Act.b", "Act.b"], code=1)
+    assert kitdrc.run(tmp_path / "x.gds", tmp_path / "run") == {"Act.b": 2}
