@@ -17,10 +17,19 @@ IHP_GDSFACTORY  = ihp-gdsfactory==2.0.1
 # PDK is another kit.
 export PDK := ihp-sg13g2
 
-# Bytecode and the pytest cache go under build/, so that the targets CI calls
-# write nothing into the source folders.
-export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
+# The set-up compiles the packages' bytecode into the venv, which saves about
+# 20 s on every import of gdsfactory and ihp-gdsfactory. No bytecode is
+# written later, and the pytest cache and matplotlib's font cache (which
+# gdsfactory's import builds) go under build/, so that the targets CI calls
+# write nothing into the source folders or HOME.
+export PYTHONDONTWRITEBYTECODE := 1
+export MPLCONFIGDIR            := $(CURDIR)/build/matplotlib
 PYTEST_CACHE = build/pytest_cache
+
+# gdsfactory makes a scratch folder under TMPDIR when it is imported, so the
+# steps that import it get TMPDIR under build/
+SCRATCH    = $(CURDIR)/build/tmp
+IN_SCRATCH = mkdir -p $(SCRATCH) && TMPDIR=$(SCRATCH)
 
 # pyenv's python3.12 shim runs only while a 3.12 version is selected
 PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+)?$$' | tail -n 1)
@@ -46,12 +55,12 @@ $(PY):
 	  echo "$(PYTHON312) -m venv $(VENV)"; \
 	  $(PYTHON312) -m venv $(VENV)
 	$(PY) -m pip install --quiet uv==$(UV_VERSION) \
-	  && $(UV) pip install --python $(PY) -r requirements.txt \
-	  && $(UV) pip install --python $(PY) --no-deps $(IHP_GDSFACTORY) \
+	  && $(UV) pip install --python $(PY) --compile-bytecode -r requirements.txt \
+	  && $(UV) pip install --python $(PY) --compile-bytecode --no-deps $(IHP_GDSFACTORY) \
 	  || { rm -rf $(VENV); exit 1; }
 
 gds: $(PY)
-	$(PY) -m avrel.build
+	$(IN_SCRATCH) $(PY) -m avrel.build
 
 lef: gds
 	$(PY) -m avrel.lef
@@ -60,7 +69,7 @@ signoff:
 	signoff run signoff/avrel.toml
 
 test: setup
-	$(PY) -m pytest -q -o cache_dir=$(PYTEST_CACHE) tests
+	$(IN_SCRATCH) $(PY) -m pytest -q -o cache_dir=$(PYTEST_CACHE) tests
 
 # ------------------------------------------------------------------------------
 # Developer targets

@@ -5,9 +5,11 @@
 import argparse
 import pathlib
 
+import gdsfactory as gf
+
 from avrel import template as T
-from avrel.draw import Canvas, contacts, devices, rings
-from avrel.draw.pair import GATE_GAP, LEFT, STRIP
+from avrel.draw import Canvas, contacts, devices, rings, write
+from avrel.draw.pair import GATE_GAP, GATE_IN, LEFT, STRIP
 from avrel.tech import RULES as R
 
 WIDTH    = 4 * T.SITE
@@ -15,6 +17,8 @@ HV_WIDTH = 6 * T.SITE
 HV_LEFT  = T.RING + R["TGO.b"] + R["TGO.a"]     # ring outside the thick oxide
 ISLAND_WIDTH = 7 * T.SITE
 HALF     = R["Cnt.a"] // 2
+# the PCell's ThickGateOx past the Activ at the gate ends: end cap, then TGO.c
+HV_NMOS_OXIDE = R["Gat.c"] + R["TGO.c"]
 LAYOUTS = ["budget_pband", "budget_nregion", "budget_island"]
 
 
@@ -33,7 +37,8 @@ def gate_wire(canvas, device, y, far):
     return x - STRIP // 2, x + STRIP // 2
 
 
-def pband(shrink=0):
+@gf.cell
+def budget_pband(shrink: int = 0):
     """A 1.12 um sg13_lv_pmos between the P-band ring runs, the band at its minimum height."""
     canvas = Canvas("budget_pband")
     top = T.PBAND_MIN - shrink
@@ -42,38 +47,34 @@ def pband(shrink=0):
 
     bottom = T.PBAND_RING_IN + T.RING + GATE_GAP
     pmos = devices.mos(canvas, "sg13_lv_pmos", LEFT, bottom, T.PMOS_ONE_FINGER, R["Gat.a"])
-    crossing = gate_wire(canvas, pmos, bottom - R["Cnt.e"] - HALF, -T.TRACK)
+    crossing = gate_wire(canvas, pmos, bottom - GATE_IN, -T.TRACK)
     tap_ring(canvas, "ntap", WIDTH, T.PBAND_RING_IN, top + T.RING // 2, crossing, "top")
 
-    # source to the rail, drain pad
-    low, _ = devices.terminal(canvas, pmos, pmos.source_x, bottom + R["Cnt.e"] + HALF + R["M1.b"] + R["M1.c1"], pmos.top)
-    canvas.rect("Metal1", pmos.source_x - HALF, low, pmos.source_x + HALF, top)
-    low, high = devices.terminal(canvas, pmos, pmos.drain_x, pmos.bottom, pmos.top)
-    canvas.rect("Metal1", pmos.drain_x - HALF, low, pmos.drain_x + HALF, high)
-    return canvas
+    # source to the rail
+    canvas.rect("Metal1", pmos.source_x - HALF, pmos.metal[0], pmos.source_x + HALF, top)
+    return canvas.finish()
 
 
-def nregion(shrink=0):
+@gf.cell
+def budget_nregion(shrink: int = 0):
     """A 1.50 um sg13_hv_nmos in ThickGateOx inside the VSS ring."""
     canvas = Canvas("budget_nregion")
-    gap = R["TGO.b"] + R["TGO.c"] - shrink
+    gap = R["TGO.b"] + HV_NMOS_OXIDE - shrink
     bottom = T.RING // 2 + gap
     nmos = devices.mos(canvas, "sg13_hv_nmos", HV_LEFT, bottom, T.HV_NMOS_ONE_FINGER, R["Gat.a3"])
-    top = nmos.top + R["TGO.c"] + R["TGO.b"] + T.RING
+    top = nmos.top + HV_NMOS_OXIDE + R["TGO.b"] + T.RING
     canvas.rect("Metal1", 0, -T.RAIL // 2, HV_WIDTH, T.RAIL // 2)
 
-    crossing = gate_wire(canvas, nmos, nmos.top + R["Cnt.e"] + HALF, top + T.TRACK)
+    crossing = gate_wire(canvas, nmos, nmos.top + GATE_IN, top + T.TRACK)
     tap_ring(canvas, "ptap", HV_WIDTH, -T.RING // 2, top, crossing, "bottom")
 
-    # source to the rail, drain pad
-    _, high = devices.terminal(canvas, nmos, nmos.source_x, nmos.bottom, nmos.top - R["Cnt.e"] - HALF - R["M1.b"] - R["M1.c1"])
-    canvas.rect("Metal1", nmos.source_x - HALF, 0, nmos.source_x + HALF, high)
-    low, high = devices.terminal(canvas, nmos, nmos.drain_x, nmos.bottom, nmos.top)
-    canvas.rect("Metal1", nmos.drain_x - HALF, low, nmos.drain_x + HALF, high)
-    return canvas
+    # source to the rail
+    canvas.rect("Metal1", nmos.source_x - HALF, 0, nmos.source_x + HALF, nmos.metal[1])
+    return canvas.finish()
 
 
-def island(shrink=0):
+@gf.cell
+def budget_island(shrink: int = 0):
     """A 1.00 um sg13_hv_pmos in the 3.3 V island with its VDDH ring, between the VSS edge and the P band."""
     canvas = Canvas("budget_island")
     base = T.ISLAND_BOTTOM
@@ -82,7 +83,8 @@ def island(shrink=0):
     ring_bottom = base + R["NW.e"]
     bottom = ring_bottom + T.RING + T.ISLAND_GAP
     pmos = devices.mos(canvas, "sg13_hv_pmos", R["NW.e"] + HV_LEFT, bottom, T.HV_PMOS_ONE_FINGER, R["Gat.a4"])
-    gate_y = bottom - R["Cnt.e"] - HALF
+    own = pmos.metal is None
+    gate_y = bottom - (R["Cnt.e"] + HALF if own else GATE_IN)
     crossing = gate_wire(canvas, pmos, gate_y, base - R["NW.e"])
     island_ring = (R["NW.e"], ISLAND_WIDTH - R["NW.e"])
     ring_top = base + T.ISLAND_MIN - R["NW.e"]
@@ -92,11 +94,12 @@ def island(shrink=0):
     # VDDH from the Metal3 track at mid-height down to the ring's upper run
     vddh(canvas, T.M2_OFFSET + 3 * T.SITE, ring_top - T.RING // 2)
 
-    # source and drain pads
-    clear = gate_y + HALF + R["M1.c1"] + R["M1.b"] + R["M1.c1"]
-    for x, low in ((pmos.source_x, clear), (pmos.drain_x, pmos.bottom)):
-        low, high = devices.terminal(canvas, pmos, x, low, pmos.top)
-        canvas.rect("Metal1", x - HALF, low, x + HALF, high)
+    # source and drain pads of the own drawing, the source clear of the gate wire
+    if own:
+        clear = gate_y + HALF + R["M1.c1"] + R["M1.b"] + R["M1.c1"]
+        for x, low in ((pmos.source_x, clear), (pmos.drain_x, pmos.bottom)):
+            low, high = devices.terminal(canvas, pmos, x, low, pmos.top)
+            canvas.rect("Metal1", x - HALF, low, x + HALF, high)
 
     # VSS run below the island and the 1.2 V NWell with its VDD run above
     pwell_run = (-T.RING // 2, T.RING // 2)
@@ -110,7 +113,7 @@ def island(shrink=0):
     for y in (0, edge + R["NW.e"] + T.RING // 2):
         for x in T.m2_tracks(ISLAND_WIDTH):
             contacts.one(canvas, x, y)
-    return canvas
+    return canvas.finish()
 
 
 def vddh(canvas, x, y):
@@ -122,7 +125,7 @@ def vddh(canvas, x, y):
     canvas.rect("Metal2", x - half - side, y - half - R["M2.c1"], x + half + side, T.VDDH_Y + half + R["V2.c1"])
 
 
-BUILDERS = {"budget_pband": pband, "budget_nregion": nregion, "budget_island": island}
+BUILDERS = {"budget_pband": budget_pband, "budget_nregion": budget_nregion, "budget_island": budget_island}
 
 
 def main(argv=None):
@@ -132,7 +135,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     for name, builder in BUILDERS.items():
         suffix = f"_shrink{args.shrink}" if args.shrink else ""
-        path = builder(args.shrink).write(pathlib.Path(args.out) / f"{name}{suffix}.gds")
+        path = write(builder(args.shrink), pathlib.Path(args.out) / f"{name}{suffix}.gds")
         print(f"wrote {path}")
 
 

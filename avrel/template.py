@@ -33,8 +33,10 @@ PMOS_ONE_FINGER = 1120     # Table 4b: a 1.12 um sg13_lv_pmos
 
 # bottom ring run inside the NWell edge
 PBAND_RING_IN = R["NW.e"]
-# gate contact between the ring run and the PMOS Activ
-PBAND_GATE_GAP = R["Cnt.e"] + R["Cnt.a"] + R["Cnt.e"]
+# gate contact between the ring run and the PMOS Activ: Cnt.e to the ring, and
+# its Metal1 M1.b clear of the source and drain Metal1, which the PCell draws
+# over the full Activ height
+PBAND_GATE_GAP = R["Cnt.e"] + R["Cnt.a"] + R["M1.c1"] + R["M1.b"]
 # pSD over the gate, then the N+ ring run centred on the VDD rail
 PBAND_TOP_GAP = R["pSD.i"] + R["pSD.d1"] + RING // 2
 
@@ -66,8 +68,8 @@ TRACKS = -(-(NREGION_MIN + PBAND_MIN) // TRACK)
 TRACKS += TRACKS % 2
 HEIGHT = TRACKS * TRACK
 
-# The 1.2 V NWell edge stays at the planned 6.18 um: the P band gets 0.48 um
-# over its minimum, so a 1.60 um PMOS fits in one finger, and the N region 0.18 um.
+# The 1.2 V NWell edge stays at the planned 6.18 um: the P band gets 0.39 um
+# over its minimum, so a 1.51 um PMOS fits in one finger, and the N region 0.18 um.
 NWELL_Y = 6180
 assert NWELL_Y >= NREGION_MIN and HEIGHT - NWELL_Y >= PBAND_MIN
 

@@ -157,9 +157,11 @@ Table 1 lists the thirteen findings.
        block with the central cells" (``avrel:routed``,
        ``plan:block_pipeline``).
 
-Note that the MOS devices are drawn with klayout.db as well
-(``avrel/draw/devices.py``). Importing ``ihp.cells`` imports the kit's standard
-cells (``ihp.cells.stdcells``), which the project never imports.
+Note that the MOS devices are ihp-gdsfactory PCells (``ihp.cells.nmos``,
+``pmos`` and ``nmos_hv``) flattened into each cell by
+``avrel/draw/devices.py``. The sg13_hv_pmos of the 3.3 V island is drawn with
+klayout.db, because the PCell's ThickGateOx puts the VDDH ring's tap under
+rule NW.e1 (doc/template.rst, section 7).
 
 2. Findings of the first issue
 ==============================

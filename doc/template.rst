@@ -28,7 +28,7 @@ ring run under it.
 
 The row is 22 Metal1 tracks of 0.42 um high (9.24 um). This is the smallest
 even number of tracks that holds the N region minimum and the P band minimum
-of section 2 together. The two minimums add up to 8.58 um, or 20.4 tracks. An
+of section 2 together. The two minimums add up to 8.67 um, or 20.6 tracks. An
 even number of tracks places the middle of the row on a track, and the VDDH
 Metal3 track of section 5 runs there.
 
@@ -46,8 +46,10 @@ edge up to the centre of the VDD rail it contains:
 
 * the NWell enclosure of the VDD ring's ntap Activ (NW.e),
 * the lower run of the VDD ring,
-* the PMOS gate contact, which keeps Cnt.e to the ring Activ and to the PMOS
-  Activ (Cnt.e + Cnt.a + Cnt.e),
+* the PMOS gate contact, which keeps Cnt.e to the ring Activ, and whose Metal1
+  keeps M1.b to the source and drain Metal1 of the PMOS (Cnt.e + Cnt.a +
+  M1.c1 + M1.b). The PCell draws that Metal1 over the full height of the
+  Activ (section 7),
 * the PMOS Activ,
 * the pSD enclosure of the gate (pSD.i) and the pSD space to the N+ ring Activ
   (pSD.d1),
@@ -62,9 +64,9 @@ that edge to the end of the PMOS gate over Activ. The island's upper edge keeps
 NW.b1 to the 1.2 V NWell, which belongs to another net. Cells without an island
 use the same N region for their NMOS.
 
-The row leaves 0.66 um above the sum of the two minimums. The slack is given to
+The row leaves 0.57 um above the sum of the two minimums. The slack is given to
 the P band first so that a wider PMOS fits in one finger. The NWell edge is
-placed at y = 6.18 um, so the P band holds a 1.60 um sg13_lv_pmos in one finger
+placed at y = 6.18 um, so the P band holds a 1.51 um sg13_lv_pmos in one finger
 and the N region keeps 0.18 um above its minimum.
 
 
@@ -164,17 +166,18 @@ the named rule in the cell generators.
    * - Row height
      - 9.24 (22 tracks)
      - Smallest even number of tracks not below N region minimum + P band
-       minimum = 8.58 um
+       minimum = 8.67 um
    * - P band minimum
-     - 2.58
-     - NW.e + ring + Cnt.e + Cnt.a + Cnt.e + 1.12 um PMOS + pSD.i + pSD.d1 +
-       half ring = 0.24 + 0.30 + 0.44 + 1.12 + 0.48
+     - 2.67
+     - NW.e + ring + Cnt.e + Cnt.a + M1.c1 + M1.b + 1.12 um PMOS + pSD.i +
+       pSD.d1 + half ring = 0.24 + 0.30 + 0.53 + 1.12 + 0.48
    * - P band ring enclosure
      - 0.24
      - NW.e
    * - P band gate contact gap
-     - 0.44
-     - Cnt.e + Cnt.a + Cnt.e
+     - 0.53
+     - Cnt.e + Cnt.a + M1.c1 + M1.b, the gate contact's Metal1 clear of the
+       PCell's source and drain Metal1
    * - PMOS width in the P band minimum
      - 1.12
      - One finger of sg13_lv_pmos, the PMOS width of the kit's sg13g2_inv_1
@@ -186,9 +189,9 @@ the named rule in the cell generators.
      - Island bottom + island minimum + NW.b1 = 0.90 + 3.30 + 1.80
    * - 1.2 V NWell edge
      - 6.18
-     - N region minimum + 0.18 um, P band minimum + 0.48 um of slack
+     - N region minimum + 0.18 um, P band minimum + 0.39 um of slack
    * - Widest PMOS in one finger (layout)
-     - 1.60
+     - 1.51
      - Row height − NWell edge − (P band minimum − 1.12 um)
    * - NWell top
      - 9.63
@@ -268,16 +271,53 @@ the named rule in the cell generators.
      - Row height / 2, on track 11
 
 
-7. Budget test layouts
+7. Devices
+==========
+
+Each MOS device is one finger of an ihp-gdsfactory PCell (ihp.cells.nmos,
+pmos and nmos_hv), placed at its Activ corner and flattened into the cell. The
+PCell brings the device's Activ, GatPoly, Cont, source and drain Metal1, pSD,
+NWell and ThickGateOx, and its HeatTrans and Substrate markers. Its
+pin-purpose shapes on Metal1 and GatPoly are not copied, because they are
+gdsfactory port markers without labels, and the cell's pins are drawn by the
+cell generator. The generators add the gate contact and every wire.
+
+The PCell draws the source and drain Metal1 over the full height of the
+Activ. The gate contact therefore sits M1.b + M1.c1 + Cnt.a / 2 from the
+device Activ, so that its Metal1 keeps M1.b to that Metal1, and Cnt.e from the
+ring Activ on its other side. This sets the gate contact gap of section 2 in
+both bands.
+
+An NMOS narrower than one contact's Activ (Cnt.a + 2 Cnt.c = 0.30 um) is drawn
+by the PCell with widened source and drain regions. avrel/draw/devices.py
+refuses such a device with an error, because the template places every
+device as one Activ box.
+
+The sg13_hv_pmos in the 3.3 V island is drawn with klayout.db in place of the
+PCell. The PCell's ThickGateOx reaches 0.62 um (NW.c1) past its Activ on
+every side, while the island's VDDH ring lies 0.54 um from the Activ at its
+sides and 0.61 um (TGO.b + TGO.c) at the gate ends. The ring's tap then lies
+in thick oxide and needs NW.e1 (0.62 um) of NWell, where the island gives
+NW.e (0.24 um). ``make test`` draws the island with the PCell and shows the
+kit's DRC reporting NW.e1. An island grown to keep the ring TGO.b outside the
+PCell's ThickGateOx would raise the N region minimum to 6.56 um and leave
+room in the P band for a 1.13 um PMOS at most, below the inverter's
+1.43 um. The own drawing
+carries ThickGateOx TGO.a past the Activ at its sides and TGO.c at the gate
+ends, and the island's NWell encloses its Activ by more than NW.c1.
+
+
+8. Budget test layouts
 ======================
 
 Three test layouts place the devices of Table 4b of the Avrel architecture
-(section 4) in the template's budgets, each in one finger. The generator
-avrel/budget.py draws them into build/gds, and ``make test`` runs the kit's
-KLayout DRC deck over them. Its option --shrink takes the given number of
-nanometres from each budget, and ``make test`` also checks that each layout
-5 nm short of its budget breaks the rule that set it (pSD.d1 in the P band,
-TGO.b in the N region, NW.b1 above the island). Table 2 lists what each layout contains.
+(section 4) in the template's budgets, each in one finger, with the same
+devices as the cells (section 7). The generator avrel/budget.py draws them
+into build/gds, and ``make test`` runs the kit's KLayout DRC deck over them.
+Its option --shrink takes the given number of nanometres from each budget,
+and ``make test`` also checks that each layout 5 nm short of its budget
+breaks the rule that set it (pSD.d1 in the P band, TGO.b in the N region,
+NW.b1 above the island). Table 2 lists what each layout contains.
 
 .. list-table:: Table 2. Budget test layouts
    :header-rows: 1
@@ -286,15 +326,19 @@ TGO.b in the N region, NW.b1 above the island). Table 2 lists what each layout c
    * - Layout
      - Contents
    * - budget_pband.gds
-     - The P band at its minimum height with a 1.12 um sg13_lv_pmos between the
-       VDD ring runs. The gate leaves through a poly contact and a Metal1 wire
-       across the lower run, and the upper run lies under the VDD rail.
+     - The P band at its minimum height with a 1.12 um sg13_lv_pmos PCell
+       between the VDD ring runs. The gate leaves through a poly contact and
+       a Metal1 wire across the lower run, and the upper run lies under the
+       VDD rail.
    * - budget_nregion.gds
-     - A 1.50 um sg13_hv_nmos in ThickGateOx inside the VSS ring. The gate
-       leaves through a poly contact and a Metal1 wire across the upper run,
-       and the lower run lies under the VSS rail.
+     - A 1.50 um sg13_hv_nmos PCell in ThickGateOx inside the VSS ring. The
+       PCell's ThickGateOx reaches Gat.c + TGO.c past the Activ at the gate
+       ends, and each ring run keeps TGO.b from it. The gate leaves through a
+       poly contact and a Metal1 wire across the upper run, and the lower run
+       lies under the VSS rail.
    * - budget_island.gds
-     - The 3.3 V island at its minimum height with a 1.00 um sg13_hv_pmos
+     - The 3.3 V island at its minimum height with a 1.00 um own-drawn
+       sg13_hv_pmos
        inside its VDDH ring. A VSS run lies at the VSS edge below the island,
        and the 1.2 V NWell with a VDD run starts NW.b1 above it. The VDDH
        Metal3 track at half the row height reaches the ring's upper run

@@ -26,7 +26,7 @@ MACRO avr_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.05 4.5 1.35 8.515 ;
+        RECT 1.05 4.31 1.35 8.68 ;
     END
   END Y
   PIN VDD
@@ -49,10 +49,10 @@ MACRO avr_inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.58 0.22 0.74 5.065 ;
+      RECT 0.58 0.22 0.74 5.11 ;
       RECT 0.09 5.64 0.39 5.94 ;
       RECT 0.09 6.42 0.39 6.72 ;
-      RECT 0.58 7.27 0.74 9.02 ;
+      RECT 0.58 7.25 0.74 9.02 ;
   END
 END avr_inv_x1
 

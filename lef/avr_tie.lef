@@ -18,7 +18,7 @@ MACRO avr_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 5.29 0.87 7.54 ;
+        RECT 0.57 5.29 0.87 7.75 ;
     END
   END HI
   PIN LO
@@ -26,7 +26,7 @@ MACRO avr_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.05 4.82 1.35 7.07 ;
+        RECT 1.05 4.61 1.35 7.07 ;
     END
   END LO
   PIN VDD
@@ -49,10 +49,10 @@ MACRO avr_tie
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.58 0.22 0.74 5.045 ;
+      RECT 0.58 0.22 0.74 5.11 ;
       RECT 0.09 5.64 0.39 5.94 ;
       RECT 0.09 6.42 0.39 6.72 ;
-      RECT 1.09 7.315 1.25 9.02 ;
+      RECT 1.09 7.25 1.25 9.02 ;
   END
 END avr_tie
 

@@ -9,6 +9,8 @@ import sys
 import pytest
 
 from avrel import budget, kitdrc
+from avrel.draw import devices, view, write
+from avrel.tech import RULES as R
 
 # each band 5 nm short of its budget breaks the rule that set it
 SHRINK = 5
@@ -22,7 +24,7 @@ def results(tmp_path_factory):
     for name, builder in budget.BUILDERS.items():
         for shrink in (0, SHRINK):
             key = (name, shrink)
-            jobs[key] = builder(shrink).write(folder / f"{name}_{shrink}.gds")
+            jobs[key] = write(builder(shrink), folder / f"{name}_{shrink}.gds")
     workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {key: pool.submit(kitdrc.run, path, folder / f"run_{key[0]}_{key[1]}") for key, path in jobs.items()}
@@ -37,6 +39,17 @@ def test_budget_is_clean(results, name):
 @pytest.mark.parametrize("name", budget.LAYOUTS)
 def test_budget_short_by_5nm_breaks_its_rule(results, name):
     assert BROKEN[name] in results[name, SHRINK]
+
+
+# The sg13_hv_pmos PCell in place of the own drawing: its ThickGateOx reaches the
+# VDDH ring, whose tap then needs NW.e1 of NWell.
+def test_hv_pmos_pcell_breaks_the_island(tmp_path, monkeypatch):
+    monkeypatch.setattr(devices, "OWN", set())
+    island = budget.budget_island.__wrapped__(0)
+    oxide = view(island).shapes("ThickGateOx").bbox()
+    assert oxide.width() == 2 * devices.SD + R["Gat.a4"] + 2 * R["NW.c1"]
+    found = kitdrc.run(write(island, tmp_path / "island_pcell.gds"), tmp_path / "run")
+    assert "NW.e1" in found
 
 
 # report reader

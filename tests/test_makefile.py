@@ -33,9 +33,10 @@ class MakeError(Exception):
 # Helpers
 # ------------------------------------------------------------------------------
 
-def make(folder, *arguments):
-    """Completed `make ARGUMENTS` in folder, or MakeError when it fails."""
+def make(folder, *arguments, settings=None):
+    """Completed `make ARGUMENTS` in folder with extra environment settings, or MakeError when it fails."""
     environment = {key: value for key, value in os.environ.items() if key not in INHERITED}
+    environment.update(settings or {})
     try:
         run = subprocess.run(["make", *arguments], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                              capture_output=True, text=True, timeout=TIMEOUT)
@@ -150,6 +151,16 @@ def test_gds_and_lef_write_only_build(tmp_path):
     assert (folder / ".venv").is_symlink()
 
 
+def test_gds_and_lef_write_nothing_into_home_or_tmpdir(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    home, scratch = tmp_path / "home", tmp_path / "tmp"
+    home.mkdir()
+    scratch.mkdir()
+    make(folder, "gds", "lef", settings={"HOME": str(home), "TMPDIR": str(scratch)})
+    assert sorted(home.iterdir()) == [] and sorted(scratch.iterdir()) == []
+    assert (folder / "build" / "gds" / "avr_inv_x1.gds").is_file()
+
+
 @pytest.mark.parametrize("goal, last", [("all", "signoff run signoff/avrel.toml"), ("test", "-m pytest")])
 def test_dry_run_writes_no_committed_folder(goal, last):
     lines = recipe_lines(goal)
@@ -204,7 +215,7 @@ def test_folder_just_past_build_is_caught(tmp_path):
 def test_garbled_makefile_fails(tmp_path):
     folder = project_copy(tmp_path)
     makefile = folder / "Makefile"
-    makefile.write_text(makefile.read_text().replace("\t$(PY) -m avrel.build", "    $(PY) -m avrel.build"))
+    makefile.write_text(makefile.read_text().replace("\t$(IN_SCRATCH) $(PY) -m avrel.build", "    $(IN_SCRATCH) $(PY) -m avrel.build"))
     with pytest.raises(MakeError, match="missing separator"):
         writes_outside_build(folder, "gds")
 

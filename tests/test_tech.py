@@ -32,11 +32,7 @@ def kit_layers():
 
 
 def package_layers():
-    """{name: (layer, datatype)} from ihp-gdsfactory's layers.yaml, read as data.
-
-    The package is never imported, because its __init__ imports the kit's
-    standard cells.
-    """
+    """{name: (layer, datatype)} from ihp-gdsfactory's layers.yaml, read as data."""
     spec = importlib.util.find_spec("ihp")
     assert spec and spec.submodule_search_locations, "ihp-gdsfactory is not installed"
     text = (pathlib.Path(spec.submodule_search_locations[0]) / "layers.yaml").read_text()

@@ -4,7 +4,6 @@
 
 import dataclasses
 import decimal
-import importlib
 import pathlib
 import re
 
@@ -12,8 +11,9 @@ import klayout.db as db
 import pytest
 
 from avrel import template as T
+from avrel.build import generator
 from avrel.cells import CELLS
-from avrel.draw import Canvas, pair as stack, rings
+from avrel.draw import Canvas, pair as stack, rings, view
 from avrel.tech import GRID, RULES as R
 
 ROOT     = pathlib.Path(__file__).resolve().parents[1]
@@ -213,8 +213,9 @@ def enclosures(outer, inner):
 
 
 def fits_pband(width):
+    # the narrowest NMOS that the PCell draws as one Activ box holds one contact
     try:
-        stack.pair(Canvas("probe"), R["Act.a"], width)
+        stack.pair(Canvas("probe"), R["Cnt.a"] + 2 * R["Cnt.c"], width)
     except ValueError:
         return False
     return True
@@ -231,7 +232,7 @@ def widest_pmos():
 
 @pytest.fixture(scope="module")
 def drawn():
-    return {name: importlib.import_module(f"avrel.cells.{name}").build() for name in CELLS}
+    return {name: view(generator(name)()) for name in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -384,7 +385,7 @@ def test_height_is_smallest_even_track_count():
 
 def test_band_minimums_from_rules():
     ring, half_ring = T.RING, T.RING // 2
-    assert T.PBAND_MIN == (R["NW.e"] + ring + R["Cnt.e"] + R["Cnt.a"] + R["Cnt.e"] + 1120
+    assert T.PBAND_MIN == (R["NW.e"] + ring + R["Cnt.e"] + R["Cnt.a"] + R["M1.c1"] + R["M1.b"] + 1120
                            + R["pSD.i"] + R["pSD.d1"] + half_ring)
     assert T.ISLAND_MIN == 2 * (R["NW.e"] + ring + R["TGO.b"] + R["TGO.c"]) + 1000
     assert T.NREGION_MIN == R["NW.b1"] // 2 + T.ISLAND_MIN + R["NW.b1"]

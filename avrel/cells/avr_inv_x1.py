@@ -2,7 +2,9 @@
 # avr_inv_x1.py  Inverter layout on the avrel template
 # ==============================================================================
 
-from avrel.draw import Canvas, devices, pair as stack, rings
+import gdsfactory as gf
+
+from avrel.draw import Canvas, pair as stack, rings
 from avrel.template import SITE
 
 WIDTH = 4 * SITE
@@ -10,7 +12,8 @@ WN    = 800
 WP    = 1430
 
 
-def build():
+@gf.cell
+def avr_inv_x1():
     canvas = Canvas("avr_inv_x1")
     pair = stack.pair(canvas, WN, WP)
     n, p = pair.nmos, pair.pmos
@@ -21,10 +24,8 @@ def build():
 
     # output from drain to drain, on the next track
     y_left, y_right = stack.strip(1200)
-    n_low, _ = devices.terminal(canvas, n, n.drain_x, n.bottom, n.top)
-    _, p_high = devices.terminal(canvas, p, p.drain_x, p.bottom, p.top)
-    canvas.pin("Metal1", "Y", y_left, n_low, y_right, p_high)
+    canvas.pin("Metal1", "Y", y_left, n.metal[0], y_right, p.metal[1])
 
     stack.sources(canvas, pair)
     rings.frame(canvas, WIDTH, [(a_left, a_right), (y_left, y_right)])
-    return canvas
+    return canvas.finish()

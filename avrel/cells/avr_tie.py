@@ -2,7 +2,9 @@
 # avr_tie.py  Tie cell layout: HI and LO from a gate-tied pair
 # ==============================================================================
 
-from avrel.draw import Canvas, devices, pair as stack, rings
+import gdsfactory as gf
+
+from avrel.draw import Canvas, pair as stack, rings
 from avrel.template import SITE
 
 WIDTH = 4 * SITE
@@ -10,7 +12,8 @@ WN    = 500
 WP    = 500
 
 
-def build():
+@gf.cell
+def avr_tie():
     canvas = Canvas("avr_tie")
 
     # PMOS drain on the left so that neither wire crosses the other
@@ -19,14 +22,12 @@ def build():
 
     # HI from the PMOS drain down to the NMOS gate
     hi_left, hi_right = stack.strip(720)
-    _, p_high = devices.terminal(canvas, p, p.drain_x, p.bottom, p.top)
-    canvas.pin("Metal1", "HI", hi_left, pair.low, hi_right, p_high)
+    canvas.pin("Metal1", "HI", hi_left, pair.low, hi_right, p.metal[1])
 
     # LO from the NMOS drain up to the PMOS gate
     lo_left, lo_right = stack.strip(1200)
-    n_low, _ = devices.terminal(canvas, n, n.drain_x, n.bottom, n.top)
-    canvas.pin("Metal1", "LO", lo_left, n_low, lo_right, pair.high)
+    canvas.pin("Metal1", "LO", lo_left, n.metal[0], lo_right, pair.high)
 
     stack.sources(canvas, pair)
     rings.frame(canvas, WIDTH, [(hi_left, hi_right), (lo_left, lo_right)])
-    return canvas
+    return canvas.finish()

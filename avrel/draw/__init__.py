@@ -1,19 +1,31 @@
 # ==============================================================================
-# __init__.py  Drawing canvas on klayout.db in nanometres
+# __init__.py  Drawing on gdsfactory components in nanometres
 # ==============================================================================
 
+import gdsfactory as gf
+import ihp
 import klayout.db as db
 
 from avrel.tech import LAYERS, METALS
 
+# Without an active PDK, gdsfactory reads the PDK environment variable as a
+# module name, and the build exports PDK=ihp-sg13g2 for ngspice.
+ihp.PDK.activate()
+
 
 class Canvas:
-    """One cell of a layout, drawn in integer nanometres on named kit layers."""
+    """A gdsfactory component's cell, drawn in integer nanometres on named kit layers.
 
-    def __init__(self, name, layout=None):
-        self.layout = layout or db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
+    The component lives in gdsfactory's layout, whose database unit is 1 nm, so
+    klayout.db boxes in nanometres go straight into its cell.
+    """
+
+    def __init__(self, name, component=None):
+        self.component = component if component is not None else gf.Component()
+        self.layout = self.component.kcl.layout
+        if self.layout.dbu != 0.001:
+            raise ValueError(f"{name}: gdsfactory's database unit is {self.layout.dbu} um, not 1 nm")
+        self.cell = self.component.kdb_cell
         self.name = name
 
     def index(self, layer):
@@ -35,7 +47,6 @@ class Canvas:
 
     def pin(self, metal, net, x1, y1, x2, y2):
         """Metal with its pin shape and a label at the centre."""
-        drawing, pin, text = METALS[metal]
         self.rect(metal, x1, y1, x2, y2)
         self.rect(f"{metal}.pin", x1, y1, x2, y2)
         self.label(metal, net, (x1 + x2) // 2, (y1 + y2) // 2)
@@ -53,8 +64,19 @@ class Canvas:
             shapes.clear()
             shapes.insert(merged)
 
-    def write(self, path):
+    def finish(self):
+        """The merged component, for a generator to return."""
         self.merge()
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-        return path
+        return self.component
+
+
+def view(component):
+    """A canvas over a finished component, to read its shapes."""
+    return Canvas(component.name, component)
+
+
+def write(component, path):
+    """The component's GDS, without gdsfactory's metadata, which the kit's tools do not read."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    component.write_gds(path, with_metadata=False)
+    return path

@@ -1,11 +1,14 @@
 # ==============================================================================
-# devices.py  One-finger MOS devices drawn on the kit's layers
+# devices.py  One-finger MOS devices from ihp-gdsfactory's PCells
 # ==============================================================================
 
 import dataclasses
 
+import ihp.cells
+import klayout.db as db
+
 from avrel.draw import contacts
-from avrel.tech import RULES as R
+from avrel.tech import LAYERS, RULES as R
 
 # Activ enclosure of a contact, contact, contact to gate
 SD = R["Cnt.c"] + R["Cnt.a"] + R["Cnt.f"]
@@ -17,16 +20,33 @@ KINDS = {
     "sg13_hv_pmos": {"p": True,  "hv": True},
 }
 
+PCELLS = {
+    "sg13_lv_nmos": ihp.cells.nmos,
+    "sg13_lv_pmos": ihp.cells.pmos,
+    "sg13_hv_nmos": ihp.cells.nmos_hv,
+    "sg13_hv_pmos": ihp.cells.pmos_hv,
+}
+
+# The sg13_hv_pmos PCell draws ThickGateOx 0.62 um around its Activ, which
+# reaches the island's VDDH ring. The ring's tap then lies in thick oxide and
+# needs NW.e1 (0.62 um) of NWell where the island gives NW.e (0.24 um), so this
+# device is drawn here.
+OWN = {"sg13_hv_pmos"}
+
+# the PCell's port markers, which would read as unlabelled pins
+PIN_DATATYPE = 2
+
 
 @dataclasses.dataclass
 class Mos:
-    """A drawn device: its Activ box and the x centres of its terminals."""
+    """A placed device: its Activ box, the x centres of its terminals and their Metal1."""
     kind: str
     left: int
     bottom: int
     width: int       # W, along y
     length: int      # L, along x
     flipped: bool    # drain on the left
+    metal: tuple | None = None  # y extent of the source and drain Metal1 that the PCell draws
 
     @property
     def right(self):
@@ -50,6 +70,36 @@ class Mos:
 
 
 def mos(canvas, kind, left, bottom, width, length, flipped=False):
+    """One finger with its Activ's lower left corner at (left, bottom)."""
+    if kind not in KINDS:
+        raise ValueError(f"{canvas.name}: no device kind {kind}")
+    if kind in OWN:
+        return own(canvas, kind, left, bottom, width, length, flipped)
+    return pcell(canvas, kind, left, bottom, width, length, flipped)
+
+
+def pcell(canvas, kind, left, bottom, width, length, flipped=False):
+    """The ihp-gdsfactory PCell, flattened into the canvas without its port markers."""
+    device = PCELLS[kind](width=width / 1000, length=length / 1000)
+    layout, cell = device.kcl.layout, device.kdb_cell
+    if layout is not canvas.layout:
+        raise ValueError(f"{canvas.name}: the {kind} PCell lies in another layout")
+
+    # The terminal positions of Mos assume the PCell's one-finger geometry.
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
+    if activ.count() != 1 or activ.bbox() != db.Box(0, 0, 2 * SD + length, width):
+        raise ValueError(f"{canvas.name}: the {kind} PCell of W {width} nm, L {length} nm has Activ {activ.bbox()}")
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).bbox()
+
+    shift = db.ICplxTrans(db.Trans(left, bottom))
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == PIN_DATATYPE:
+            continue
+        canvas.cell.shapes(index).insert(cell.begin_shapes_rec(index), shift)
+    return Mos(kind, left, bottom, width, length, flipped, (bottom + metal.bottom, bottom + metal.top))
+
+
+def own(canvas, kind, left, bottom, width, length, flipped=False):
     """Activ, gate, implant and oxide of one finger; contacts are drawn by the caller."""
     spec, device = KINDS[kind], Mos(kind, left, bottom, width, length, flipped)
     canvas.rect("Activ", device.left, device.bottom, device.right, device.top)
@@ -72,7 +122,9 @@ def mos(canvas, kind, left, bottom, width, length, flipped=False):
 
 
 def terminal(canvas, device, x, low, high):
-    """A contact column on a source or drain, with its Metal1 end caps."""
+    """A contact column on a source or drain of an own device, with its Metal1 end caps."""
+    if device.metal is not None:
+        raise ValueError(f"{canvas.name}: the {device.kind} PCell draws its own source and drain contacts")
     low, high = max(low, device.bottom + R["Cnt.c"]), min(high, device.top - R["Cnt.c"])
     centres = contacts.column(canvas, x, low, high)
     half = R["Cnt.a"] // 2

@@ -9,7 +9,8 @@ from avrel.draw import devices
 from avrel.tech import RULES as R
 
 LEFT      = T.RING + R["Act.b"]                 # device Activ from the cell's left side
-GATE_GAP  = R["Cnt.e"] + R["Cnt.a"] + R["Cnt.e"]
+GATE_GAP  = T.PBAND_GATE_GAP                    # ring Activ to device Activ, across the gate contact
+GATE_IN   = R["M1.b"] + R["M1.c1"] + R["Cnt.a"] // 2  # device Activ to the gate contact centre
 STRIP     = 300                                 # pin strip: site width less M1.b, holds Via1 and V1.c1
 HALF_CUT  = R["Cnt.a"] // 2
 
@@ -33,8 +34,8 @@ def pair(canvas, wn, wp, p_flipped=False, kind="lv"):
     nmos = devices.mos(canvas, f"sg13_{kind}_nmos", LEFT, n_top - wn, wn, R["Gat.a"])
     pmos = devices.mos(canvas, f"sg13_{kind}_pmos", LEFT, p_bottom, wp, R["Gat.a"], flipped=p_flipped)
 
-    n_gate_y = n_top + R["Cnt.e"] + HALF_CUT
-    p_gate_y = p_bottom - R["Cnt.e"] - HALF_CUT
+    n_gate_y = n_top + GATE_IN
+    p_gate_y = p_bottom - GATE_IN
     devices.gate_contact(canvas, nmos, nmos.source_x, n_gate_y)
     devices.gate_contact(canvas, pmos, pmos.source_x, p_gate_y)
     low, high = n_gate_y - HALF_CUT - R["M1.c1"], p_gate_y + HALF_CUT + R["M1.c1"]
@@ -42,12 +43,10 @@ def pair(canvas, wn, wp, p_flipped=False, kind="lv"):
 
 
 def sources(canvas, pair):
-    """Source columns to the rails, kept a Metal1 space clear of the crossing wires."""
+    """Source columns of both devices down to VSS and up to VDD."""
     n, p = pair.nmos, pair.pmos
-    _, n_top = devices.terminal(canvas, n, n.source_x, n.bottom, pair.low - R["M1.b"] - R["M1.c1"])
-    canvas.rect("Metal1", n.source_x - HALF_CUT, 0, n.source_x + HALF_CUT, n_top)
-    p_low, _ = devices.terminal(canvas, p, p.source_x, pair.high + R["M1.b"] + R["M1.c1"], p.top)
-    canvas.rect("Metal1", p.source_x - HALF_CUT, p_low, p.source_x + HALF_CUT, T.HEIGHT)
+    canvas.rect("Metal1", n.source_x - HALF_CUT, 0, n.source_x + HALF_CUT, n.metal[1])
+    canvas.rect("Metal1", p.source_x - HALF_CUT, p.metal[0], p.source_x + HALF_CUT, T.HEIGHT)
 
 
 def strip(x):

@@ -1,0 +1,84 @@
+# ==============================================================================
+# test_devices.py  Built cells hold ihp-gdsfactory's MOS PCells
+# ==============================================================================
+
+import klayout.db as db
+import pytest
+
+from avrel import template as T
+from avrel.build import generator
+from avrel.draw import Canvas, devices, view
+
+# cell, device kind, W and L in nm, as the cell's schematic gives them
+CASES = [
+    ("avr_inv_x1", "sg13_lv_nmos",  800, 130),
+    ("avr_inv_x1", "sg13_lv_pmos", 1430, 130),
+    ("avr_tie",    "sg13_lv_nmos",  500, 130),
+    ("avr_tie",    "sg13_lv_pmos",  500, 130),
+]
+
+KINDS_IN_NREGION = {"sg13_lv_nmos": True, "sg13_lv_pmos": False}
+
+
+def pcell_layer(device, layer):
+    return view(device).shapes(layer).merged()
+
+
+def placed(canvas, kind):
+    """The Activ box of the cell's one transistor of this kind, found under its gate."""
+    activ = canvas.shapes("Activ").merged()
+    in_nregion = KINDS_IN_NREGION[kind]
+    found = [polygon for polygon in activ.interacting(canvas.shapes("GatPoly")).each()
+             if (polygon.bbox().center().y < T.NWELL_Y) == in_nregion]
+    assert len(found) == 1, f"{canvas.name} has {len(found)} {kind} Activ shapes"
+    return found[0]
+
+
+def differences(canvas, kind, width, length):
+    """How the cell's device differs from the PCell at W and L in nm."""
+    device = devices.PCELLS[kind](width=width / 1000, length=length / 1000)
+    activ, poly = pcell_layer(device, "Activ"), pcell_layer(device, "GatPoly")
+    polygon = placed(canvas, kind)
+    shift = polygon.bbox().p1 - activ.bbox().p1
+    moved = {layer: pcell_layer(device, layer).moved(shift) for layer in ("Activ", "GatPoly", "Cont")}
+
+    found = []
+    if not polygon.is_box() or polygon.bbox() != moved["Activ"].bbox():
+        found.append(f"Activ {polygon.bbox()}, PCell {moved['Activ'].bbox()}")
+    if not (moved["GatPoly"] - canvas.shapes("GatPoly")).is_empty():
+        found.append(f"the PCell's GatPoly box {moved['GatPoly'].bbox()} is not wholly drawn")
+    gate, pcell_gate = canvas.shapes("GatPoly") & db.Region(polygon), (poly & activ).moved(shift)
+    if not (gate ^ pcell_gate).is_empty():
+        found.append(f"gate {gate.bbox()}, PCell {pcell_gate.bbox()}")
+    if not (moved["Cont"] - canvas.shapes("Cont")).is_empty():
+        found.append("a contact of the PCell is missing")
+    return found
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {name: view(generator(name)()) for name in {case[0] for case in CASES}}
+
+
+@pytest.mark.parametrize("cell, kind, width, length", CASES)
+def test_cell_holds_the_pcell(cells, cell, kind, width, length):
+    assert differences(cells[cell], kind, width, length) == []
+
+
+@pytest.mark.parametrize("width, length", [(805, 130), (795, 130), (800, 150)])
+def test_other_size_differs(cells, width, length):
+    assert differences(cells["avr_inv_x1"], "sg13_lv_nmos", width, length) != []
+
+
+def test_own_drawing_differs():
+    # the own drawing has the PCell's Activ and gate, but other contacts
+    canvas = Canvas("own_nmos")
+    drawn = devices.own(canvas, "sg13_lv_nmos", 0, 0, 800, 130)
+    for x in (drawn.source_x, drawn.drain_x):
+        devices.terminal(canvas, drawn, x, drawn.bottom, drawn.top)
+    assert differences(canvas, "sg13_lv_nmos", 800, 130) == ["a contact of the PCell is missing"]
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(ValueError, match="no device kind"):
+        devices.mos(Canvas("nokit"), "nokit_nmos", 0, 0, 800, 130)
