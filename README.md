@@ -39,7 +39,12 @@ The architecture names gdsfactory 9.51.x and ihp-gdsfactory 2.0.1. PyPI serves e
 Each cell generator in avrel/cells returns a gdsfactory Component, and avrel/build.py writes its GDS with gdsfactory, without gdsfactory's metadata. The parts come from three sources:
 
 - ihp-gdsfactory gives the MOS devices. Each is one finger of ihp.cells.nmos, pmos or nmos_hv, flattened into the cell without the PCell's port markers. avrel/draw calls ihp.PDK.activate() before any component is made, because gdsfactory otherwise reads the PDK variable (ihp-sg13g2 for ngspice) as a module name. The sg13g2_* functions of ihp.cells.stdcells, which the package loads on import, are never called.
-- klayout.db on the project's layer map (avrel/tech.py, the kit's layer names and GDS numbers) draws into the component's cell where ihp-gdsfactory does not serve. Its ptap1 and ntap1 refuse Activ below 0.78 um and its ntap1 draws nSD, which the kit's LVS does not take as an ntap1, so rings and taps are drawn at 0.30 um of Activ. Contacts lie on the template grid, and gate contacts, wires and pins are the cell's own. The sg13_hv_pmos of the 3.3 V island is drawn too, because the PCell's ThickGateOx puts the island's VDDH ring tap under rule NW.e1 (doc/template.rst, section 7).
+- klayout.db on the project's layer map (avrel/tech.py, the kit's layer names and GDS numbers) draws into the component's cell where ihp-gdsfactory falls short, each place for the reason given here.
+  - Rings and taps, with their contacts on the template grid: the package's ptap1 and ntap1 refuse Activ below 0.78 um, and its ntap1 draws nSD, which the kit's LVS does not take as an ntap1. The rings are 0.30 um of Activ.
+  - Gate contacts: the package's via_stack from GatPoly to Metal1 draws a square Metal1 pad with 0.07 um around the contact. Its Metal1 would need 0.02 um more of the band to keep M1.b to the PCell's source and drain Metal1, which the own contact keeps with M1.c1 end caps along the wire only.
+  - Via1 and Via2 of the VDDH stack in the island test layout: via_stack draws 0.26 um vias, and V1.a and Vn.a allow 0.19 um only.
+  - The sg13_hv_pmos of the 3.3 V island: the PCell's ThickGateOx puts the island's VDDH ring tap under rule NW.e1 (doc/template.rst, section 7).
+  - Rails, wires, pins and the P-band NWell are plain rectangles of the cell.
 - gdsfactory holds each cell as a component and writes the GDS.
 
 Importing gdsfactory and ihp-gdsfactory is slow, and it is paid once per process: `make gds` builds every cell in one process. `make setup` therefore installs the packages with their bytecode compiled into the venv, and the Makefile sets PYTHONDONTWRITEBYTECODE so that nothing else is written. On this machine (2026-12-19), `import gdsfactory, ihp` took 11 s to 13 s in four runs with the compiled bytecode and 31 s to 39 s in five runs without it. gdsfactory makes a scratch folder under TMPDIR, and matplotlib, which it imports, a font cache under MPLCONFIGDIR, so the Makefile points both under build/. tests/test_makefile.py checks that `make gds lef` writes nothing into an empty HOME or TMPDIR.
