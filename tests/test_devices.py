@@ -82,3 +82,14 @@ def test_own_drawing_differs():
 def test_unknown_kind_fails():
     with pytest.raises(ValueError, match="no device kind"):
         devices.mos(Canvas("nokit"), "nokit_nmos", 0, 0, 800, 130)
+
+
+# the narrowest NMOS that the PCell draws as one Activ box holds one contact
+@pytest.mark.parametrize("width, refused", [(295, True), (300, False)])
+def test_nmos_narrower_than_one_contact_is_refused(width, refused):
+    canvas = Canvas("narrow_nmos")
+    if refused:
+        with pytest.raises(ValueError, match="has Activ"):
+            devices.mos(canvas, "sg13_lv_nmos", 0, 0, width, 130)
+    else:
+        assert devices.mos(canvas, "sg13_lv_nmos", 0, 0, width, 130).metal == (0, width)

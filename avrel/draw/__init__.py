@@ -6,7 +6,7 @@ import gdsfactory as gf
 import ihp
 import klayout.db as db
 
-from avrel.tech import LAYERS, METALS
+from avrel.tech import LAYERS
 
 # Without an active PDK, gdsfactory reads the PDK environment variable as a
 # module name, and the build exports PDK=ihp-sg13g2 for ngspice.
