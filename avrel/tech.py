@@ -55,11 +55,13 @@ RULES = {
     "TGO.a":   270,   # ThickGateOx extension over Activ
     "TGO.b":   270,   # ThickGateOx space to thin Activ
     "TGO.c":   340,   # ThickGateOx extension over a gate
+    "TGO.e":   860,   # ThickGateOx space
     "TGO.f":   860,   # ThickGateOx width
     "Gat.a":   130,   # GatPoly width, 1.2 V gate length
     "Gat.a3":  450,   # 3.3 V NMOS gate length
     "Gat.a4":  400,   # 3.3 V PMOS gate length
     "Gat.b":   180,   # GatPoly space
+    "Gat.b1":  250,   # GatPoly space over Activ between 3.3 V gates
     "Gat.c":   180,   # GatPoly end cap over Activ
     "Gat.d":    70,   # GatPoly space to Activ
     "pSD.c":   180,   # pSD enclosure of P+ Activ in NWell

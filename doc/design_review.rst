@@ -9,7 +9,8 @@ Design review table
 
 This table holds every finding of the Design review of the plan, section 1,
 with the fix made for it and the test or run that covers it. The library now
-contains the row template and three cells (avr_inv_x1, avr_tie and avr_fill).
+contains the row template and four cells (avr_inv_x1, avr_tie, avr_fill and
+the up-converter avr_lsup_x1).
 Where a finding concerns a part that is not built yet, the table names the
 issue step that will cover it and the key in ``signoff/pending`` that holds it
 open until then. Severity is given as the design review marks it.
@@ -65,17 +66,17 @@ Table 1 lists the thirteen findings.
      - moderate
      - ``ISLAND_BOTTOM`` in ``avrel/template.py`` keeps the island 0.90 um
        above the VSS edge.
-     - Abutment run with avr_lsup_x1 and avr_lsup_x2 in every pair and flip,
-       step 4 of the issue "The PSLC up-converter avr_lsup_x1"
-       (``plan:avr_lsup_x1``, ``plan:avr_lsup_x2``).
+     - signoff abutment with avr_lsup_x1 beside itself and the step-1 cells
+       in every pair and flip, which passes. avr_lsup_x2 joins the run when
+       it is built (``plan:avr_lsup_x2``).
    * - 5
      - An island 0.31 um from the cell side comes within 0.16 um of a ring's
        P+ tap, below NW.f (0.24 um) and NW.f1 (0.62 um, tap in ThickGateOx).
      - moderate
      - ``ISLAND_SIDE`` and ``ISLAND_SIDE_TGO`` in ``avrel/template.py`` hold
        the island sides at those two distances.
-     - Abutment run with avr_lsup_x1 beside itself and beside avr_inv_x1, in
-       the same step and under the same keys as finding 4.
+     - signoff abutment with avr_lsup_x1 beside itself and beside
+       avr_inv_x1, avr_tie and avr_fill, which passes.
    * - 6
      - Sizing only at VDD 1.08 V with VDDH 3.0 V misses the hard case. At
        VDDH 3.3 V, ss and 125 C, a PSLC with an NMOS to PMOS ratio of 1.25
@@ -85,10 +86,10 @@ Table 1 lists the thirteen findings.
      - Both converters are sized at each corner's VDD with VDDH from 3.0 V to
        3.6 V, at -40 C and 125 C, with a stated ratio margin. The study runs
        sf.
-     - Locked rows lsup_x1_converts, lsup_x2_converts and
-       lsup_dcvs_x1_converts on extracted netlists, steps 2, 3 and 5 of the
-       PSLC issue (``avrel:spec:lsup_x1_converts`` and the keys of the other
-       two rows).
+     - Locked row lsup_x1_converts on the extracted avr_lsup_x1, which
+       passes at both corners, and the sizing study of doc/lsup.rst. The rows
+       lsup_x2_converts and lsup_dcvs_x1_converts wait for their cells
+       (``avrel:spec:lsup_x2_converts``, ``avrel:spec:lsup_dcvs_x1_converts``).
    * - 7
      - With VDDH up and VDD at 0, both inputs are low and a symmetric PSLC
        leaves QB floating at 1.76 V, drawing 82 uA from VDDH at tt.
@@ -96,8 +97,8 @@ Table 1 lists the thirteen findings.
      - The latch is biased so that the QB side wins with both inputs low. The
        datasheet states the supply order.
      - Locked rows powerup_x_share and powerup_iddh with 30 mismatch samples
-       at both corners, in the same PSLC issue steps
-       (``avrel:spec:powerup_x_share``, ``avrel:spec:powerup_iddh``).
+       on the extracted avr_lsup_x1, which pass. The other two converters
+       join benches/powerup.sp when they are built.
    * - 8
      - HR.2 allowed 1.0 um between ring contacts, but a contact removed from
        the 0.34 um grid leaves only 0.68 um. A clean cell with crossing pins
@@ -196,7 +197,7 @@ ring, which carry no contacts (doc/template.rst, section 3).
 ===============================
 
 The issue "Cases from a second review of the plan" adds four cases. Each
-concerns a part that is not built yet, so nothing was simulated for them in the
+concerned a part that was not built, so nothing was simulated for them in the
 first issue. The rules are recorded here and in ``signoff/pending``. Table 3
 lists the cases with the rule that each sets.
 
@@ -228,7 +229,8 @@ lists the cases with the rule that each sets.
      - A bench case removes VDD with A = 1 and VDDH held, under the same
        limits on X and on the VDDH current. The bias must restore QB from
        this state and not rely on a sizing imbalance alone.
-     - not built yet
+     - avr_lsup_x1 is built with a VDD-loss clear (doc/lsup.rst). The gated
+       bench is not written yet.
      - ``case:lsup_vdd_loss``
    * - 3
      - No row covers sf (slow NMOS, fast PMOS), the converters' worst
@@ -236,7 +238,7 @@ lists the cases with the rule that each sets.
      - A gated bench of the project requires every converter to convert at
        sf, VDD 1.08 V, VDDH 3.0 V and 3.6 V, -40 C and 125 C, with the load
        and time limits of the locked lsup rows.
-     - not built yet
+     - avr_lsup_x1 is built. The gated bench is not written yet.
      - ``case:lsup_sf_converts``
    * - 4
      - The pin access count takes a point whose Via1 fits the pin's Metal1,

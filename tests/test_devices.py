@@ -93,3 +93,26 @@ def test_nmos_narrower_than_one_contact_is_refused(width, refused):
             devices.mos(canvas, "sg13_lv_nmos", 0, 0, width, 130)
     else:
         assert devices.mos(canvas, "sg13_lv_nmos", 0, 0, width, 130).metal == (0, width)
+
+
+def test_chain_spaces_3v3_gates_by_gat_b1():
+    canvas = Canvas("chain")
+    first, second = devices.chain(canvas, "sg13_hv_pmos", 0, 0, 300, [400, 1000], [False])
+    gap = (second.left + devices.SD) - (first.left + devices.SD + first.length)
+    assert gap == devices.R["Gat.b1"]
+    assert canvas.shapes("Activ").merged().count() == 1
+
+
+def test_chain_shares_a_contacted_column():
+    canvas = Canvas("chain")
+    first, second = devices.chain(canvas, "sg13_hv_pmos", 0, 0, 300, [400, 1000], [True])
+    assert first.drain_x == second.source_x
+
+
+@pytest.mark.parametrize("kind, lengths, contacted, message", [
+    ("sg13_hv_nmos", [450, 450], [True], "drawn from its PCell"),
+    ("sg13_hv_pmos", [400, 400], [], "need 1 inner"),
+])
+def test_chain_refuses_bad_input(kind, lengths, contacted, message):
+    with pytest.raises(ValueError, match=message):
+        devices.chain(Canvas("chain"), kind, 0, 0, 300, lengths, contacted)

@@ -246,9 +246,13 @@ def measured(drawn):
         nwell = canvas.shapes("NWell").bbox()
         sides += [-nwell.left, nwell.right - width]
 
-        # pSD around the VSS ring and around each PMOS
+        # pSD around the VSS ring and around each 1.2 V PMOS; the 3.3 V
+        # PMOS of an island take the 3.3 V rules
+        islands = canvas.shapes("NWell") & db.Region(db.Box(-T.HEIGHT, 0, width + T.HEIGHT, T.NWELL_Y))
         for polygon in canvas.shapes("pSD").each():
             outer = polygon.bbox()
+            if (db.Region(polygon) - islands).is_empty():
+                continue
             margins = enclosures(outer, (activ & db.Region(polygon)).bbox())
             if outer.top < T.NWELL_Y:
                 ring += margins

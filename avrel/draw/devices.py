@@ -121,6 +121,42 @@ def own(canvas, kind, left, bottom, width, length, flipped=False):
     return device
 
 
+def chain(canvas, kind, left, bottom, width, lengths, contacted):
+    """Own devices in series on one Activ; returns them left to right, each with its source on the left.
+
+    contacted tells for each inner diffusion whether it carries contacts: a
+    contacted one is wide enough for a column Cnt.f from both gates, an
+    uncontacted one (a series node) only Gat.b, or Gat.b1 between 3.3 V gates.
+    """
+    if kind not in OWN:
+        raise ValueError(f"{canvas.name}: {kind} is drawn from its PCell, which draws one device")
+    if len(contacted) != len(lengths) - 1:
+        raise ValueError(f"{canvas.name}: {len(lengths)} gates need {len(lengths) - 1} inner diffusions")
+    spec = KINDS[kind]
+    shared, series = 2 * R["Cnt.f"] + R["Cnt.a"], R["Gat.b1"] if spec["hv"] else R["Gat.b"]
+
+    # gate positions along the Activ
+    gates, x = [], left + SD
+    for index, length in enumerate(lengths):
+        gates.append((x, length))
+        if index < len(contacted):
+            x += length + (shared if contacted[index] else series)
+    right = gates[-1][0] + gates[-1][1] + SD
+    canvas.rect("Activ", left, bottom, right, bottom + width)
+    for gate_left, length in gates:
+        canvas.rect("GatPoly", gate_left, bottom - R["Gat.c"], gate_left + length, bottom + width + R["Gat.c"])
+    if spec["p"]:
+        over = R["pSD.i1"] if spec["hv"] else R["pSD.i"]
+        side = max(R["pSD.c"], over - SD)
+        canvas.rect("pSD", left - side, bottom - over, right + side, bottom + width + over)
+    if spec["hv"]:
+        canvas.rect("ThickGateOx", left - R["TGO.a"], bottom - R["TGO.c"], right + R["TGO.a"], bottom + width + R["TGO.c"])
+
+    # Each device is given an SD-wide box on both sides of its gate, so that
+    # its source_x and drain_x fall on the columns of a shared diffusion.
+    return [Mos(kind, gate_left - SD, bottom, width, length, False) for gate_left, length in gates]
+
+
 def terminal(canvas, device, x, low, high):
     """A contact column on a source or drain of an own device, with its Metal1 end caps."""
     if device.metal is not None:

@@ -1,0 +1,518 @@
+# ==============================================================================
+# lsup_study.py  Order, sizing and power-up runs of avr_lsup_x1
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT    = pathlib.Path(__file__).resolve().parents[1]
+CELL    = ROOT / "cells" / "avr_lsup_x1.cdl"
+SIZING  = ROOT / "benches" / "lsup_sizing.sp"
+POWER   = ROOT / "benches" / "powerup_study.sp"
+BUILD   = ROOT / "build" / "lsup_study"
+MODELS  = "ihp-sg13g2/libs.tech/ngspice/models"
+WORKERS = 6
+MINUTES = 10
+
+# ------------------------------------------------------------------------------
+# Corners and limits
+# ------------------------------------------------------------------------------
+
+# VDD of each process: the specification's 1.20 V at tt, its 1.08 V elsewhere
+VDD        = {"tt": 1.20, "ss": 1.08, "sf": 1.08, "ff": 1.08, "fs": 1.08}
+PROCESSES  = ("tt", "ss", "sf", "ff", "fs")
+TEMPS      = (-40, 125)
+VDDH       = (3.0, 3.3, 3.6)
+
+ORDER_PROCESSES = ("ss", "sf")
+ORDER_VDDH      = (3.0, 3.6)
+POWER_VDDH      = (3.0, 3.6)
+POWER_TYPICAL   = ("tt", 25, 3.3)
+
+# MN1 and MN2 width of the schematic, and the widths tried, in um. Widths
+# below 0.30 um are simulated although the template draws no NMOS that narrow.
+CHOSEN_WIDTH = 1.50
+COARSE       = [round(0.15 + 0.05 * k, 2) for k in range(28)]
+FINE_STEPS   = 4
+FINE_STEP    = 0.01
+
+# X within this share of each rail 20 ns after each edge of A
+SHARE = 0.1
+
+SIZING_KEYS = ("w_um", "x_rise", "x_fall", "x_again", "tphl_ns", "tplh_ns")
+POWER_KEYS  = ("up_x", "up_q", "up_qb", "up_clr", "up_na", "fast_x", "fast_qb", "fast_na",
+               "up0_x", "up0_na", "up1_x", "up1_na", "up1_vlim", "first0_x", "first1_x",
+               "loss_x0", "loss_x", "loss_na", "cleared", "clear_ns", "vdd_x")
+
+# measures that may fail, each of which then prints its sentinel -1
+MAY_FAIL = {"tphl", "tplh", "t_x", "vdd_x"}
+
+END = "end of run"
+
+
+class StudyError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+DEVICE = re.compile(r"M(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\S+)*)\s*$", re.I)
+
+# the latch PMOS and the input PMOS of each series pair
+PAIRS = (("MP3", "MP1"), ("MP4", "MP2"))
+
+
+def netlist(cdl, order="chosen", clear=True):
+    """The CDL subcircuit with X calls for the kit's models, and MN1 and MN2 at width {wn} um.
+
+    order "swapped" puts the input PMOS at VDDH and the latch PMOS at Q and QB,
+    and clear=False ties the gate of MNC to VSS.
+    """
+    if order not in ("chosen", "swapped"):
+        raise StudyError(f"order is chosen or swapped, not {order!r}")
+    lines, devices = [], {}
+    for row, line in enumerate(cdl.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*") or re.match(r"\.(subckt|ends)\b", stripped, re.I):
+            lines.append(stripped)
+            continue
+        match = DEVICE.fullmatch(stripped)
+        if not match:
+            raise StudyError(f"line {row} of the schematic is not a MOS device: {stripped}")
+        name = "M" + match[1].upper()
+        devices[name] = len(lines)
+        lines.append(list(match.groups()[1:6]) + [match[7].split()])
+
+    for name in ("MN1", "MN2", "MNC") + sum(PAIRS, ()):
+        if name not in devices:
+            raise StudyError(f"the schematic has no {name}")
+
+    for name in ("MN1", "MN2"):
+        parameters = lines[devices[name]][5]
+        if not any(p.lower().startswith("w=") for p in parameters):
+            raise StudyError(f"{name} has no width")
+        lines[devices[name]][5] = ["w={wn*1e-6}" if p.lower().startswith("w=") else p for p in parameters]
+
+    if order == "swapped":
+        for latch, data in PAIRS:
+            one, two = lines[devices[latch]], lines[devices[data]]
+            one[0], one[2], two[0], two[2] = two[0], two[2], one[0], one[2]
+
+    if not clear:
+        lines[devices["MNC"]][1] = "VSS"
+
+    names = {index: name for name, index in devices.items()}
+    text = []
+    for index, line in enumerate(lines):
+        if isinstance(line, str):
+            text.append(line)
+        else:
+            text.append(" ".join(["X" + names[index], *line[:5], *line[5]]))
+    return "\n".join(text) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    process: str
+    temp:    float
+    vddh:    float
+    order:   str  = "chosen"
+    clear:   bool = True
+
+    @property
+    def vdd(self):
+        return VDD[self.process]
+
+    @property
+    def name(self):
+        parts = [self.process, f"{self.temp:g}C", f"vddh{self.vddh:.1f}", self.order]
+        return "_".join(parts + ([] if self.clear else ["noclear"]))
+
+    def __str__(self):
+        text = f"{self.process}, VDD {self.vdd:.2f} V, VDDH {self.vddh:.1f} V, {self.temp:g} C, {self.order} order"
+        return text + ("" if self.clear else ", MNC gate at VSS")
+
+
+def models(process):
+    """The model lines as signoff writes them for the kit at this process."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StudyError("PDK_ROOT must name the kit folder")
+    folder = f"{root}/{MODELS}"
+    diode = process if process in ("ss", "ff") else "tt"
+    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"),
+                ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}")]
+    return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections] + \
+           [f".include {folder}/sg13g2_bondpad.lib"]
+
+
+def body(bench):
+    """The bench without its title line and .end."""
+    lines = pathlib.Path(bench).read_text().splitlines()[1:]
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise StudyError(f"{bench} does not end with .end")
+    return "\n".join(lines[:-1])
+
+
+def deck(bench, point, widths=None, params=None):
+    """One run deck: title, models, the point's parameters, the cell, widths and the bench."""
+    lines = [f"* {pathlib.Path(bench).stem} at {point}", *models(point.process), ".option seed=1",
+             f".temp {point.temp:g}", f".param vdd={point.vdd:g}", f".param vddh={point.vddh:g}",
+             f".param wn={CHOSEN_WIDTH:g}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines.append(".include cell.spice")
+    if widths:
+        lines += [".control", "set widths = ( " + " ".join(f"{w:.2f}" for w in widths) + " )", ".endc"]
+    return "\n".join(lines + [body(bench), ".end"]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|no such command|is not a valid .* line, ignored|undefined parameter|"
+                   r"unable to open|cannot open|could not find|unknown (subckt|model)|"
+                   r"too (few|many) parameters for subcircuit", re.I)
+FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!)", re.I)
+
+
+def errors(text):
+    """The lines of a log that make its results worthless; failed measures of MAY_FAIL aside."""
+    found = []
+    for line in text.splitlines():
+        failed = FAILED.match(line)
+        if failed and (failed[1] or failed[2]).lower() in MAY_FAIL:
+            continue
+        if failed or ERROR.search(line):
+            found.append(line.strip()[:200])
+    return found
+
+
+def points(text, keys):
+    """The point lines of a log as dicts of floats; StudyError on an error, a missing or garbled value or a cut log."""
+    found = errors(text)
+    if found:
+        raise StudyError("ngspice reported: " + "; ".join(found[:3]))
+    lines = text.splitlines()
+    if END not in (line.strip() for line in lines):
+        raise StudyError(f"the log does not reach '{END}'")
+    result = []
+    for line in lines:
+        if not line.startswith("point "):
+            continue
+        pairs = re.findall(r"(\w+) = (\S+)", line)
+        if " ".join(f"{name} = {value}" for name, value in pairs) != line[len("point "):].strip():
+            raise StudyError(f"garbled point line: {line.strip()}")
+        values = {}
+        for name, value in pairs:
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise StudyError(f"{name} = {value} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise StudyError(f"{name} = {value} is not a finite number")
+        result.append(values)
+    if not result:
+        raise StudyError("the log holds no point line")
+    merged = {name for values in result for name in values}
+    missing = [name for name in keys if name not in merged]
+    if missing:
+        raise StudyError(f"the log gives no {', '.join(missing)}")
+    return result
+
+
+def parsed(point, text, keys):
+    """points() with the point named in its error."""
+    try:
+        return points(text, keys)
+    except StudyError as error:
+        raise StudyError(f"{point}: {error}") from None
+
+
+def run(folder, text, cell):
+    """Runs one deck with ngspice in its own folder and returns its output."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(cell)
+    (folder / "run.sp").write_text(text)
+
+    # An empty folder as SPICE_USERINIT_DIR keeps any other .spiceinit out.
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=MINUTES * 60)
+    except FileNotFoundError:
+        raise StudyError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"ngspice did not finish {folder}/run.sp within {MINUTES} minutes") from None
+    output = done.stdout + "\n" + done.stderr
+    (folder / "run.log").write_text(output)
+    if done.returncode != 0:
+        raise StudyError(f"ngspice exit code {done.returncode} on {folder}/run.sp")
+    return output
+
+
+def run_all(jobs, workers=WORKERS):
+    """Runs {key: (folder, deck, cell)} in a pool and returns {key: output}."""
+    count = max(1, min(workers, WORKERS, len(jobs), len(os.sched_getaffinity(0))))
+    with concurrent.futures.ThreadPoolExecutor(count) as pool:
+        futures = {key: pool.submit(run, *job) for key, job in jobs.items()}
+    outputs, failed = {}, []
+    for key, future in futures.items():
+        try:
+            outputs[key] = future.result()
+        except StudyError as error:
+            failed.append(f"{key}: {error}")
+    if failed:
+        raise StudyError("\n".join(failed))
+    return outputs
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def converts(values, vddh):
+    """X within SHARE of each rail 20 ns after each edge of A."""
+    high, low = (1 - SHARE) * vddh, SHARE * vddh
+    return values["x_rise"] >= high and values["x_fall"] <= low and values["x_again"] >= high
+
+
+def delay(value):
+    """A delay in ns, or None where the bench printed its sentinel for no crossing."""
+    return None if value < 0 else value
+
+
+@dataclasses.dataclass(frozen=True)
+class Smallest:
+    width:  float   # None where the widest width tried does not convert
+    bottom: bool    # the narrowest width tried converts, so width is an upper bound
+    stray:  tuple   # narrower widths that convert again below a failing one
+
+
+def smallest(results):
+    """The smallest width from which every wider width tried converts, from {width: converts}."""
+    widths = sorted(results)
+    if not widths:
+        raise StudyError("no width was run")
+    found = None
+    for width in reversed(widths):
+        if not results[width]:
+            break
+        found = width
+    stray = tuple(w for w in widths if results[w] and (found is None or w < found))
+    return Smallest(found, found == widths[0], stray)
+
+
+def margin(found):
+    """Chosen width over the smallest converting width, a lower bound where found.bottom; None where none converts."""
+    return None if found.width is None else CHOSEN_WIDTH / found.width
+
+
+def least(rows, key):
+    """The row with the least value of key. A row without a value (no width converts) is the least."""
+    if not rows:
+        raise StudyError(f"no row to take the least {key} from")
+    return min(rows, key=lambda row: (row[key] is not None, row[key] or 0))
+
+
+# ------------------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------------------
+
+def sweep(points_, cell, folder, workers=WORKERS, widths=None, params=None):
+    """Conversion against width at each point, with a fine pass below each coarse result.
+
+    cell gives the subcircuit text of a point. Returns {point: row} with the
+    smallest converting width, the margin and the delays at the chosen width.
+    Given widths, only those are run.
+    """
+    coarse = widths or COARSE
+    results = {point: {} for point in points_}
+    delays = {}
+
+    def jobs(plan, tag):
+        return {point: (pathlib.Path(folder) / tag / point.name, deck(SIZING, point, tried, params), cell(point))
+                for point, tried in plan.items()}
+
+    def collect(outputs):
+        for point, text in outputs.items():
+            for values in parsed(point, text, SIZING_KEYS):
+                width = round(values["w_um"], 3)
+                results[point][width] = converts(values, point.vddh)
+                if math.isclose(width, CHOSEN_WIDTH):
+                    delays[point] = (delay(values["tphl_ns"]), delay(values["tplh_ns"]))
+
+    collect(run_all(jobs({point: coarse for point in points_}, "coarse"), workers))
+
+    fine = {}
+    for point in points_:
+        found = smallest(results[point])
+        if found.width is not None and not found.bottom and widths is None:
+            fine[point] = [round(found.width - FINE_STEP * k, 2) for k in range(FINE_STEPS, 0, -1)]
+    if fine:
+        collect(run_all(jobs(fine, "fine"), workers))
+
+    rows = {}
+    for point in points_:
+        found = smallest(results[point])
+        tphl, tplh = delays.get(point, (None, None))
+        rows[point] = {"point": point, "smallest": found, "width": found.width, "margin": margin(found),
+                       "tphl": tphl, "tplh": tplh, "results": results[point]}
+    return rows
+
+
+def power(points_, cell, folder, workers=WORKERS):
+    """Power-up, supply order and loss of VDD at each point: {point: values}."""
+    jobs = {point: (pathlib.Path(folder) / "power" / point.name, deck(POWER, point), cell(point)) for point in points_}
+    found = {}
+    for point, text in run_all(jobs, workers).items():
+        values = {}
+        for line in parsed(point, text, POWER_KEYS):
+            values.update(line)
+        if values["cleared"] not in (0, 1):
+            raise StudyError(f"cleared = {values['cleared']} at {point}")
+        if not values["cleared"]:
+            values["clear_ns"] = values["vdd_x"] = None
+        found[point] = values
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def number(value, form):
+    return "-" if value is None else format(value, form)
+
+
+def width_text(found):
+    if found.width is None:
+        return "none"
+    return ("<=" if found.bottom else "") + f"{found.width:.2f}"
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    lines = ["  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)) for row in [header, *rows]]
+    return "\n".join([lines[0], "  ".join("-" * width for width in widths), *lines[1:]])
+
+
+def sizing_table(rows):
+    header = ("process", "VDD", "VDDH", "temp", "smallest um", "margin", "tphl ns", "tplh ns", "stray")
+    lines = []
+    for row in rows:
+        point, found = row["point"], row["smallest"]
+        bound = ">=" if found.bottom else ""
+        lines.append((point.process, f"{point.vdd:.2f}", f"{point.vddh:.1f}", f"{point.temp:g}", width_text(found),
+                      bound + number(row["margin"], ".2f"), number(row["tphl"], ".2f"), number(row["tplh"], ".2f"),
+                      " ".join(f"{w:.2f}" for w in found.stray) or "-"))
+    return table(header, lines)
+
+
+def order_table(rows):
+    header = ("process", "VDDH", "temp", "chosen um", "swapped um", "chosen tphl", "swapped tphl",
+              "chosen tplh", "swapped tplh")
+    lines = []
+    keys = sorted({(p.process, p.vddh, p.temp) for p in rows}, key=lambda k: (PROCESSES.index(k[0]), k[1], k[2]))
+    for process, vddh, temp in keys:
+        chosen = rows[Point(process, temp, vddh, "chosen")]
+        swapped = rows[Point(process, temp, vddh, "swapped")]
+        lines.append((process, f"{vddh:.1f}", f"{temp:g}", width_text(chosen["smallest"]),
+                      width_text(swapped["smallest"]), number(chosen["tphl"], ".2f"), number(swapped["tphl"], ".2f"),
+                      number(chosen["tplh"], ".2f"), number(swapped["tplh"], ".2f")))
+    return table(header, lines)
+
+
+def power_tables(found):
+    up, order, loss = [], [], []
+    for point, v in found.items():
+        where = (point.process, f"{point.vddh:.1f}", f"{point.temp:g}", "yes" if point.clear else "no")
+        share = lambda name: f"{v[name] / point.vddh:.3f}"
+        up.append(where + (share("up_x"), share("up_qb"), share("up_q"), f"{v['up_clr']:.2f}",
+                           f"{v['up_na']:.3f}", share("fast_x"), share("fast_qb"), f"{v['fast_na']:.3f}"))
+        order.append(where + (share("up0_x"), share("up1_x"), share("first0_x"), share("first1_x"),
+                              f"{v['up0_na']:.2f}", f"{v['up1_na']:.2f}", f"{v['up1_vlim']:.2f}"))
+        loss.append(where + (share("loss_x0"), number(v["clear_ns"], ".1f"), number(v["vdd_x"], ".2f"),
+                             share("loss_x"), f"{v['loss_na']:.3f}"))
+    where = ("process", "VDDH", "temp", "clear")
+    return "\n\n".join([
+        table(where + ("X/VDDH", "QB/VDDH", "Q/VDDH", "CLR V", "IDDH nA", "fast X", "fast QB", "fast nA"), up),
+        table(where + ("H,0", "H,1", "D,0", "D,1", "nA A=0", "nA A=1", "VLIM A=1"), order),
+        table(where + ("X before", "clear ns", "VDD at clear", "X after", "IDDH nA"), loss)])
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Order, sizing and power-up runs of avr_lsup_x1")
+    parser.add_argument("studies", nargs="*", help="order, sizing or power; all three when none is given")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--folder", type=pathlib.Path, default=BUILD)
+    args = parser.parse_args(argv)
+    studies = args.studies or ["order", "sizing", "power"]
+    for study in studies:
+        if study not in ("order", "sizing", "power"):
+            parser.error(f"no study {study!r}; choose order, sizing or power")
+    cdl = CELL.read_text()
+    cell = lambda point: netlist(cdl, point.order, point.clear)
+
+    plan = set()
+    if "sizing" in studies:
+        plan |= {Point(p, t, v) for p in PROCESSES for t in TEMPS for v in VDDH}
+    if "order" in studies:
+        plan |= {Point(p, t, v, o) for p in ORDER_PROCESSES for t in TEMPS for v in ORDER_VDDH
+                 for o in ("chosen", "swapped")}
+    key = lambda point: (point.order, PROCESSES.index(point.process), point.vddh, point.temp)
+    rows = sweep(sorted(plan, key=key), cell, args.folder, args.workers) if plan else {}
+
+    if "order" in studies:
+        print("Order: smallest converting MN1 = MN2 width and delays at 1.50 um (ns)")
+        print(order_table({p: r for p, r in rows.items() if p.process in ORDER_PROCESSES and p.vddh in ORDER_VDDH}))
+        print()
+
+    if "sizing" in studies:
+        chosen = [row for point, row in rows.items() if point.order == "chosen"]
+        chosen.sort(key=lambda row: key(row["point"]))
+        print("Sizing: smallest converting MN1 = MN2 width, margin = 1.50 um over it, delays at 1.50 um")
+        print(sizing_table(chosen))
+        for process in PROCESSES:
+            worst = least([row for row in chosen if row["point"].process == process], "margin")
+            bound = ">=" if worst["smallest"].bottom else ""
+            print(f"least margin at {process}: {bound}{number(worst['margin'], '.2f')} at {worst['point']}")
+        print()
+
+    if "power" in studies:
+        plan = [Point(*POWER_TYPICAL, "chosen", c) for c in (True, False)]
+        plan += [Point(p, t, v, "chosen", c) for c in (True, False) for p in PROCESSES for v in POWER_VDDH
+                 for t in TEMPS]
+        plan.sort(key=lambda point: (not point.clear, PROCESSES.index(point.process), point.vddh, point.temp))
+        print("Power-up (H = VDDH first, D = VDD first, 0 and 1 the state of A; X as a share of VDDH)")
+        print(power_tables(power(plan, cell, args.folder, args.workers)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except StudyError as error:
+        print(f"lsup_study: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1551 @@
+..
+   ==============================================================================
+   lsup.rst  Design and simulation study of avr_lsup_x1
+   ==============================================================================
+
+========================
+avr_lsup_x1 up-converter
+========================
+
+avr_lsup_x1 converts the input A, which swings between VSS and VDD (1.2 V),
+into the output X, which swings between VSS and VDDH (3.3 V), with X = A. It
+is the power-saving level converter (PSLC) of "A Power-Saving CMOS Level
+Converter for Dual Supply Voltages", section 3, with an added clear that pulls
+X low when VDD is lost and when VDDH comes up before VDD. The figures of this
+document come from ngspice runs of the schematic netlist
+(cells/avr_lsup_x1.cdl) with the kit's models, and none is taken from an
+extracted layout. Section 6 lists the runs.
+
+
+1. Topology
+===========
+
+Section 3 of the paper describes the PSLC in its text, and the copy used here
+holds no figure. A pair of PMOS devices, MP3 and MP4, forms a cross-latch with
+the gate of MP3 at QB and the gate of MP4 at Q. The input reaches the core
+through an inverter, so the core sees IN and its complement INb. NMOS MN1
+(gate INb) pulls Q down and NMOS MN2 (gate IN) pulls QB down. With IN = 0,
+MN1 discharges Q, MP4 turns on and QB charges through MP2 and MP4. MP2 (gate
+IN) is therefore in series with MP4 between VDDH and QB, and MP1 (gate INb) is
+in series with MP3 between VDDH and Q. An output inverter restores the swing
+and drives the load. The text does not say which device of each series pair
+sits at VDDH, and section 2 settles this by simulation. In the text's second
+case (IN = 1), MP1 and MN2 are named both as turned on and as turned off,
+where MP2 and MN1 are the devices that turn off.
+
+avr_lsup_x1 holds this core with IN = A and INb = INB, and its output
+inverter drives X = !QB, so X = A. It adds a clear for the loss of VDD.
+Table 1 lists the devices of the schematic. Widths and lengths are in um.
+
+.. list-table:: Table 1. Devices of avr_lsup_x1
+   :header-rows: 1
+   :widths: 10 18 12 12 12 12 12
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Drain
+     - Gate
+     - Source
+     - Bulk
+   * - MNI
+     - sg13_lv_nmos
+     - 0.5/0.13
+     - INB
+     - A
+     - VSS
+     - VSS
+   * - MPI
+     - sg13_lv_pmos
+     - 1.0/0.13
+     - INB
+     - A
+     - VDD
+     - VDD
+   * - MP3
+     - sg13_hv_pmos
+     - 0.3/1.0
+     - N1
+     - QB
+     - VDDH
+     - VDDH
+   * - MP1
+     - sg13_hv_pmos
+     - 0.3/0.4
+     - Q
+     - INB
+     - N1
+     - VDDH
+   * - MN1
+     - sg13_hv_nmos
+     - 1.5/0.45
+     - Q
+     - INB
+     - VSS
+     - VSS
+   * - MP4
+     - sg13_hv_pmos
+     - 0.3/1.0
+     - N2
+     - Q
+     - VDDH
+     - VDDH
+   * - MP2
+     - sg13_hv_pmos
+     - 0.3/0.4
+     - QB
+     - A
+     - N2
+     - VDDH
+   * - MN2
+     - sg13_hv_nmos
+     - 1.5/0.45
+     - QB
+     - A
+     - VSS
+     - VSS
+   * - MD1
+     - sg13_hv_nmos
+     - 1.0/0.45
+     - VDDH
+     - VDDH
+     - VMID
+     - VSS
+   * - MD2
+     - sg13_hv_nmos
+     - 1.0/0.45
+     - VMID
+     - VMID
+     - VLIM
+     - VSS
+   * - MPD
+     - sg13_hv_pmos
+     - 0.3/0.4
+     - CLR
+     - A
+     - VLIM
+     - VDDH
+   * - MND
+     - sg13_hv_nmos
+     - 0.3/0.45
+     - CLR
+     - A
+     - VSS
+     - VSS
+   * - MNC
+     - sg13_hv_nmos
+     - 0.6/0.45
+     - Q
+     - CLR
+     - VSS
+     - VSS
+   * - MPO
+     - sg13_hv_pmos
+     - 1.0/0.4
+     - X
+     - QB
+     - VDDH
+     - VDDH
+   * - MNO
+     - sg13_hv_nmos
+     - 1.5/0.45
+     - X
+     - QB
+     - VSS
+     - VSS
+
+The devices form five groups:
+
+* Input inverter (MNI, MPI). It makes INB from A on VDD with 1.2 V devices,
+  so the core receives A and its complement.
+* Q side (MP3, MP1, MN1). MN1 pulls Q to VSS while A is low, and MP3 in series
+  with MP1 pulls Q to VDDH once QB is low.
+* QB side (MP4, MP2, MN2). MN2 pulls QB to VSS while A is high, and MP4 in
+  series with MP2 pulls QB to VDDH once Q is low.
+* VDD-loss clear (MD1, MD2, MPD, MND, MNC). MD1 and MD2 hold VLIM about two
+  NMOS thresholds below VDDH, MPD passes VLIM to CLR while A is low, and MNC
+  then pulls Q to VSS, which is the only pull-down of Q when VDD is lost.
+* Output inverter (MPO, MNO). It drives X = !QB between VSS and VDDH into the
+  load.
+
+While VDD is up and A is low, MNC acts together with MN1, which holds Q low in
+that state.
+
+
+2. Order of the series PMOS devices
+===================================
+
+In avr_lsup_x1 the latch PMOS devices (MP3, MP4) sit at VDDH and the input
+PMOS devices (MP1, MP2) at Q and QB. The gate of an input PMOS swings only
+between VSS and VDD. VDDH − VDD (1.8 V to 2.5 V) is well above the PMOS
+threshold, so an input PMOS with its gate at VDD is not off. It conducts less
+than with its gate at VSS, and the latch PMOS is the device that cuts off the
+pull-up.
+
+At each edge of A, the NMOS that pulls a node down (MN2 for QB when A rises,
+MN1 for Q when A falls) must overcome the pull-up of the same side while the
+latch PMOS of that side is still on. That pull-up passes its current through
+an input PMOS with its gate at VDD. In the chosen order the source of this
+input PMOS is the middle node (N1 or N2), which falls below VDDH as the
+current flows. Its gate drive drops, and with its bulk at VDDH its threshold
+rises. The input PMOS has the smaller gate drive of the pair (VDDH − VDD
+against up to VDDH for the latch PMOS), so the same drop removes a larger
+share of its current. In the swapped order the input PMOS keeps its full gate
+drive at VDDH, the drop falls on the latch PMOS, and the NMOS must overcome a
+stronger pull-up.
+
+Table 2 compares the chosen order with the swapped order (MP1 and MP2 at VDDH,
+MP3 and MP4 at Q and QB, gates unchanged) at the same sizes, at VDD 1.08 V.
+It gives the smallest MN1 = MN2 width that converts (section 3) and the delays
+into 0.1 pF with MN1 and MN2 at 1.50 um. tPHL runs from A falling through half
+of VDD to X falling through half of VDDH, and tPLH from A rising to X rising.
+The table comes from ``.venv/bin/python benches/lsup_study.py`` with the bench
+benches/lsup_sizing.sp, run on 2026-12-20.
+
+.. list-table:: Table 2. Chosen and swapped order at VDD 1.08 V
+   :header-rows: 1
+   :widths: 9 9 9 12 12 12 12 12 12
+
+   * - Process
+     - VDDH (V)
+     - Temp (C)
+     - Smallest width, chosen (um)
+     - Smallest width, swapped (um)
+     - tPHL, chosen (ns)
+     - tPHL, swapped (ns)
+     - tPLH, chosen (ns)
+     - tPLH, swapped (ns)
+   * - ss
+     - 3.0
+     - -40
+     - 0.27
+     - 0.40
+     - 1.34
+     - 1.42
+     - 1.30
+     - 1.39
+   * - ss
+     - 3.0
+     - 125
+     - ≤ 0.15
+     - ≤ 0.15
+     - 2.02
+     - 2.13
+     - 1.75
+     - 1.83
+   * - ss
+     - 3.6
+     - -40
+     - 0.42
+     - 0.47
+     - 1.21
+     - 1.32
+     - 1.34
+     - 1.42
+   * - ss
+     - 3.6
+     - 125
+     - 0.29
+     - 0.32
+     - 1.79
+     - 1.92
+     - 1.80
+     - 1.88
+   * - sf
+     - 3.0
+     - -40
+     - 0.28
+     - 0.38
+     - 1.15
+     - 1.19
+     - 1.04
+     - 1.10
+   * - sf
+     - 3.0
+     - 125
+     - ≤ 0.15
+     - ≤ 0.15
+     - 1.78
+     - 1.84
+     - 1.43
+     - 1.49
+   * - sf
+     - 3.6
+     - -40
+     - 0.41
+     - 0.45
+     - 1.05
+     - 1.12
+     - 1.08
+     - 1.14
+   * - sf
+     - 3.6
+     - 125
+     - 0.24
+     - 0.27
+     - 1.58
+     - 1.66
+     - 1.48
+     - 1.55
+
+The chosen order converts with a narrower NMOS at every point where both
+widths were resolved, for example 0.42 um against 0.47 um at ss, 3.6 V and
+-40 C, and 0.27 um against 0.40 um at ss, 3.0 V and -40 C. At ss and sf with
+3.0 V and 125 C, both orders convert down to 0.15 um, the narrowest width
+run. The chosen order is also faster on both edges at every point, by 0.04 ns
+to 0.13 ns (3 % to 9 %). Both results agree with the reasoning above.
+
+
+3. Sizing at the weakest case
+=============================
+
+X converts when it lies within 10 % of each rail 20 ns after each edge of A,
+with 0.1 pF on X. This is the rule of the specification's converts row for
+avr_lsup_x1. The bench drives A from an ideal source with 0.1 ns edges. A
+rises at 2 ns, falls at 27 ns and rises again at 52 ns, and X is read 20 ns
+after each crossing of half of VDD.
+
+Conversion is hardest at the lowest VDD with the highest VDDH, because MN1
+and MN2 are driven from VDD and must overcome a pull-up that grows with VDDH.
+The sweep runs at each process's VDD (1.20 V at tt, and the slow corner's
+1.08 V at ss, sf, ff and fs) with VDDH at 3.0 V, 3.3 V and 3.6 V, at -40 C and
+125 C. At each point MN1 and MN2 are set to one width, from 0.15 um to
+1.50 um in steps of 0.05 um, and then in steps of 0.01 um below the narrowest
+converting width. The smallest converting width is the narrowest width above
+which every width tried converts. Widths below 0.30 um are simulated, although
+the row template draws no NMOS that narrow (Avrel row template, section 7).
+The margin is the schematic's 1.50 um over the smallest converting width.
+Where every width down to 0.15 um converts, the margin is given as at least
+10.
+
+Table 3 gives the results of ``.venv/bin/python benches/lsup_study.py`` with
+the bench benches/lsup_sizing.sp, run on 2026-12-20. The delays are those of
+section 2 at 1.50 um.
+
+.. list-table:: Table 3. Smallest converting MN1 and MN2 width and margin
+   :header-rows: 1
+   :widths: 10 10 10 10 16 14 14 14
+
+   * - Process
+     - VDD (V)
+     - VDDH (V)
+     - Temp (C)
+     - Smallest width (um)
+     - Margin
+     - tPHL (ns)
+     - tPLH (ns)
+   * - tt
+     - 1.20
+     - 3.0
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 1.08
+     - 0.92
+   * - tt
+     - 1.20
+     - 3.0
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.70
+     - 1.26
+   * - tt
+     - 1.20
+     - 3.3
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 1.01
+     - 0.89
+   * - tt
+     - 1.20
+     - 3.3
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.56
+     - 1.22
+   * - tt
+     - 1.20
+     - 3.6
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 0.95
+     - 0.87
+   * - tt
+     - 1.20
+     - 3.6
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.45
+     - 1.19
+   * - ss
+     - 1.08
+     - 3.0
+     - -40
+     - 0.27
+     - 5.56
+     - 1.34
+     - 1.30
+   * - ss
+     - 1.08
+     - 3.0
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 2.02
+     - 1.75
+   * - ss
+     - 1.08
+     - 3.3
+     - -40
+     - 0.36
+     - 4.17
+     - 1.26
+     - 1.31
+   * - ss
+     - 1.08
+     - 3.3
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.89
+     - 1.76
+   * - ss
+     - 1.08
+     - 3.6
+     - -40
+     - 0.42
+     - 3.57
+     - 1.21
+     - 1.34
+   * - ss
+     - 1.08
+     - 3.6
+     - 125
+     - 0.29
+     - 5.17
+     - 1.79
+     - 1.80
+   * - sf
+     - 1.08
+     - 3.0
+     - -40
+     - 0.28
+     - 5.36
+     - 1.15
+     - 1.04
+   * - sf
+     - 1.08
+     - 3.0
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.78
+     - 1.43
+   * - sf
+     - 1.08
+     - 3.3
+     - -40
+     - 0.35
+     - 4.29
+     - 1.08
+     - 1.04
+   * - sf
+     - 1.08
+     - 3.3
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.66
+     - 1.44
+   * - sf
+     - 1.08
+     - 3.6
+     - -40
+     - 0.41
+     - 3.66
+     - 1.05
+     - 1.08
+   * - sf
+     - 1.08
+     - 3.6
+     - 125
+     - 0.24
+     - 6.25
+     - 1.58
+     - 1.48
+   * - ff
+     - 1.08
+     - 3.0
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 0.99
+     - 0.84
+   * - ff
+     - 1.08
+     - 3.0
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.57
+     - 1.17
+   * - ff
+     - 1.08
+     - 3.3
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 0.93
+     - 0.82
+   * - ff
+     - 1.08
+     - 3.3
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.45
+     - 1.15
+   * - ff
+     - 1.08
+     - 3.6
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 0.88
+     - 0.81
+   * - ff
+     - 1.08
+     - 3.6
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.36
+     - 1.14
+   * - fs
+     - 1.08
+     - 3.0
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 1.14
+     - 1.05
+   * - fs
+     - 1.08
+     - 3.0
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.77
+     - 1.43
+   * - fs
+     - 1.08
+     - 3.3
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 1.06
+     - 1.02
+   * - fs
+     - 1.08
+     - 3.3
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.63
+     - 1.40
+   * - fs
+     - 1.08
+     - 3.6
+     - -40
+     - ≤ 0.15
+     - ≥ 10
+     - 1.01
+     - 1.01
+   * - fs
+     - 1.08
+     - 3.6
+     - 125
+     - ≤ 0.15
+     - ≥ 10
+     - 1.53
+     - 1.39
+
+At ss and sf with 3.6 V and 125 C, X also converted at 0.15 um, below failing
+widths from 0.20 um up (to 0.28 um at ss and 0.23 um at sf). Table 3 gives the
+width above which every width converts.
+
+Table 4 gives the least margin of each process, taken from Table 3.
+
+.. list-table:: Table 4. Least margin of each process
+   :header-rows: 1
+   :widths: 14 14 20 52
+
+   * - Process
+     - VDD (V)
+     - Least margin
+     - Where
+   * - tt
+     - 1.20
+     - ≥ 10
+     - every point
+   * - ss
+     - 1.08
+     - 3.57
+     - VDDH 3.6 V, -40 C (0.42 um)
+   * - sf
+     - 1.08
+     - 3.66
+     - VDDH 3.6 V, -40 C (0.41 um)
+   * - ff
+     - 1.08
+     - ≥ 10
+     - every point
+   * - fs
+     - 1.08
+     - ≥ 10
+     - every point
+
+The least margin is 3.57, at ss with VDDH 3.6 V and -40 C. The sf process
+(slow NMOS, fast PMOS) leaves 3.66 at the same point, close to ss. Every point
+converts at the schematic's 1.50 um, and this includes the points of the
+specification's converts row (VDDH 3.0 V and 3.6 V at -40 C and 125 C, at tt
+with 1.20 V and ss with 1.08 V). The delays at 1.50 um lie between 0.81 ns
+(tPLH at ff, 3.6 V, -40 C) and 2.02 ns (tPHL at ss, 3.0 V, 125 C).
+
+
+4. Power-up
+===========
+
+When VDDH comes up while VDD is at 0, A and INB are both at VSS. MN1 and MN2
+are off, and the inputs do not set the latch. A symmetric latch would leave Q
+and QB between the rails with both sides conducting. In avr_lsup_x1 the gate
+of MPD is at VSS and its source follows VLIM, so CLR rises with VDDH. MNC
+pulls Q to VSS, MP4 turns on, and QB charges through MP4 and MP2, whose gate
+A is at VSS. The QB side therefore wins and X stays low. No path from VDDH to
+VSS remains, because CLR drives only the gate of MNC and MND is off.
+
+The bench ramps VDDH from 0 to its value in 100 us, and for a second copy of
+the cell in 100 ns, with VDD at 0, A at VSS and 0.1 pF on X. Values are read
+4.8 ms after the slow ramp ends, and the VDDH current is averaged over the
+0.9 ms before. Table 5 gives the results at tt, ss, sf, ff and fs with VDDH
+3.0 V and 3.6 V at -40 C and 125 C, and at tt with 3.3 V and 25 C. It comes
+from ``.venv/bin/python benches/lsup_study.py`` with the bench
+benches/powerup_study.sp, run on 2026-12-20.
+
+.. list-table:: Table 5. Power-up with the clear
+   :header-rows: 1
+   :widths: 10 10 10 14 14 12 10 14
+
+   * - Process
+     - VDDH (V)
+     - Temp (C)
+     - X/VDDH, 100 us ramp
+     - X/VDDH, 100 ns ramp
+     - QB/VDDH
+     - CLR (V)
+     - IDDH (nA)
+   * - tt
+     - 3.0
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 1.86
+     - 0.000
+   * - tt
+     - 3.0
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.00
+     - 0.143
+   * - tt
+     - 3.3
+     - 25
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.28
+     - 0.001
+   * - tt
+     - 3.6
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.34
+     - 0.000
+   * - tt
+     - 3.6
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.46
+     - 0.172
+   * - ss
+     - 3.0
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 1.73
+     - 0.000
+   * - ss
+     - 3.0
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.03
+     - 0.045
+   * - ss
+     - 3.6
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.21
+     - 0.000
+   * - ss
+     - 3.6
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.48
+     - 0.053
+   * - sf
+     - 3.0
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 1.80
+     - 0.000
+   * - sf
+     - 3.0
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.01
+     - 0.164
+   * - sf
+     - 3.6
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.27
+     - 0.000
+   * - sf
+     - 3.6
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.46
+     - 0.192
+   * - ff
+     - 3.0
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 1.98
+     - 0.001
+   * - ff
+     - 3.0
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.01
+     - 0.548
+   * - ff
+     - 3.6
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.47
+     - 0.002
+   * - ff
+     - 3.6
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.47
+     - 0.667
+   * - fs
+     - 3.0
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 1.92
+     - 0.000
+   * - fs
+     - 3.0
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.01
+     - 0.189
+   * - fs
+     - 3.6
+     - -40
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.40
+     - 0.000
+   * - fs
+     - 3.6
+     - 125
+     - 0.000
+     - 0.000
+     - 1.000
+     - 2.47
+     - 0.234
+
+X stays below 0.001 of VDDH at every point after either ramp, QB sits at
+VDDH, and the VDDH current is at most 0.67 nA (ff, 3.6 V, 125 C).
+
+The same bench was also run with the gate of MNC tied to VSS, which leaves the
+rest of the cell as it is and shows what the clear does. Table 6 gives the
+results of the same run.
+
+.. list-table:: Table 6. Power-up with the gate of MNC at VSS
+   :header-rows: 1
+   :widths: 10 10 10 14 14 12 10 14
+
+   * - Process
+     - VDDH (V)
+     - Temp (C)
+     - X/VDDH, 100 us ramp
+     - X/VDDH, 100 ns ramp
+     - QB/VDDH
+     - CLR (V)
+     - IDDH (nA)
+   * - tt
+     - 3.0
+     - -40
+     - 0.055
+     - 0.000
+     - 0.419
+     - 1.88
+     - 65281
+   * - tt
+     - 3.0
+     - 125
+     - 1.000
+     - 1.000
+     - 0.011
+     - 2.00
+     - 0.199
+   * - tt
+     - 3.3
+     - 25
+     - 0.077
+     - 0.079
+     - 0.415
+     - 2.29
+     - 79185
+   * - tt
+     - 3.6
+     - -40
+     - 0.057
+     - 0.058
+     - 0.416
+     - 2.36
+     - 109486
+   * - tt
+     - 3.6
+     - 125
+     - 1.000
+     - 1.000
+     - 0.011
+     - 2.46
+     - 0.267
+   * - ss
+     - 3.0
+     - -40
+     - 0.053
+     - 0.055
+     - 0.420
+     - 1.76
+     - 52911
+   * - ss
+     - 3.0
+     - 125
+     - 0.711
+     - 0.715
+     - 0.381
+     - 2.03
+     - 46216
+   * - ss
+     - 3.6
+     - -40
+     - 0.052
+     - 0.052
+     - 0.417
+     - 2.23
+     - 90553
+   * - ss
+     - 3.6
+     - 125
+     - 0.417
+     - 0.432
+     - 0.379
+     - 2.48
+     - 80034
+   * - sf
+     - 3.0
+     - -40
+     - 0.065
+     - 0.066
+     - 0.427
+     - 1.82
+     - 69301
+   * - sf
+     - 3.0
+     - 125
+     - 0.575
+     - 0.589
+     - 0.400
+     - 2.01
+     - 59768
+   * - sf
+     - 3.6
+     - -40
+     - 0.066
+     - 0.067
+     - 0.424
+     - 2.30
+     - 116101
+   * - sf
+     - 3.6
+     - 125
+     - 0.549
+     - 0.560
+     - 0.386
+     - 2.46
+     - 97455
+   * - ff
+     - 3.0
+     - -40
+     - 0.058
+     - 0.059
+     - 0.418
+     - 2.01
+     - 80153
+   * - ff
+     - 3.0
+     - 125
+     - 0.000
+     - 1.000
+     - 1.000
+     - 2.01
+     - 0.548
+   * - ff
+     - 3.6
+     - -40
+     - 0.061
+     - 0.062
+     - 0.416
+     - 2.49
+     - 131116
+   * - ff
+     - 3.6
+     - 125
+     - 0.000
+     - 1.000
+     - 1.000
+     - 2.47
+     - 0.667
+   * - fs
+     - 3.0
+     - -40
+     - 0.048
+     - 0.049
+     - 0.410
+     - 1.95
+     - 61588
+   * - fs
+     - 3.0
+     - 125
+     - 0.000
+     - 1.000
+     - 1.000
+     - 2.01
+     - 0.189
+   * - fs
+     - 3.6
+     - -40
+     - 0.050
+     - 0.050
+     - 0.409
+     - 2.43
+     - 103138
+   * - fs
+     - 3.6
+     - 125
+     - 0.000
+     - 1.000
+     - 1.000
+     - 2.47
+     - 0.234
+
+Without the clear, QB stays at 0.41 to 0.43 of VDDH after the 100 us ramp at
+-40 C and 25 C, and the cell draws 53 uA to 131 uA from VDDH. The 100 ns ramp
+gives the same, except at tt with 3.0 V and -40 C, where the QB side won. At
+125 C the outcome depends on the process and the ramp. At tt the Q side won
+with both ramps, so X went to VDDH. At ff and fs the QB side won after the
+100 us ramp and the Q side after the 100 ns ramp. At ss and sf, QB stayed at
+0.38 to 0.40 of VDDH and the cell drew 46 uA to 97 uA.
+
+
+5. Supply order and loss of VDD
+===============================
+
+The cell needs no order of its supplies. With VDDH first, X stays low
+(section 4) until VDD comes up, and then follows A. With VDD first, the input
+inverter drives INB, so MN1 (A low) or MN2 (A high) is on while VDDH rises
+and X follows A. When VDD is lost while VDDH is held, A and INB fall to VSS.
+MPD turns on as A falls, CLR rises and MNC pulls Q to VSS, so QB rises and X
+falls. The cell then draws only leakage from VDDH.
+
+The bench runs both orders with 100 us ramps, with A held at VSS or following
+VDD, and 0.1 pF on X. The first supply ramps from 1 us and the second from
+1 ms (VDD first) or 5 ms (VDDH first), and X is read at 9.9 ms, at least
+4.8 ms after both supplies are up. The VDDH current with both supplies up is
+averaged over 9.0 ms to 9.9 ms in the VDDH-first copies. Table 7 gives X as a
+share of VDDH, the VDDH current and VLIM with A high, from
+``.venv/bin/python benches/lsup_study.py`` with the bench
+benches/powerup_study.sp, run on 2026-12-20.
+
+.. list-table:: Table 7. Supply order
+   :header-rows: 1
+   :widths: 9 9 9 10 10 10 10 11 11 11
+
+   * - Process
+     - VDDH (V)
+     - Temp (C)
+     - VDDH first, A = 0
+     - VDDH first, A = 1
+     - VDD first, A = 0
+     - VDD first, A = 1
+     - IDDH, A = 0 (nA)
+     - IDDH, A = 1 (nA)
+     - VLIM, A = 1 (V)
+   * - tt
+     - 3.0
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.00
+     - 1.83
+   * - tt
+     - 3.0
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.14
+     - 0.44
+     - 1.80
+   * - tt
+     - 3.3
+     - 25
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.04
+     - 1.94
+   * - tt
+     - 3.6
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.02
+     - 2.08
+   * - tt
+     - 3.6
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.17
+     - 8.30
+     - 2.05
+   * - ss
+     - 3.0
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.00
+     - 1.77
+   * - ss
+     - 3.0
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.04
+     - 0.14
+     - 1.75
+   * - ss
+     - 3.6
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.00
+     - 2.03
+   * - ss
+     - 3.6
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.05
+     - 2.75
+     - 2.00
+   * - sf
+     - 3.0
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.00
+     - 1.73
+   * - sf
+     - 3.0
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.16
+     - 0.63
+     - 1.70
+   * - sf
+     - 3.6
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.05
+     - 1.97
+   * - sf
+     - 3.6
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.19
+     - 15.45
+     - 1.95
+   * - ff
+     - 3.0
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.01
+     - 1.76
+   * - ff
+     - 3.0
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.55
+     - 5.63
+     - 1.74
+   * - ff
+     - 3.6
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 2.69
+     - 2.01
+   * - ff
+     - 3.6
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.66
+     - 114.34
+     - 2.00
+   * - fs
+     - 3.0
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.00
+     - 1.82
+   * - fs
+     - 3.0
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.19
+     - 1.20
+     - 1.79
+   * - fs
+     - 3.6
+     - -40
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.00
+     - 0.13
+     - 2.06
+   * - fs
+     - 3.6
+     - 125
+     - 0.000
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.23
+     - 24.72
+     - 2.04
+
+X follows A at every point for either order. The runs with the gate of MNC
+tied to VSS gave the same X, the same currents to within 0.01 nA and the same
+VLIM, so the clear plays no part once both supplies are up.
+
+Note that MPD does not turn fully off while A is at VDD. With no current,
+MD1 and MD2 hold VLIM at 1.73 V to 2.48 V (CLR in Table 5). With A at VDD,
+MPD conducts in weak inversion and VLIM settles at 1.70 V to 2.08 V, where
+the current of MD1 and MD2 equals that of MPD, and this current flows on
+through MND to VSS. At 125 C and 3.6 V, VLIM lies 0.41 V to 0.51 V lower with
+A high than with A low. The VDDH current with A high is 0.04 nA at tt, 3.3 V
+and 25 C, but at 125 C and 3.6 V it reaches 8.3 nA at tt, 15 nA at sf, 25 nA
+at fs and 114 nA at ff, against at most 0.66 nA with A low. The comparison
+study of the Avrel architecture, section 9, accepts a converter only with no
+static current above 10 nA after settling, and the sf, ff and fs points at
+125 C and 3.6 V exceed it.
+
+The loss bench starts with both supplies up and A at VDD, holds VDDH, and lets
+VDD fall from its value to 0 in 1 us, with A following VDD. The clear time
+runs from VDD falling through 0.3 V to X falling through 10 % of VDDH, and it
+is negative where X falls before VDD reaches 0.3 V. The loss is timed in a
+transient with steps of at most 5 ns. X and the VDDH current after the loss
+are read about 9.9 ms after VDD reaches 0, the current averaged over the
+0.9 ms before. Table 8 gives the results with the clear and with the gate of
+MNC tied to VSS, from ``.venv/bin/python benches/lsup_study.py`` with the
+bench benches/powerup_study.sp, run on 2026-12-20.
+
+.. list-table:: Table 8. Loss of VDD
+   :header-rows: 1
+   :widths: 9 9 9 11 11 11 11 14 14
+
+   * - Process
+     - VDDH (V)
+     - Temp (C)
+     - Clear time (ns)
+     - VDD at X = 10 % (V)
+     - X/VDDH after
+     - IDDH after (nA)
+     - X/VDDH after, MNC gate at VSS
+     - IDDH after, MNC gate at VSS (nA)
+   * - tt
+     - 3.0
+     - -40
+     - 122.2
+     - 0.15
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - tt
+     - 3.0
+     - 125
+     - -97.6
+     - 0.42
+     - 0.000
+     - 0.143
+     - 1.000
+     - 0.199
+   * - tt
+     - 3.3
+     - 25
+     - -137.8
+     - 0.47
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.001
+   * - tt
+     - 3.6
+     - -40
+     - -202.9
+     - 0.54
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - tt
+     - 3.6
+     - 125
+     - -211.7
+     - 0.55
+     - 0.000
+     - 0.172
+     - 1.000
+     - 0.267
+   * - ss
+     - 3.0
+     - -40
+     - 455.0
+     - 0.00
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - ss
+     - 3.0
+     - 125
+     - -24.8
+     - 0.33
+     - 0.000
+     - 0.045
+     - 0.878
+     - 31476
+   * - ss
+     - 3.6
+     - -40
+     - -30.4
+     - 0.33
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - ss
+     - 3.6
+     - 125
+     - -214.9
+     - 0.53
+     - 0.000
+     - 0.053
+     - 0.766
+     - 67098
+   * - sf
+     - 3.0
+     - -40
+     - 159.9
+     - 0.13
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - sf
+     - 3.0
+     - 125
+     - -119.9
+     - 0.43
+     - 0.000
+     - 0.164
+     - 0.729
+     - 55719
+   * - sf
+     - 3.6
+     - -40
+     - -225.1
+     - 0.54
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - sf
+     - 3.6
+     - 125
+     - -259.9
+     - 0.58
+     - 0.000
+     - 0.192
+     - 0.679
+     - 92379
+   * - ff
+     - 3.0
+     - -40
+     - -95.1
+     - 0.40
+     - 0.000
+     - 0.001
+     - 1.000
+     - 0.000
+   * - ff
+     - 3.0
+     - 125
+     - -139.9
+     - 0.45
+     - 0.000
+     - 0.548
+     - 1.000
+     - 0.724
+   * - ff
+     - 3.6
+     - -40
+     - -275.1
+     - 0.60
+     - 0.000
+     - 0.002
+     - 1.000
+     - 0.000
+   * - ff
+     - 3.6
+     - 125
+     - -248.0
+     - 0.57
+     - 0.000
+     - 0.667
+     - 1.000
+     - 0.934
+   * - fs
+     - 3.0
+     - -40
+     - 99.9
+     - 0.19
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - fs
+     - 3.0
+     - 125
+     - -94.9
+     - 0.40
+     - 0.000
+     - 0.189
+     - 1.000
+     - 0.337
+   * - fs
+     - 3.6
+     - -40
+     - -230.1
+     - 0.55
+     - 0.000
+     - 0.000
+     - 1.000
+     - 0.000
+   * - fs
+     - 3.6
+     - 125
+     - -219.9
+     - 0.54
+     - 0.000
+     - 0.234
+     - 1.000
+     - 0.434
+
+With the clear, X falls below 10 % of VDDH at every point, at most 455 ns
+after VDD crosses 0.3 V (ss, 3.0 V, -40 C, where X falls 177 ns after VDD
+reaches 0). At most points X falls while VDD is still between 0.33 V and
+0.60 V. After the loss, X is below 0.001 of VDDH and the VDDH current is at
+most 0.67 nA. Without the clear, X stays at VDDH after the loss, and at ss and
+sf at 125 C it sits at 0.68 to 0.88 of VDDH while the cell draws 31 uA to
+92 uA.
+
+
+6. Runs
+=======
+
+Table 9 lists the runs behind the figures of this document.
+
+.. list-table:: Table 9. Runs
+   :header-rows: 1
+   :widths: 34 30 12 24
+
+   * - Command, from the repository root
+     - Decks
+     - Date
+     - Figures
+   * - ``.venv/bin/python benches/lsup_study.py`` (order, sizing and power
+       studies, 7 min 49 s with six workers)
+     - benches/lsup_sizing.sp, benches/powerup_study.sp
+     - 2026-12-20
+     - Tables 2 to 8
+   * - ``.venv/bin/python -m pytest -q tests/test_lsup_study.py`` (36
+       tests passed)
+     - benches/lsup_sizing.sp, tests/cases/lsup_study_standin.sp,
+       tests/cases/lsup_study_check.sp
+     - 2026-12-20
+     - the delay check below
+
+benches/lsup_study.py reads the schematic netlist and writes its MOS devices
+as subcircuit calls of the kit's models, with MN1 and MN2 at the swept width.
+For the swapped order it exchanges the drain and source nets of MP3 with those
+of MP1 and those of MP4 with those of MP2. For Tables 6 and 8 it ties the gate
+of MNC to VSS. The schematic file itself is not changed. The driver writes one
+deck per process, temperature, VDDH and variant under build/lsup_study. Each
+deck loads the kit's models in the same way as the decks that
+``signoff sim signoff/avrel.toml lsup --schematic`` left under build/signoff.
+It loads the MOS, resistor, capacitor, HBT and diode corner libraries at the
+process's section (the typical diode section at tt, sf and fs), the bond pad
+models, seed 1 and the kit's four OSDI files. The driver
+runs ngspice on the decks in a pool of six workers with one thread each, and
+the sizing bench runs every width of a point in one ngspice process. A run
+fails on an ngspice error, a missing or garbled value, or a log that does not
+reach its end. A failed measure is accepted only for a delay or the loss time,
+for which the bench prints a marked value.
+
+The tests check the log parser on missing and garbled output, the choice of
+the smallest width and of the least margin with their inputs in either order,
+and the conversion limits on an ideal stand-in whose X reaches 0.89 or 0.91 of
+VDDH, falls to 0.09 or 0.11 of VDDH, or arrives 19.9 ns or 20.1 ns after the
+edge. A hand-written deck gives tPHL 2.03 ns and tPLH 1.75 ns at ss, 1.08 V,
+VDDH 3.0 V and 125 C, against 2.02 ns and 1.75 ns in Table 3, and the test
+holds the two within 10 %.
+
+The study uses no mismatch samples and no extracted netlist, and it does not
+cover the loss of VDDH while VDD is held.
