@@ -1,5 +1,5 @@
 # ==============================================================================
-# lsup_study.py  Order, sizing and power-up runs of avr_lsup_x1
+# lsup_study.py  Order, sizing, power and VDD-loss runs of avr_lsup_x1
 # ==============================================================================
 
 import argparse
@@ -16,6 +16,7 @@ ROOT    = pathlib.Path(__file__).resolve().parents[1]
 CELL    = ROOT / "cells" / "avr_lsup_x1.cdl"
 SIZING  = ROOT / "benches" / "lsup_sizing.sp"
 POWER   = ROOT / "benches" / "powerup_study.sp"
+LOSS    = ROOT / "benches" / "lsup_study_loss.sp"
 BUILD   = ROOT / "build" / "lsup_study"
 MODELS  = "ihp-sg13g2/libs.tech/ngspice/models"
 WORKERS = 6
@@ -50,15 +51,49 @@ SIZING_KEYS = ("w_um", "x_rise", "x_fall", "x_again", "tphl_ns", "tplh_ns")
 POWER_KEYS  = ("up_x", "up_q", "up_qb", "up_clr", "up_na", "fast_x", "fast_qb", "fast_na",
                "up0_x", "up0_na", "up1_x", "up1_na", "up1_vlim", "first0_x", "first1_x",
                "loss_x0", "loss_x", "loss_na", "cleared", "clear_ns", "vdd_x")
+LOSS_KEYS   = ("x_before", "x_a0", "x_a1", "na_a0", "na_a1", "cleared", "clear_ns", "slow", "x_end")
 
 # measures that may fail, each of which then prints its sentinel -1
 MAY_FAIL = {"tphl", "tplh", "t_x", "vdd_x"}
+
+# gates of the loss study: X below 10 % of VDDH within this time of VDD
+# falling through 0.3 V, and this static VDDH current at the typical point
+CLEAR_LIMIT_NS  = 10000
+STATIC_LIMIT_NA = 100
 
 END = "end of run"
 
 
 class StudyError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Ways to a safe state on loss of VDD
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Way:
+    kind:   str            # detector, bias or clrh
+    about:  str
+    gate:   str   = ""     # gate net of the bias PMOS
+    w:      float = 0.0    # bias PMOS width, um
+    l:      float = 0.0    # bias PMOS length, um
+    vth:    float = 0.3    # VDD below which CLRH rises, V
+    td:     float = 0.0    # delay of CLRH after that, s
+    inside: bool  = True   # needs nothing outside the cell
+
+
+# The on bias PMOS is 200 um long, so that it draws about 100 nA at tt and 25 C.
+WAYS = {
+    "detector": Way("detector", "VDD detector in VDDH, as built"),
+    "bias_off": Way("bias", "PMOS 10/0.4 from VDDH to QB, gate at VDDH", "VDDH", 10.0, 0.4),
+    "bias_on":  Way("bias", "PMOS 0.15/200 from VDDH to QB, gate at VSS", "VSS", 0.15, 200.0),
+    "clrh":     Way("clrh", "MNC gate at CLRH, rising as VDD falls through 0.3 V", inside=False),
+}
+
+# the devices of the built detector
+DETECTOR = ("MD1", "MD2", "MPD", "MND", "MNC")
 
 
 # ------------------------------------------------------------------------------
@@ -71,14 +106,21 @@ DEVICE = re.compile(r"M(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\
 PAIRS = (("MP3", "MP1"), ("MP4", "MP2"))
 
 
-def netlist(cdl, order="chosen", clear=True):
+def netlist(cdl, order="chosen", clear=True, way="detector", port=False):
     """The CDL subcircuit with X calls for the kit's models, and MN1 and MN2 at width {wn} um.
 
     order "swapped" puts the input PMOS at VDDH and the latch PMOS at Q and QB,
-    and clear=False ties the gate of MNC to VSS.
+    and clear=False ties the gate of MNC to VSS. A way other than the detector
+    drops the detector and adds its own devices, and port=True adds the port
+    CLRH, which only the clrh way uses.
     """
     if order not in ("chosen", "swapped"):
         raise StudyError(f"order is chosen or swapped, not {order!r}")
+    if way not in WAYS:
+        raise StudyError(f"no way {way!r}")
+    kind = WAYS[way].kind
+    if kind == "clrh" and not port:
+        raise StudyError("the clrh way needs the port CLRH")
     lines, devices = [], {}
     for row, line in enumerate(cdl.splitlines(), 1):
         stripped = line.strip()
@@ -92,9 +134,12 @@ def netlist(cdl, order="chosen", clear=True):
         devices[name] = len(lines)
         lines.append(list(match.groups()[1:6]) + [match[7].split()])
 
-    for name in ("MN1", "MN2", "MNC") + sum(PAIRS, ()):
+    for name in ("MN1", "MN2") + DETECTOR + sum(PAIRS, ()):
         if name not in devices:
             raise StudyError(f"the schematic has no {name}")
+    headers = [k for k, line in enumerate(lines) if isinstance(line, str) and re.match(r"\.subckt\b", line, re.I)]
+    if len(headers) != 1:
+        raise StudyError(f"the schematic holds {len(headers)} subcircuits, not one")
 
     for name in ("MN1", "MN2"):
         parameters = lines[devices[name]][5]
@@ -110,10 +155,25 @@ def netlist(cdl, order="chosen", clear=True):
     if not clear:
         lines[devices["MNC"]][1] = "VSS"
 
+    # ways without the detector
+    dropped = set()
+    if kind == "bias":
+        dropped = {devices[name] for name in DETECTOR}
+    if kind == "clrh":
+        dropped = {devices[name] for name in DETECTOR if name != "MNC"}
+        lines[devices["MNC"]][1] = "CLRH"
+    if port:
+        lines[headers[0]] += " CLRH"
+
     names = {index: name for name, index in devices.items()}
     text = []
     for index, line in enumerate(lines):
+        if index in dropped:
+            continue
         if isinstance(line, str):
+            if kind == "bias" and re.match(r"\.ends\b", line, re.I):
+                bias = WAYS[way]
+                text.append(f"XMPB QB {bias.gate} VDDH VDDH sg13_hv_pmos w={bias.w:g}u l={bias.l:g}u ng=1 m=1")
             text.append(line)
         else:
             text.append(" ".join(["X" + names[index], *line[:5], *line[5]]))
@@ -131,6 +191,7 @@ class Point:
     vddh:    float
     order:   str  = "chosen"
     clear:   bool = True
+    way:     str  = "detector"
 
     @property
     def vdd(self):
@@ -139,11 +200,13 @@ class Point:
     @property
     def name(self):
         parts = [self.process, f"{self.temp:g}C", f"vddh{self.vddh:.1f}", self.order]
-        return "_".join(parts + ([] if self.clear else ["noclear"]))
+        parts += [] if self.clear else ["noclear"]
+        return "_".join(parts + ([] if self.way == "detector" else [self.way]))
 
     def __str__(self):
         text = f"{self.process}, VDD {self.vdd:.2f} V, VDDH {self.vddh:.1f} V, {self.temp:g} C, {self.order} order"
-        return text + ("" if self.clear else ", MNC gate at VSS")
+        text += "" if self.clear else ", MNC gate at VSS"
+        return text + ("" if self.way == "detector" else f", way {self.way}")
 
 
 def models(process):
@@ -394,6 +457,115 @@ def power(points_, cell, folder, workers=WORKERS):
     return found
 
 
+def loss(points_, cell, folder, workers=WORKERS):
+    """Loss of VDD and static VDDH current at each point of each way: {point: values}."""
+    jobs = {}
+    for point in points_:
+        way = WAYS[point.way]
+        params = {"vth": f"{way.vth:g}", "td": f"{way.td:g}"}
+        jobs[point] = (pathlib.Path(folder) / "loss" / point.name, deck(LOSS, point, params=params), cell(point))
+    found = {}
+    for point, text in run_all(jobs, workers).items():
+        values = {}
+        for line in parsed(point, text, LOSS_KEYS):
+            values.update(line)
+        found[point] = figures(point, values)
+    return found
+
+
+def figures(point, values):
+    """The loss figures of one point: clear time None where X never fell, and whether the cell held its state."""
+    for flag in ("cleared", "slow"):
+        if values[flag] not in (0, 1):
+            raise StudyError(f"{flag} = {values[flag]} at {point}")
+    values = dict(values)
+    if not values["cleared"]:
+        values["clear_ns"] = None
+    high, low = (1 - SHARE) * point.vddh, SHARE * point.vddh
+    values["holds"] = values["x_before"] >= high and values["x_a1"] >= high and values["x_a0"] <= low
+    values["static_na"] = max(values["na_a0"], values["na_a1"])
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Choice of a way
+# ------------------------------------------------------------------------------
+
+def clear_key(ns):
+    """Sort key of a clear time in ns; X never falling is the longest."""
+    return math.inf if ns is None else ns
+
+
+def clear_meets(ns):
+    return ns is not None and ns <= CLEAR_LIMIT_NS
+
+
+def static_meets(na):
+    return na <= STATIC_LIMIT_NA
+
+
+def slowest(rows):
+    """The row with the longest clear time; a row where X never fell is the longest."""
+    if not rows:
+        raise StudyError("no row to take the longest clear time from")
+    return max(rows, key=lambda row: clear_key(row["clear_ns"]))
+
+
+def hungriest(rows):
+    """The row with the greatest static VDDH current, the higher of A = 0 and A = 1."""
+    if not rows:
+        raise StudyError("no row to take the greatest static current from")
+    return max(rows, key=lambda row: row["static_na"])
+
+
+def verdict(rows, typical):
+    """Both gates for one way: rows are {point: values} at every point run, typical the point of the current gate."""
+    if typical not in rows:
+        raise StudyError(f"the typical point {typical} was not run")
+    listed = [dict(values, point=point) for point, values in rows.items()]
+    worst = slowest(listed)
+    typical_na = rows[typical]["static_na"]
+    held = all(row["holds"] for row in listed)
+    return {"worst": worst, "typical_na": typical_na, "held": held,
+            "meets": held and clear_meets(worst["clear_ns"]) and static_meets(typical_na)}
+
+
+def choose(verdicts):
+    """The way to use: the detector, unless a way that needs nothing outside the cell meets both gates with
+    less static current at the typical point and no longer worst clear time. None where no way meets both."""
+    if "detector" not in verdicts:
+        raise StudyError("the detector was not run")
+    candidates = [name for name, v in verdicts.items() if v["meets"] and WAYS[name].inside]
+    base = verdicts["detector"]
+    if base["meets"]:
+        candidates = [name for name in candidates if name == "detector" or
+                      (verdicts[name]["typical_na"] < base["typical_na"] and
+                       clear_key(verdicts[name]["worst"]["clear_ns"]) <= clear_key(base["worst"]["clear_ns"]))]
+        others = [name for name in candidates if name != "detector"]
+        candidates = others or ["detector"]
+    if not candidates:
+        return None
+    return min(candidates, key=lambda name: verdicts[name]["typical_na"])
+
+
+def featured(rows, typical):
+    """The points worth a line of the document: for each way the typical point, and for each process the point
+    with the longest clear time and the one with the greatest static current."""
+    chosen = []
+    for way in WAYS:
+        mine = {point: values for point, values in rows.items() if point.way == way}
+        if not mine:
+            continue
+        picks = [Point(*typical, way=way)] if Point(*typical, way=way) in mine else []
+        for process in PROCESSES:
+            listed = [dict(values, point=point) for point, values in mine.items() if point.process == process
+                      and (point.process, point.temp, point.vddh) != typical]
+            if listed:
+                picks += [slowest(listed)["point"], hungriest(listed)["point"]]
+        chosen += [point for k, point in enumerate(picks) if point not in picks[:k]]
+    return chosen
+
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
@@ -458,22 +630,51 @@ def power_tables(found):
         table(where + ("X before", "clear ns", "VDD at clear", "X after", "IDDH nA"), loss)])
 
 
+def clear_text(values):
+    if values["clear_ns"] is None:
+        return "never"
+    return f"{values['clear_ns'] / 1000:.3g}"
+
+
+def loss_notes(values, converts=None):
+    notes = []
+    if values["slow"]:
+        notes.append("leakage run")
+    if values["clear_ns"] is None:
+        notes.append(f"X at {values['x_end']:.2f} V after 1000 s")
+    if not values["holds"]:
+        notes.append("does not hold its state")
+    if converts is not None:
+        notes.append("converts" if converts else "does not convert")
+    return ", ".join(notes) or "-"
+
+
+def loss_table(found, converts=None):
+    header = ("way", "process", "VDDH", "temp", "clear us", "nA A=0", "nA A=1", "notes")
+    lines = []
+    for point, values in found.items():
+        lines.append((point.way, point.process, f"{point.vddh:.1f}", f"{point.temp:g}", clear_text(values),
+                      f"{values['na_a0']:.3g}", f"{values['na_a1']:.3g}",
+                      loss_notes(values, (converts or {}).get(point))))
+    return table(header, lines)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Order, sizing and power-up runs of avr_lsup_x1")
-    parser.add_argument("studies", nargs="*", help="order, sizing or power; all three when none is given")
+    parser = argparse.ArgumentParser(description="Order, sizing, power and VDD-loss runs of avr_lsup_x1")
+    parser.add_argument("studies", nargs="*", help="order, sizing, power or loss; the first three when none is given")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--folder", type=pathlib.Path, default=BUILD)
     args = parser.parse_args(argv)
     studies = args.studies or ["order", "sizing", "power"]
     for study in studies:
-        if study not in ("order", "sizing", "power"):
-            parser.error(f"no study {study!r}; choose order, sizing or power")
+        if study not in ("order", "sizing", "power", "loss"):
+            parser.error(f"no study {study!r}; choose order, sizing, power or loss")
     cdl = CELL.read_text()
-    cell = lambda point: netlist(cdl, point.order, point.clear)
+    cell = lambda point: netlist(cdl, point.order, point.clear, point.way)
 
     plan = set()
     if "sizing" in studies:
@@ -507,6 +708,31 @@ def main(argv=None):
         plan.sort(key=lambda point: (not point.clear, PROCESSES.index(point.process), point.vddh, point.temp))
         print("Power-up (H = VDDH first, D = VDD first, 0 and 1 the state of A; X as a share of VDDH)")
         print(power_tables(power(plan, cell, args.folder, args.workers)))
+        print()
+
+    if "loss" in studies:
+        corners = [POWER_TYPICAL] + [(p, t, v) for p in PROCESSES for v in POWER_VDDH for t in TEMPS]
+        plan = [Point(*corner, way=way) for way in WAYS for corner in corners]
+        found = loss(plan, lambda point: netlist(cdl, way=point.way, port=True), args.folder, args.workers)
+
+        # conversion at 1.50 um with each bias PMOS in place
+        biased = [point for point in plan if WAYS[point.way].kind == "bias"]
+        converted = sweep(biased, cell, args.folder / "loss_converts", args.workers, widths=[CHOSEN_WIDTH])
+        converts = {point: row["results"][CHOSEN_WIDTH] for point, row in converted.items()}
+
+        print("Loss of VDD: clear time from VDD falling through 0.3 V to X below 10 % of VDDH, static VDDH current")
+        print(loss_table(found, converts))
+        print()
+        print("Points for the document")
+        print(loss_table({point: found[point] for point in featured(found, POWER_TYPICAL)}, converts))
+        print()
+        verdicts = {}
+        for way in WAYS:
+            verdicts[way] = verdict({p: v for p, v in found.items() if p.way == way}, Point(*POWER_TYPICAL, way=way))
+            v = verdicts[way]
+            print(f"{way} ({WAYS[way].about}): longest clear {clear_text(v['worst'])} us at {v['worst']['point']}, "
+                  f"{v['typical_na']:.3g} nA at {POWER_TYPICAL}, held {v['held']}, meets both gates {v['meets']}")
+        print(f"choice: {choose(verdicts)}")
     return 0
 
 

@@ -198,8 +198,9 @@ ring, which carry no contacts (doc/template.rst, section 3).
 
 The issue "Cases from a second review of the plan" adds four cases. Each
 concerned a part that was not built, so nothing was simulated for them in the
-first issue. The rules are recorded here and in ``signoff/pending``. Table 3
-lists the cases with the rule that each sets.
+first issue. The rules are recorded here, and each case that is still open
+holds a row in ``signoff/pending``. Table 3 lists the cases with the rule that
+each sets.
 
 .. list-table:: Table 3. Cases from the second review
    :header-rows: 1
@@ -229,17 +230,24 @@ lists the cases with the rule that each sets.
      - A bench case removes VDD with A = 1 and VDDH held, under the same
        limits on X and on the VDDH current. The bias must restore QB from
        this state and not rely on a sizing imbalance alone.
-     - avr_lsup_x1 is built with a VDD-loss clear (doc/lsup.rst). The gated
-       bench is not written yet.
-     - ``case:lsup_vdd_loss``
+     - Met. avr_lsup_x1 holds a VDDH-domain detector of VDD that clears the
+       latch (doc/lsup.rst, sections 5 and 6). benches/vdd_loss.sp removes
+       VDD with A = 1 and VDDH held on the extracted cell, and the own rows
+       lsup_x1_vdd_loss (X below 10 % of VDDH within 10 us at both corners,
+       -40 C, 25 C and 125 C) and lsup_x1_static_iddh (at most 100 nA at
+       typ, 25 C) of signoff/avrel.toml gate it in every sign-off run.
+     - none (was ``case:lsup_vdd_loss``)
    * - 3
      - No row covers sf (slow NMOS, fast PMOS), the converters' worst
        process, because the slow NMOS must overpower the fast pull-up.
      - A gated bench of the project requires every converter to convert at
        sf, VDD 1.08 V, VDDH 3.0 V and 3.6 V, -40 C and 125 C, with the load
        and time limits of the locked lsup rows.
-     - avr_lsup_x1 is built. The gated bench is not written yet.
-     - ``case:lsup_sf_converts``
+     - Met for avr_lsup_x1. The own row lsup_x1_converts_sf of
+       signoff/avrel.toml runs benches/lsup_sf.py on the extracted cell at
+       sf, VDD 1.08 V, VDDH 3.0 V and 3.6 V, -40 C and 125 C. The row grows
+       with each converter that is built.
+     - none (was ``case:lsup_sf_converts``)
    * - 4
      - The pin access count takes a point whose Via1 fits the pin's Metal1,
        even when the via's Metal2 would short to Metal2 of another net in the

@@ -13,8 +13,9 @@ is the power-saving level converter (PSLC) of "A Power-Saving CMOS Level
 Converter for Dual Supply Voltages", section 3, with an added clear that pulls
 X low when VDD is lost and when VDDH comes up before VDD. The figures of this
 document come from ngspice runs of the schematic netlist
-(cells/avr_lsup_x1.cdl) with the kit's models, and none is taken from an
-extracted layout. Section 6 lists the runs.
+(cells/avr_lsup_x1.cdl) with the kit's models. The only exceptions are the
+signoff figures in sections 3 and 5, which come from the extracted netlist.
+Section 7 lists the runs.
 
 
 1. Topology
@@ -616,6 +617,16 @@ converts at the schematic's 1.50 um, and this includes the points of the
 specification's converts row (VDDH 3.0 V and 3.6 V at -40 C and 125 C, at tt
 with 1.20 V and ss with 1.08 V). The delays at 1.50 um lie between 0.81 ns
 (tPLH at ff, 3.6 V, -40 C) and 2.02 ns (tPHL at ss, 3.0 V, 125 C).
+
+The sf process is kept beside tt and ss in Tables 3 and 4, because its least
+margin (3.66) lies close to that of ss. Signoff holds an own row for it,
+lsup_x1_converts_sf, with the bench benches/lsup_sf.py. The row requires
+conversion by the rule above at sf with VDD 1.08 V, VDDH 3.0 V and 3.6 V, and
+-40 C and 125 C, on the extracted netlist. Its run of
+``signoff sim signoff/avrel.toml lsup_sf`` on 2026-12-20 converted at all four
+points. The rise time (A rising through half of VDD to X within 10 % of VDDH)
+was 2.06 ns to 2.86 ns, and the fall time (A falling through half of VDD to X
+below 10 % of VDDH) was 1.91 ns to 3.33 ns.
 
 
 4. Power-up
@@ -1496,13 +1507,500 @@ most 0.67 nA. Without the clear, X stays at VDDH after the loss, and at ss and
 sf at 125 C it sits at 0.68 to 0.88 of VDDH while the cell draws 31 uA to
 92 uA.
 
+On loss of VDD with VDDH held, X therefore falls to VSS and stays there while
+VDDH is held, and the cell then draws only leakage from VDDH. Signoff checks
+this on the extracted netlist with the bench benches/vdd_loss.sp, in which VDD
+and A fall together from the corner's VDD to 0 in 1 us from 5 us while VDDH is
+held. The row lsup_x1_vdd_loss allows at most 10 us from VDD falling through
+0.3 V to X below 10 % of VDDH, at the typical and slow corners at -40 C, 25 C
+and 125 C. The row lsup_x1_static_iddh allows at most 100 nA of VDDH current
+with both supplies up, the higher of A = 0 and A = 1, at the typical corner
+and 25 C. The run of ``signoff sim signoff/avrel.toml vdd_loss`` on 2026-12-20
+gave clear times of 0.065 us, 0.0082 us and 0.0049 us at the typical corner
+(tt, VDD 1.2 V, VDDH 3.3 V) at -40 C, 25 C and 125 C, and 1.77 us, 0.46 us and
+0.13 us at the slow corner (ss, VDD 1.08 V, VDDH 3.0 V). The static VDDH
+current was 0.038 nA at the typical corner and 25 C, 1.68 nA at the typical
+corner and 125 C, and 0.14 nA at the slow corner and 125 C.
 
-6. Runs
+The signoff bench counts from the crossing of VDD. It takes the first time
+point at or after the crossing at which X lies below 10 % of VDDH, and its
+steps are at most 10 ns long. Where X is already below the limit when VDD
+crosses 0.3 V, the time is therefore 0 or less than one step. The 0.0082 us
+and 0.0049 us of the typical corner are shorter than one step, so there X was
+below the limit within one step of the crossing. Table 8 and Table 9 (section
+6) instead interpolate the crossing of X, which can come before that of VDD,
+and give a negative time there. At the slow corner and -40 C the extracted
+netlist clears in 1.77 us, against 0.455 us for the schematic in Table 8.
+
+
+6. Loss of VDD: ways to a safe state
+====================================
+
+Three ways can bring X to VSS when VDD is lost with A high while VDDH is held.
+The first (a) is the detector in the VDDH domain that the cell holds (MD1, MD2,
+MPD, MND and MNC, section 1). The second (b) drops the detector and adds a
+PMOS from VDDH to QB that pulls QB up against the leakage of the core once MN2
+is off. The third (c) drops MD1, MD2, MPD and MND, and drives the gate of MNC
+from a new input CLRH at VDDH level, which a block outside the cell raises
+when VDD falls. Ways b and c were simulated as edits of the schematic netlist,
+made by the driver at run time.
+
+Two bias PMOS devices were run for way b. The first (10/0.4, gate at VDDH) is
+off and passes leakage alone. The second (0.15/200, gate at VSS) is on, and
+its length sets its current near 100 nA at tt and 25 C. For way c, an ideal
+source raises CLRH from VSS to VDDH in 10 ns from the moment VDD falls through
+0.3 V, so the time is the cell's own response to CLRH.
+
+The bench (benches/lsup_study_loss.sp) holds the loss case of Table 8. Both
+supplies are up from the start, A follows VDD, and VDD falls from its value to
+0 in 1 us from 2 us while VDDH is held. The clear time runs from VDD falling
+through 0.3 V to X falling through 10 % of VDDH. It is timed in a transient of
+20 us with steps of at most 5 ns, and where X has not fallen by then, in a
+second transient of 1000 s. Two more copies of the cell hold A at VSS and at
+VDD with both supplies up, and their VDDH current is averaged over 15 us to
+20 us of the first transient, which starts from the operating point. Every
+way was run at every process with VDDH 3.0 V and 3.6 V at -40 C and 125 C,
+and at tt with 3.3 V and 25 C. For way b, conversion at 1.50 um (section 3)
+was also run at every point with the bias PMOS in place.
+
+A way meets the gates when X falls below 10 % of VDDH within 10 us of VDD
+crossing 0.3 V at every point run, and when the static VDDH current (the
+higher of A = 0 and A = 1) is at most 100 nA at tt and 25 C. Table 9 gives,
+for each way, the point at tt with 3.3 V and 25 C, and for each process the
+point with the longest clear time and the point with the greatest static
+current. A negative clear time means that X fell before VDD reached 0.3 V.
+
+.. list-table:: Table 9. Ways to a safe state on loss of VDD
+   :header-rows: 1
+   :widths: 18 8 8 8 14 11 11 22
+
+   * - Way
+     - Process
+     - VDDH (V)
+     - Temp (C)
+     - Clear time (us)
+     - IDDH, A = 0 (nA)
+     - IDDH, A = 1 (nA)
+     - Notes
+   * - a
+     - tt
+     - 3.3
+     - 25
+     - -0.138
+     - < 0.001
+     - 0.0382
+     - -
+   * - a
+     - tt
+     - 3.0
+     - -40
+     - 0.122
+     - < 0.001
+     - < 0.001
+     - -
+   * - a
+     - tt
+     - 3.6
+     - 125
+     - -0.212
+     - 0.171
+     - 8.30
+     - -
+   * - a
+     - ss
+     - 3.0
+     - -40
+     - 0.455
+     - < 0.001
+     - < 0.001
+     - -
+   * - a
+     - ss
+     - 3.6
+     - 125
+     - -0.215
+     - 0.0518
+     - 2.75
+     - -
+   * - a
+     - sf
+     - 3.0
+     - -40
+     - 0.157
+     - < 0.001
+     - < 0.001
+     - -
+   * - a
+     - sf
+     - 3.6
+     - 125
+     - -0.257
+     - 0.190
+     - 15.4
+     - -
+   * - a
+     - ff
+     - 3.0
+     - -40
+     - -0.0951
+     - < 0.001
+     - 0.00737
+     - -
+   * - a
+     - ff
+     - 3.6
+     - 125
+     - -0.248
+     - 0.664
+     - 114
+     - -
+   * - a
+     - fs
+     - 3.0
+     - -40
+     - 0.0972
+     - < 0.001
+     - < 0.001
+     - -
+   * - a
+     - fs
+     - 3.6
+     - 125
+     - -0.220
+     - 0.233
+     - 24.7
+     - -
+   * - b, 10/0.4, gate at VDDH
+     - tt
+     - 3.3
+     - 25
+     - 3.53 × 10⁴
+     - < 0.001
+     - 0.00268
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - tt
+     - 3.0
+     - -40
+     - 2.66 × 10⁶
+     - < 0.001
+     - < 0.001
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - tt
+     - 3.6
+     - 125
+     - 55.4
+     - 0.152
+     - 0.663
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - ss
+     - 3.0
+     - -40
+     - 5.19 × 10⁶
+     - < 0.001
+     - < 0.001
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - ss
+     - 3.6
+     - 125
+     - 131
+     - 0.0478
+     - 0.239
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - sf
+     - 3.0
+     - -40
+     - 1.11 × 10⁶
+     - < 0.001
+     - < 0.001
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - sf
+     - 3.6
+     - 125
+     - 33.2
+     - 0.182
+     - 0.964
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - ff
+     - 3.0
+     - -40
+     - 7.74 × 10⁴
+     - < 0.001
+     - 0.00475
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - ff
+     - 3.6
+     - 125
+     - 20.5
+     - 0.563
+     - 2.15
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - fs
+     - 3.0
+     - -40
+     - 5.55 × 10⁶
+     - < 0.001
+     - < 0.001
+     - Converts, timed in the 1000 s run
+   * - b, 10/0.4, gate at VDDH
+     - fs
+     - 3.6
+     - 125
+     - 93.3
+     - 0.190
+     - 0.599
+     - Converts, timed in the 1000 s run
+   * - b, 0.15/200, gate at VSS
+     - tt
+     - 3.3
+     - 25
+     - -0.0401
+     - < 0.001
+     - 90.8
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - tt
+     - 3.0
+     - 125
+     - 0.181
+     - 0.126
+     - 50.3
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - tt
+     - 3.6
+     - -40
+     - -0.146
+     - < 0.001
+     - 148
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - ss
+     - 3.0
+     - 125
+     - 0.117
+     - 0.0406
+     - 46.3
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - ss
+     - 3.6
+     - -40
+     - -0.232
+     - < 0.001
+     - 138
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - sf
+     - 3.0
+     - 125
+     - 0.143
+     - 0.156
+     - 52.1
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - sf
+     - 3.6
+     - -40
+     - -0.204
+     - < 0.001
+     - 153
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - ff
+     - 3.0
+     - 125
+     - 0.236
+     - 0.464
+     - 54.5
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - ff
+     - 3.6
+     - -40
+     - -0.109
+     - 0.00178
+     - 158
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - fs
+     - 3.0
+     - 125
+     - 0.208
+     - 0.153
+     - 48.4
+     - Converts
+   * - b, 0.15/200, gate at VSS
+     - fs
+     - 3.6
+     - -40
+     - -0.139
+     - < 0.001
+     - 143
+     - Converts
+   * - c
+     - tt
+     - 3.3
+     - 25
+     - 0.00552
+     - < 0.001
+     - < 0.001
+     - -
+   * - c
+     - tt
+     - 3.0
+     - 125
+     - 0.00659
+     - 0.126
+     - 0.141
+     - -
+   * - c
+     - tt
+     - 3.6
+     - 125
+     - 0.00580
+     - 0.152
+     - 0.180
+     - -
+   * - c
+     - ss
+     - 3.0
+     - 125
+     - 0.00766
+     - 0.0406
+     - 0.0373
+     - -
+   * - c
+     - ss
+     - 3.6
+     - 125
+     - 0.00608
+     - 0.0478
+     - 0.0469
+     - -
+   * - c
+     - sf
+     - 3.0
+     - 125
+     - 0.00725
+     - 0.156
+     - 0.0772
+     - -
+   * - c
+     - sf
+     - 3.6
+     - 125
+     - 0.00583
+     - 0.182
+     - 0.0963
+     - -
+   * - c
+     - ff
+     - 3.0
+     - 125
+     - 0.00633
+     - 0.464
+     - 0.591
+     - -
+   * - c
+     - ff
+     - 3.6
+     - 125
+     - 0.00554
+     - 0.563
+     - 0.757
+     - -
+   * - c
+     - fs
+     - 3.0
+     - 125
+     - 0.00689
+     - 0.153
+     - 0.282
+     - -
+   * - c
+     - fs
+     - 3.6
+     - 125
+     - 0.00574
+     - 0.190
+     - 0.361
+     - -
+
+The detector (a) clears within 0.455 us at every point (ss, 3.0 V, -40 C). It
+draws 0.038 nA at tt and 25 C, and up to 114 nA at ff with 3.6 V and 125 C,
+where MPD conducts in weak inversion (section 5). Its figures agree with
+Tables 7 and 8 within 1 % and 3.2 ns.
+
+The off bias PMOS (b, gate at VDDH) draws no more than leakage, but QB rises
+only as fast as that leakage charges it. X falls 35 ms after the crossing at
+tt and 25 C, 0.077 s to 5.6 s after it at -40 C and 3.0 V, and 20.5 us to
+131 us after it even at 125 C and 3.6 V. At ss and -40 C the time would have
+to fall by a factor of about 5 × 10⁵ to meet 10 us. The leakage of an off
+PMOS grows about in proportion to its width, so no width that fits the cell
+meets the clear time. The on bias PMOS (b, gate at VSS) clears within
+0.236 us at every point and draws 90.8 nA at tt and 25 C, so this size meets
+both gates. Its current flows through MN2 whenever A is high, and it rises to
+158 nA at ff with 3.6 V and -40 C. Its gate is 200 um long, against a cell
+width of 20.16 um. Both bias devices leave conversion at 1.50 um intact at
+every point, and the cell holds its state with either.
+
+The clear input (c) clears within 7.7 ns of VDD crossing 0.3 V, when CLRH
+starts to rise. The cell then draws at most 0.76 nA (ff, 3.6 V, 125 C), and
+less than 0.001 nA at tt and 25 C. The block must then provide the following:
+
+* A supervisor of VDD in the VDDH domain, which drives CLRH to VDDH while VDD
+  is below its threshold and to VSS otherwise. The threshold must lie between
+  0.3 V and the lowest VDD in operation (1.08 V), with the supervisor's
+  tolerance and hysteresis inside that range. With a threshold below 0.3 V, a
+  VDD that stops falling between the threshold and 0.3 V would leave X high.
+* A response of CLRH within 10 us of VDD falling through 0.3 V, less the
+  7.7 ns that the cell takes. A higher threshold gains the time that VDD takes
+  to fall from it to 0.3 V, which depends on how fast VDD falls, so the delay
+  is best counted from the threshold.
+* A supervisor current that, shared among the converters it serves, stays
+  below 0.037 nA for each converter at tt and 25 C, if the way is to draw less
+  than the detector.
+* One more 3.3 V net, routed to a sixth pin of every converter. One net per
+  VDD domain suffices, because every converter of the domain loses the same
+  VDD, and a net for each converter adds routing but no function.
+* CLRH at VDDH from the first rise of VDDH until VDD is valid. With CLRH at
+  VSS while VDDH comes up and VDD is at 0, the core is that of Table 6, which
+  was run with the gate of MNC at VSS and the rest of the detector driving
+  only that gate. QB then stays at 0.41 to 0.43 of VDDH with 53 uA to 131 uA
+  from VDDH at -40 C and 25 C, and at tt and 125 C X rises to VDDH. The
+  supervisor must therefore assert CLRH over the whole ramp of VDDH, which
+  the detector does by itself (section 4).
+
+The detector is kept. The detector, the on bias PMOS and, as far as the cell
+goes, the clear input all meet both gates. The detector draws 0.038 nA at tt
+and 25 C, about 2400 times less than the on bias PMOS (90.8 nA, 91 % of the
+limit), and it also clears the latch at power-up. The on bias PMOS clears
+faster (at most 0.236 us against 0.455 us), but it draws more at its worst
+point (158 nA against 114 nA) and needs a gate ten times the width of the
+cell. The clear input is the fastest and draws the least in the cell, but it
+needs a supervisor, a routed net and a pin outside the cell, and it loses the
+power-up clear unless CLRH is valid from the first rise of VDDH.
+
+The figures of Table 9 come from ``.venv/bin/python benches/lsup_study.py
+loss`` with the benches benches/lsup_study_loss.sp and benches/lsup_sizing.sp,
+run on 2026-12-20.
+
+
+7. Runs
 =======
 
-Table 9 lists the runs behind the figures of this document.
+Table 10 lists the runs behind the figures of this document.
 
-.. list-table:: Table 9. Runs
+.. list-table:: Table 10. Runs
    :header-rows: 1
    :widths: 34 30 12 24
 
@@ -1515,18 +2013,35 @@ Table 9 lists the runs behind the figures of this document.
      - benches/lsup_sizing.sp, benches/powerup_study.sp
      - 2026-12-20
      - Tables 2 to 8
-   * - ``.venv/bin/python -m pytest -q tests/test_lsup_study.py`` (36
-       tests passed)
-     - benches/lsup_sizing.sp, tests/cases/lsup_study_standin.sp,
-       tests/cases/lsup_study_check.sp
+   * - ``.venv/bin/python benches/lsup_study.py loss`` (ways to a safe
+       state, 1 min 15 s with six workers)
+     - benches/lsup_study_loss.sp, benches/lsup_sizing.sp
      - 2026-12-20
-     - the delay check below
+     - Table 9
+   * - ``signoff sim signoff/avrel.toml lsup_sf`` (extracted netlist)
+     - benches/lsup.sp through benches/lsup_sf.py
+     - 2026-12-20
+     - sf conversion in section 3
+   * - ``signoff sim signoff/avrel.toml vdd_loss`` (extracted netlist)
+     - benches/vdd_loss.sp
+     - 2026-12-20
+     - loss of VDD in section 5
+   * - ``.venv/bin/python -m pytest -q tests/test_lsup_study.py`` (72
+       tests passed)
+     - benches/lsup_sizing.sp, benches/lsup_study_loss.sp,
+       tests/cases/lsup_study_standin.sp, tests/cases/lsup_study_check.sp,
+       tests/cases/lsup_study_loss_check.sp
+     - 2026-12-20
+     - the delay and clear time checks below
 
 benches/lsup_study.py reads the schematic netlist and writes its MOS devices
 as subcircuit calls of the kit's models, with MN1 and MN2 at the swept width.
 For the swapped order it exchanges the drain and source nets of MP3 with those
 of MP1 and those of MP4 with those of MP2. For Tables 6 and 8 it ties the gate
-of MNC to VSS. The schematic file itself is not changed. The driver writes one
+of MNC to VSS. For Table 9 it gives the cell the port CLRH, which only way c
+wires to the gate of MNC. Way b drops MD1, MD2, MPD, MND and MNC and adds the
+bias PMOS (XMPB), and way c drops MD1, MD2, MPD and MND. The schematic file
+itself is not changed. The driver writes one
 deck per process, temperature, VDDH and variant under build/lsup_study. Each
 deck loads the kit's models in the same way as the decks that
 ``signoff sim signoff/avrel.toml lsup --schematic`` left under build/signoff.
@@ -1537,7 +2052,10 @@ runs ngspice on the decks in a pool of six workers with one thread each, and
 the sizing bench runs every width of a point in one ngspice process. A run
 fails on an ngspice error, a missing or garbled value, or a log that does not
 reach its end. A failed measure is accepted only for a delay or the loss time,
-for which the bench prints a marked value.
+for which the bench prints a marked value. A point of Table 9 where the cell
+does not hold X within 10 % of VDDH before the loss and with A high, and below
+10 % of VDDH with A low, is marked in its notes, and its way then fails the
+gates. No point was so marked.
 
 The tests check the log parser on missing and garbled output, the choice of
 the smallest width and of the least margin with their inputs in either order,
@@ -1547,5 +2065,14 @@ edge. A hand-written deck gives tPHL 2.03 ns and tPLH 1.75 ns at ss, 1.08 V,
 VDDH 3.0 V and 125 C, against 2.02 ns and 1.75 ns in Table 3, and the test
 holds the two within 10 %.
 
-The study uses no mismatch samples and no extracted netlist, and it does not
-cover the loss of VDDH while VDD is held.
+For the ways of section 6 the tests check the parser on missing, garbled and
+out-of-range output, the limits of 10 us and 100 nA just inside and just
+outside, the state limits at 0.1 and 0.9 of VDDH, the choice of the longest
+clear time, the greatest current and the way to keep with their inputs in
+either order, and the netlist edits of each way. A hand-written deck gives a
+clear time of 454.96 ns at ss, 1.08 V, VDDH 3.0 V and -40 C, against
+454.96 ns from the driver and 0.455 us in Table 9, and the test holds the two
+within 10 %.
+
+The study's own runs use no mismatch samples and no extracted netlist, and
+they do not cover the loss of VDDH while VDD is held.

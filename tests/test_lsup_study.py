@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_lsup_study.py  Parser, limits and one delay of the lsup study
+# test_lsup_study.py  Parser, limits, choice and timings of the lsup study
 # ==============================================================================
 
 import importlib.util
@@ -14,6 +14,8 @@ ROOT    = pathlib.Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 STANDIN = CASES / "lsup_study_standin.sp"
 CHECK   = CASES / "lsup_study_check.sp"
+LOSS    = CASES / "lsup_study_loss_check.sp"
+SCHEMA  = ROOT / "cells" / "avr_lsup_x1.cdl"
 
 spec = importlib.util.spec_from_file_location("lsup_study", ROOT / "benches" / "lsup_study.py")
 L = importlib.util.module_from_spec(spec)
@@ -192,3 +194,215 @@ def test_delay_matches_hand_deck(tmp_path):
 
     assert row["tphl"] == pytest.approx(hand["tphl_ns"], rel=0.1)
     assert row["tplh"] == pytest.approx(hand["tplh_ns"], rel=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Loss of VDD: parser
+# ------------------------------------------------------------------------------
+
+LOSS_GOOD = """
+Circuit: * lsup_study_loss at ss
+point x_before = 3 x_a0 = 2.56E-12 x_a1 = 3 na_a0 = 1.07E-05 na_a1 = 2.30E-05
+Error: measure  t_x  when(WHEN) : out of interval
+point cleared = 1 clear_ns = 454.961 slow = 0 x_end = -3.03E-07
+end of run
+"""
+
+
+def loss_values(text=LOSS_GOOD, point=L.Point("ss", -40, 3.0)):
+    values = {}
+    for line in L.points(text, L.LOSS_KEYS):
+        values.update(line)
+    return L.figures(point, values)
+
+
+def test_loss_reads_every_figure():
+    values = loss_values()
+    assert values["clear_ns"] == pytest.approx(454.961)
+    assert values["static_na"] == pytest.approx(2.30e-5)
+    assert values["holds"]
+
+
+@pytest.mark.parametrize("old, new", [(" clear_ns = 454.961", ""), (" na_a1 = 2.30E-05", ""),
+                                      ("clear_ns = 454.961", "clear_ns = 454.9x"), ("slow = 0", "slow = "),
+                                      ("end of run", ""), ("point cleared", "pt cleared")])
+def test_loss_missing_or_garbled_fails(old, new):
+    with pytest.raises(L.StudyError):
+        loss_values(LOSS_GOOD.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new", [("cleared = 1", "cleared = 2"), ("slow = 0", "slow = 0.5")])
+def test_loss_odd_flag_fails(old, new):
+    with pytest.raises(L.StudyError):
+        loss_values(LOSS_GOOD.replace(old, new))
+
+
+def test_loss_never_cleared_has_no_time():
+    values = loss_values(LOSS_GOOD.replace("cleared = 1", "cleared = 0"))
+    assert values["clear_ns"] is None
+    assert not L.clear_meets(values["clear_ns"])
+
+
+# X before the loss and with A = 1 within 10 % of VDDH (2.7 V at 3.0 V), and
+# with A = 0 below 0.3 V
+@pytest.mark.parametrize("old, new, holds", [("x_before = 3", "x_before = 2.71", True),
+                                             ("x_before = 3", "x_before = 2.69", False),
+                                             ("x_a1 = 3", "x_a1 = 2.71", True),
+                                             ("x_a1 = 3", "x_a1 = 2.69", False),
+                                             ("x_a0 = 2.56E-12", "x_a0 = 0.29", True),
+                                             ("x_a0 = 2.56E-12", "x_a0 = 0.31", False)])
+def test_loss_holds_its_state(old, new, holds):
+    assert loss_values(LOSS_GOOD.replace(old, new))["holds"] == holds
+
+
+# ------------------------------------------------------------------------------
+# Loss of VDD: gates, worst points and choice
+# ------------------------------------------------------------------------------
+
+def test_gate_limits():
+    assert L.clear_meets(10000) and L.clear_meets(-250.0)
+    assert not L.clear_meets(10001) and not L.clear_meets(None)
+    assert L.static_meets(100.0) and not L.static_meets(100.1)
+
+
+def row(name, clear_ns, static_na, holds=True):
+    return {"point": name, "clear_ns": clear_ns, "static_na": static_na, "holds": holds}
+
+
+@pytest.mark.parametrize("ascending", [True, False])
+def test_slowest_and_hungriest(ascending):
+    rows = [row("a", -200.0, 114.3), row("b", 455.0, 0.04)]
+    rows = rows if ascending else rows[::-1]
+    assert L.slowest(rows)["point"] == "b"
+    assert L.hungriest(rows)["point"] == "a"
+    rows.append(row("never", None, 0.0))
+    assert L.slowest(rows if ascending else rows[::-1])["point"] == "never"
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(L.StudyError):
+        L.slowest([])
+    with pytest.raises(L.StudyError):
+        L.hungriest([])
+
+
+TYPICAL = L.Point("tt", 25, 3.3)
+COLD    = L.Point("ss", -40, 3.0)
+
+
+def way_rows(clear_ns, typical_na, holds=True):
+    return {TYPICAL: {"clear_ns": -100.0, "static_na": typical_na, "holds": True},
+            COLD:    {"clear_ns": clear_ns, "static_na": 0.01, "holds": holds}}
+
+
+@pytest.mark.parametrize("clear_ns, typical_na, holds, meets", [(9999.0, 99.9, True, True),
+                                                                (10001.0, 99.9, True, False),
+                                                                (9999.0, 100.1, True, False),
+                                                                (None, 0.01, True, False),
+                                                                (9999.0, 99.9, False, False)])
+def test_verdict(clear_ns, typical_na, holds, meets):
+    found = L.verdict(way_rows(clear_ns, typical_na, holds), TYPICAL)
+    assert found["meets"] == meets
+    assert found["typical_na"] == typical_na
+
+
+def test_verdict_needs_the_typical_point():
+    with pytest.raises(L.StudyError):
+        L.verdict({COLD: way_rows(1.0, 1.0)[COLD]}, TYPICAL)
+
+
+def verdicts(**ways):
+    return {name: L.verdict(way_rows(*figures), TYPICAL) for name, figures in ways.items()}
+
+
+@pytest.mark.parametrize("ascending", [True, False])
+def test_choice(ascending):
+    def choose(**ways):
+        names = list(ways) if ascending else list(ways)[::-1]
+        return L.choose(verdicts(**{name: ways[name] for name in names}))
+
+    # the detector stays where the other way draws more, or is slower
+    assert choose(detector=(455.0, 0.04), bias_on=(-199.0, 90.8)) == "detector"
+    assert choose(detector=(455.0, 0.04), bias_on=(456.0, 0.03)) == "detector"
+
+    # a way that meets both gates with less current and no longer clear time wins
+    assert choose(detector=(455.0, 0.04), bias_on=(455.0, 0.03)) == "bias_on"
+
+    # a way that needs a block outside the cell is not chosen on figures
+    assert choose(detector=(455.0, 0.04), clrh=(6.0, 0.01)) == "detector"
+
+    # where the detector fails, the way that meets both gates with least current
+    assert choose(detector=(10001.0, 0.04), bias_off=(9999.0, 0.1), bias_on=(9999.0, 90.8)) == "bias_off"
+    assert choose(detector=(10001.0, 0.04), bias_on=(None, 0.01)) is None
+
+
+def test_featured_picks_the_worst_points():
+    found = {TYPICAL: {"clear_ns": -100.0, "static_na": 0.04}}
+    for temp, vddh, clear_ns, static_na in ((-40, 3.0, 455.0, 0.01), (-40, 3.6, -30.0, 0.02),
+                                            (125, 3.0, -25.0, 0.14), (125, 3.6, -215.0, 2.75)):
+        found[L.Point("ss", temp, vddh)] = {"clear_ns": clear_ns, "static_na": static_na}
+    for order in (list(found), list(found)[::-1]):
+        picked = L.featured({point: found[point] for point in order}, ("tt", 25, 3.3))
+        assert picked == [TYPICAL, L.Point("ss", -40, 3.0), L.Point("ss", 125, 3.6)]
+
+
+# ------------------------------------------------------------------------------
+# Loss of VDD: netlists of the ways
+# ------------------------------------------------------------------------------
+
+def devices(text):
+    return [line for line in text.splitlines() if line.startswith("XM")]
+
+
+def test_bias_way_drops_the_detector():
+    text = L.netlist(SCHEMA.read_text(), way="bias_on")
+    names = [line.split()[0] for line in devices(text)]
+    assert not set(names) & {"XMD1", "XMD2", "XMPD", "XMND", "XMNC"}
+    assert "XMPB QB VSS VDDH VDDH sg13_hv_pmos w=0.15u l=200u ng=1 m=1" in devices(text)
+    assert len(names) == 11 and text.splitlines()[-1].upper() == ".ENDS"
+
+
+def test_clrh_way_wires_the_port():
+    text = L.netlist(SCHEMA.read_text(), way="clrh", port=True)
+    assert ".SUBCKT avr_lsup_x1 A X VDD VDDH VSS CLRH" in text.splitlines()
+    assert "XMNC Q CLRH VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1" in devices(text)
+    assert not {line.split()[0] for line in devices(text)} & {"XMD1", "XMD2", "XMPD", "XMND"}
+
+
+def test_detector_with_port_is_the_schematic():
+    plain = L.netlist(SCHEMA.read_text())
+    wider = L.netlist(SCHEMA.read_text(), port=True)
+    assert devices(plain) == devices(wider) and len(devices(wider)) == 15
+    assert ".SUBCKT avr_lsup_x1 A X VDD VDDH VSS CLRH" in wider.splitlines()
+
+
+@pytest.mark.parametrize("way, port", [("clrh", False), ("bypass", True)])
+def test_odd_way_fails(way, port):
+    with pytest.raises(L.StudyError):
+        L.netlist(SCHEMA.read_text(), way=way, port=port)
+
+
+def test_bias_way_needs_the_detector_devices():
+    with pytest.raises(L.StudyError):
+        L.netlist(SCHEMA.read_text().replace("MND CLR A", "QND CLR A"), way="bias_off")
+
+
+# ------------------------------------------------------------------------------
+# One clear time against a hand-written deck
+# ------------------------------------------------------------------------------
+
+def test_clear_time_matches_hand_deck(tmp_path):
+    point = L.Point("ss", -40, 3.0)
+    cell = lambda p: L.netlist(SCHEMA.read_text(), way=p.way, port=True)
+    driver = L.loss([point], cell, tmp_path / "driver")[point]
+
+    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(tmp_path))
+    done = subprocess.run(["ngspice", "-b", str(LOSS)], cwd=tmp_path, env=env, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stderr
+    hand = re.findall(r"(?m)^clear_ns = (\S+)$", done.stdout)
+    assert len(hand) == 1, done.stdout[-2000:]
+
+    assert driver["holds"] and not driver["slow"]
+    assert float(hand[0]) > 100
+    assert driver["clear_ns"] == pytest.approx(float(hand[0]), rel=0.1)
