@@ -258,5 +258,19 @@ each sets.
      - not built yet
      - ``case:pinaccess_metal2_blocked``
 
-Note that avr_inv_x1, avr_tie and avr_fill have no Metal2, so case 4 cannot
-arise in the cells built so far.
+Note that avr_inv_x1, avr_tie and avr_fill have no Metal2, but avr_lsup_x1
+has. Its Metal2 track of QB passes 0.165 um above the end of the pin X, so
+case 4 applies to that pin once the pin access count is built.
+
+4. Findings of the up-converter
+===============================
+
+One weakness was found while avr_lsup_x1 was built and studied. With A = 1
+and both supplies up, MPD of the VDD-loss detector is held off only by VLIM,
+which two NMOS thresholds set below VDDH. At 125 C and VDDH 3.6 V it conducts
+in weak inversion, and the schematic draws 8.3 nA (tt), 15 nA (sf), 25 nA (fs)
+and 114 nA (ff) from VDDH (doc/lsup.rst, Table 7). The own row
+lsup_x1_static_iddh holds only the typical corner at 25 C (0.038 nA on the
+extracted cell), and the PSLC against DCVS study counts a converter only with
+no static current above 10 nA. The weakness stays open under
+``case:lsup_x1_static_hot`` in ``signoff/pending``.
