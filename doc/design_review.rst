@@ -96,9 +96,11 @@ Table 1 lists the thirteen findings.
      - serious
      - The latch is biased so that the QB side wins with both inputs low. The
        datasheet states the supply order.
-     - Locked rows powerup_x_share and powerup_iddh with 30 mismatch samples
-       on the extracted avr_lsup_x1, which pass. The other two converters
-       join benches/powerup.sp when they are built.
+     - Locked rows powerup_x_share and powerup_iddh, whose 30 mismatch
+       samples signoff draws at the typical corner, and the own rows
+       powerup_x_share_slow and powerup_iddh_slow with 30 samples at the slow
+       corner, all on the extracted avr_lsup_x1, which pass. The other two
+       converters join benches/powerup.sp when they are built.
    * - 8
      - HR.2 allowed 1.0 um between ring contacts, but a contact removed from
        the 0.34 um grid leaves only 0.68 um. A clean cell with crossing pins

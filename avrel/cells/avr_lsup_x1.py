@@ -5,7 +5,7 @@
 import gdsfactory as gf
 
 from avrel import template as T
-from avrel.draw import Canvas, contacts, devices, pair as stack, rings
+from avrel.draw import Canvas, devices, pair as stack, rings
 from avrel.tech import GRID, RULES as R
 
 WIDTH = 42 * T.SITE
@@ -61,10 +61,6 @@ TRACKS     = {net: TRACK_LOW + index * TRACK_STEP for index, net in enumerate(["
 TRACKS.update({"X": TRACKS["Q"], "VLIM": TRACKS["INB"]})
 
 
-def island_box(left, right):
-    return left - ISLAND_INSET, right + ISLAND_INSET
-
-
 def via1(canvas, x, y):
     """Via1 with its Metal1 landing, end caps along y."""
     canvas.rect("Via1", x - VIA, y - VIA, x + VIA, y + VIA)
@@ -114,7 +110,7 @@ def avr_lsup_x1():
 
     # input inverter, 1.2 V, as in avr_inv_x1
     inverter = stack.pair(canvas, WN_IN, WP_IN)
-    n, p = inverter.nmos, inverter.pmos
+    p = inverter.pmos
     a_left, a_right = stack.strip(720)
     canvas.pin("Metal1", "A", a_left, inverter.low, a_right, inverter.high)
     inb_left, inb_right = stack.strip(1200)
@@ -264,9 +260,8 @@ def avr_lsup_x1():
     # ------------------------------------------------------------------------------
 
     canvas.pin("Metal3", "VDDH", 0, T.VDDH_Y - T.VDDH_TRACK // 2, WIDTH, T.VDDH_Y + T.VDDH_TRACK // 2)
-    island = island_box(island_left + ISLAND_INSET, island_right - ISLAND_INSET)
-    canvas.rect("NWell", island[0], ISLAND_BOTTOM, island[1], ISLAND_TOP)
-    ring_left, ring_right = island[0] + R["NW.e"], island[1] - R["NW.e"]
+    canvas.rect("NWell", island_left, ISLAND_BOTTOM, island_right, ISLAND_TOP)
+    ring_left, ring_right = island_left + R["NW.e"], island_right - R["NW.e"]
     rings.ring(canvas, "ntap", ring_right - ring_left, ISLAND_RING[0], ISLAND_RING[1], {}, set(), origin=ring_left)
     vddh_stack(canvas, ring_right - T.RING_FIRST, ISLAND_RING[1] - T.RING // 2)
     vddh_stack(canvas, md1.drain_x, md1.bottom + WN_DIODE // 2)
