@@ -101,24 +101,8 @@ def pcell(canvas, kind, left, bottom, width, length, flipped=False):
 
 def own(canvas, kind, left, bottom, width, length, flipped=False):
     """Activ, gate, implant and oxide of one finger; contacts are drawn by the caller."""
-    spec, device = KINDS[kind], Mos(kind, left, bottom, width, length, flipped)
-    canvas.rect("Activ", device.left, device.bottom, device.right, device.top)
-
-    # gate with its end caps
-    gate_left = device.left + SD
-    canvas.rect("GatPoly", gate_left, device.bottom - R["Gat.c"], gate_left + length, device.top + R["Gat.c"])
-
-    # pSD around a PMOS: Activ enclosure and gate enclosure
-    if spec["p"]:
-        over = R["pSD.i1"] if spec["hv"] else R["pSD.i"]
-        side = max(R["pSD.c"], over - SD)
-        canvas.rect("pSD", device.left - side, device.bottom - over, device.right + side, device.top + over)
-
-    # thick oxide over a 3.3 V device
-    if spec["hv"]:
-        canvas.rect("ThickGateOx", device.left - R["TGO.a"], device.bottom - R["TGO.c"],
-                    device.right + R["TGO.a"], device.top + R["TGO.c"])
-    return device
+    draw(canvas, kind, left, bottom, width, [left + SD], [length])
+    return Mos(kind, left, bottom, width, length, flipped)
 
 
 def chain(canvas, kind, left, bottom, width, lengths, contacted):
@@ -132,29 +116,40 @@ def chain(canvas, kind, left, bottom, width, lengths, contacted):
         raise ValueError(f"{canvas.name}: {kind} is drawn from its PCell, which draws one device")
     if len(contacted) != len(lengths) - 1:
         raise ValueError(f"{canvas.name}: {len(lengths)} gates need {len(lengths) - 1} inner diffusions")
-    spec = KINDS[kind]
-    shared, series = 2 * R["Cnt.f"] + R["Cnt.a"], R["Gat.b1"] if spec["hv"] else R["Gat.b"]
+    shared = 2 * R["Cnt.f"] + R["Cnt.a"]
+    series = R["Gat.b1"] if KINDS[kind]["hv"] else R["Gat.b"]
 
     # gate positions along the Activ
-    gates, x = [], left + SD
-    for index, length in enumerate(lengths):
-        gates.append((x, length))
-        if index < len(contacted):
-            x += length + (shared if contacted[index] else series)
-    right = gates[-1][0] + gates[-1][1] + SD
-    canvas.rect("Activ", left, bottom, right, bottom + width)
-    for gate_left, length in gates:
-        canvas.rect("GatPoly", gate_left, bottom - R["Gat.c"], gate_left + length, bottom + width + R["Gat.c"])
-    if spec["p"]:
-        over = R["pSD.i1"] if spec["hv"] else R["pSD.i"]
-        side = max(R["pSD.c"], over - SD)
-        canvas.rect("pSD", left - side, bottom - over, right + side, bottom + width + over)
-    if spec["hv"]:
-        canvas.rect("ThickGateOx", left - R["TGO.a"], bottom - R["TGO.c"], right + R["TGO.a"], bottom + width + R["TGO.c"])
+    gate_lefts = [left + SD]
+    for length, has_contacts in zip(lengths, contacted):
+        gate_lefts.append(gate_lefts[-1] + length + (shared if has_contacts else series))
+    draw(canvas, kind, left, bottom, width, gate_lefts, lengths)
 
     # Each device is given an SD-wide box on both sides of its gate, so that
     # its source_x and drain_x fall on the columns of a shared diffusion.
-    return [Mos(kind, gate_left - SD, bottom, width, length, False) for gate_left, length in gates]
+    return [Mos(kind, gate_left - SD, bottom, width, length, False) for gate_left, length in zip(gate_lefts, lengths)]
+
+
+def draw(canvas, kind, left, bottom, width, gate_lefts, lengths):
+    """One Activ from left to SD past the last gate, its gates, and the implant and oxide of its kind."""
+    spec = KINDS[kind]
+    right = gate_lefts[-1] + lengths[-1] + SD
+    top = bottom + width
+    canvas.rect("Activ", left, bottom, right, top)
+
+    # gates with their end caps
+    for gate_left, length in zip(gate_lefts, lengths):
+        canvas.rect("GatPoly", gate_left, bottom - R["Gat.c"], gate_left + length, top + R["Gat.c"])
+
+    # pSD around a PMOS: Activ enclosure and gate enclosure
+    if spec["p"]:
+        over = R["pSD.i1"] if spec["hv"] else R["pSD.i"]
+        side = max(R["pSD.c"], over - SD)
+        canvas.rect("pSD", left - side, bottom - over, right + side, top + over)
+
+    # thick oxide over a 3.3 V device
+    if spec["hv"]:
+        canvas.rect("ThickGateOx", left - R["TGO.a"], bottom - R["TGO.c"], right + R["TGO.a"], top + R["TGO.c"])
 
 
 def terminal(canvas, device, x, low, high):
