@@ -130,25 +130,30 @@ def verdict(log, name):
     return int(value)
 
 
-def waveform(path):
-    """time, v(a) and v(x) from wrdata with one scale and vector names."""
+def columns(path, names):
+    """The named wrdata columns of a file with one scale and vector names."""
     if not path.is_file():
         raise SpiceError(f"{path} was not written")
     lines = path.read_text().strip().split("\n")
-    if lines[0].split() != ["time", "v(a)", "v(x)"]:
-        raise SpiceError(f"{path} opens with '{lines[0].strip()}', not the names time v(a) v(x)")
+    if lines[0].split() != names:
+        raise SpiceError(f"{path} opens with '{lines[0].strip()}', not the names {' '.join(names)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if len(words) != 3 or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise SpiceError(f"{path} line {number} is not three numbers: '{line.strip()}'")
+        if len(words) != len(names) or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise SpiceError(f"{path} line {number} is not {len(names)} numbers: '{line.strip()}'")
         rows.append([float(word) for word in words])
-    data = np.array(rows).reshape(-1, 3)
+    data = np.array(rows).reshape(-1, len(names))
     if len(data) < 100:
         raise SpiceError(f"{path} holds {len(data)} points")
     if np.any(np.diff(data[:, 0]) < 0):
         raise SpiceError(f"the time in {path} goes back")
     return data.T
+
+
+def waveform(path):
+    """time, v(a) and v(x) from wrdata."""
+    return columns(path, ["time", "v(a)", "v(x)"])
 
 
 def crossing(time, volts, level, rising, after):

@@ -12,7 +12,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from test_lsup_benches import (CASES, NUMBER, ROOT, SUPPLIES, SpiceError, bench_deck, cell_netlist, crossing,
+from test_lsup_benches import (CASES, NUMBER, ROOT, SUPPLIES, SpiceError, bench_deck, cell_netlist, columns, crossing,
                                figure, kit_folder, ngspice, printed, signoff_init)
 
 VDD_LOSS = ROOT / "benches" / "vdd_loss.sp"
@@ -298,27 +298,6 @@ def ss_header(temp):
     models = kit_folder() / "models"
     lines = [f".lib {models / name} {section}" for name, section in SS_SECTIONS]
     return lines + [f".include {models / 'sg13g2_bondpad.lib'}", ".option seed=1", f".temp {temp}"]
-
-
-def columns(path, names):
-    """The named wrdata columns of a file with one scale and vector names."""
-    if not path.is_file():
-        raise SpiceError(f"{path} was not written")
-    lines = path.read_text().strip().split("\n")
-    if lines[0].split() != names:
-        raise SpiceError(f"{path} opens with '{lines[0].strip()}', not the names {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise SpiceError(f"{path} line {number} is not {len(names)} numbers: '{line.strip()}'")
-        rows.append([float(word) for word in words])
-    data = np.array(rows).reshape(-1, len(names))
-    if len(data) < 100:
-        raise SpiceError(f"{path} holds {len(data)} points")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise SpiceError(f"the time in {path} goes back")
-    return data.T
 
 
 def clear_time(time, vdd, x, vddh):
