@@ -36,13 +36,13 @@ PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all setup gds lef signoff test views clean
+.PHONY: all setup gds lef extract lib verilog signoff test views clean
 
 # ------------------------------------------------------------------------------
 # Pipeline
 # ------------------------------------------------------------------------------
 
-all: setup gds lef signoff
+all: setup gds lef lib verilog signoff
 
 setup: $(PY)
 
@@ -65,6 +65,17 @@ gds: $(PY)
 lef: gds
 	$(PY) -m avrel.lef
 
+# The characteriser simulates the very netlists that signoff's checks
+# simulate, so they come from signoff extract.
+extract: lef
+	signoff extract signoff/avrel.toml --out build/extract
+
+lib: extract
+	$(PY) -m avrel.characterise
+
+verilog: lib
+	$(PY) -m avrel.characterise.verilog
+
 signoff:
 	signoff run signoff/avrel.toml
 
@@ -75,10 +86,13 @@ test: setup
 # Developer targets
 # ------------------------------------------------------------------------------
 
-# views copies the built abstracts into the committed folder, so neither all,
-# test nor CI may call it.
-views: lef
+# views copies the built abstracts, Liberty and Verilog models into the
+# committed folders, so neither all, test nor CI may call it.
+views: lef lib verilog
 	cp build/lef/avr_*.lef lef/
+	mkdir -p lib
+	cp build/lib/avrel_*.lib lib/
+	cp build/verilog/avr_*.v verilog/
 
 clean:
 	rm -rf build

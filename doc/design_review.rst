@@ -37,10 +37,10 @@ Table 1 lists the thirteen findings.
      - Only ``make views`` writes committed views. Neither ``make`` nor
        ``.ci/run`` calls it.
      - ``tests/test_makefile.py`` (the CI targets write nothing outside
-       build/) and the signoff rebuilt check with a [[rebuilt]] entry for
-       lef/. The Liberty, Verilog and datasheet entries come with the
-       characteriser issue and the datasheet step (``plan:rebuilt_lib``,
-       ``plan:rebuilt_verilog``, ``plan:rebuilt_datasheets``).
+       build/, and ``make views`` writes lef/, lib/ and verilog/) and the
+       signoff rebuilt check with [[rebuilt]] entries for lef/, lib/ and
+       verilog/. The datasheet entry comes with the datasheet step
+       (``plan:rebuilt_datasheets``).
    * - 2
      - The taps of ihp-gdsfactory refuse Activ below 0.78 um, and its ntap1
        carries nSD, which the kit's LVS does not take as an ntap1. Rings that

@@ -15,7 +15,7 @@ import pytest
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 COMMITTED = ("lef/", "lib/", "verilog/", "doc/cells/")
-TIMEOUT   = 120
+TIMEOUT   = 300
 
 # variables of a calling make or test run that would mask the Makefile's own
 INHERITED = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "PYTHONPYCACHEPREFIX", "PYTHONDONTWRITEBYTECODE"}
@@ -179,10 +179,12 @@ def test_views_is_no_prerequisite(goal, last):
 # Developer target, which must be told apart
 # ------------------------------------------------------------------------------
 
-def test_views_writes_lef(tmp_path):
+def test_views_writes_lef_liberty_and_verilog(tmp_path):
     folder = project_copy(tmp_path)
     cells = sorted(schematic.stem for schematic in (folder / "cells").glob("*.cdl"))
-    assert writes_outside_build(folder, "views") == [f"lef/{cell}.lef" for cell in cells]
+    corners = ("slow_1p08V_3p0V_125C", "typ_1p2V_3p3V_25C")
+    wanted = [f"lef/{cell}.lef" for cell in cells] + [f"lib/avrel_{corner}.lib" for corner in corners]
+    assert writes_outside_build(folder, "views") == wanted + [f"verilog/{cell}.v" for cell in cells]
 
 
 def test_dry_run_of_views_is_caught():
