@@ -36,13 +36,13 @@ PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all setup gds lef extract lib verilog signoff test views clean
+.PHONY: all setup gds lef extract lib verilog block signoff test views clean
 
 # ------------------------------------------------------------------------------
 # Pipeline
 # ------------------------------------------------------------------------------
 
-all: setup gds lef lib verilog signoff
+all: setup gds lef lib verilog block signoff
 
 setup: $(PY)
 
@@ -75,6 +75,11 @@ lib: extract
 
 verilog: lib
 	$(PY) -m avrel.characterise.verilog
+
+block: lef lib
+	mkdir -p build/block
+	openroad -no_init -no_splash -exit -log build/block/openroad.log block/flow.tcl
+	$(PY) block/stream.py
 
 signoff:
 	signoff run signoff/avrel.toml

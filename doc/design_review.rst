@@ -257,12 +257,13 @@ each sets.
      - A point counts only if its via's Metal2 clears every Metal2 pin and
        obstruction of another net in the LEF by the Metal2 spacing rule. A
        test with a blocked point covers the count.
-     - not built yet
-     - ``case:pinaccess_metal2_blocked``
-
-Note that avr_inv_x1, avr_tie and avr_fill have no Metal2, but avr_lsup_x1
-has. Its Metal2 track of QB passes 0.165 um above the end of the pin X, so
-case 4 applies to that pin once the pin access count is built.
+     - Met. avrel/pinaccess.py grows each point's Metal2 pad by M2.b and
+       drops the point where that box meets Metal2 of another net.
+       tests/test_pinaccess.py holds a point blocked at 0.205 um and one
+       free at 0.215 um, for a pin and for an obstruction. In avr_lsup_x1
+       the rule removes two points of A and one of X, and both pins keep
+       two (signoff row pin_access).
+     - none (was ``case:pinaccess_metal2_blocked``)
 
 4. Findings of the up-converter
 ===============================

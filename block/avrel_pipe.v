@@ -1,0 +1,25 @@
+// ==============================================================================
+// avrel_pipe.v  First routed block of the Avrel row cells
+// ==============================================================================
+
+// The 1.2 V request passes two inverters into the up-converter, whose X
+// leaves as the 3.3 V switch drive. The tie cell holds two 1.2 V outputs.
+module avrel_pipe (req, ack, sw, one, ready);
+  input  req;
+  output ack;
+  output sw;
+  output one;
+  output ready;
+
+  wire req_n, req_b, tie_lo;
+
+  // request path
+  avr_inv_x1  u_in0 (.A(req),    .Y(req_n));
+  avr_inv_x1  u_in1 (.A(req_n),  .Y(req_b));
+  avr_inv_x1  u_ack (.A(req_n),  .Y(ack));
+  avr_lsup_x1 u_up  (.A(req_b),  .X(sw));
+
+  // constant outputs
+  avr_tie     u_tie (.HI(one),   .LO(tie_lo));
+  avr_inv_x1  u_rdy (.A(tie_lo), .Y(ready));
+endmodule

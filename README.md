@@ -8,7 +8,7 @@ Two commands are used on a fresh machine, and both create the Python venv in .ve
 
 | Command | Action |
 |---------|--------|
-| `make` | builds the cell GDS and LEF views, extracts the cells, characterises them into Liberty and Verilog models under build/, and runs `signoff run signoff/avrel.toml` |
+| `make` | builds the cell GDS and LEF views, extracts the cells, characterises them into Liberty and Verilog models, places and routes the block avrel_pipe under build/, and runs `signoff run signoff/avrel.toml` |
 | `make test` | runs the unit tests in tests/ with pytest |
 
 The targets that `make`, `make test` and CI call write only under build/ and into .venv. The developer target `make views` copies the built LEF abstracts, Liberty files and Verilog models into lef/, lib/ and verilog/ for a commit and is never called by `make`, `make test` or CI. signoff's rebuilt check compares each committed view with the one just built. The Liberty files in lib/ and the specify blocks of the models in verilog/ are written by the characteriser in avrel/characterise, which doc/characterise.rst describes. `make clean` removes build/.
@@ -53,7 +53,7 @@ tests/test_tech.py reads the package's layer map (layers.yaml) as a data file an
 
 ## 4. Continuous integration
 
-.ci/run works from a fresh clone and needs nothing in HOME. It installs the Debian packages it uses when they are missing, creates the venv with `make setup`, and then runs `make test` and the parts of `make` as three stages: views (`make gds lef`), characterise (`make lib verilog`, which first runs `signoff extract`) and signoff (`make signoff`). Each stage prints its wall time. The run fails when a stage fails or when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, and it ends by printing signoff/pending.
+.ci/run works from a fresh clone and needs nothing in HOME. It installs the Debian packages it uses when they are missing, creates the venv with `make setup`, and then runs `make test` and the parts of `make` as four stages: views (`make gds lef`), characterise (`make lib verilog`, which first runs `signoff extract`), block (`make block`, which places and routes avrel_pipe) and signoff (`make signoff`). Each stage calls make with -o for the targets of the stages before it, so that none runs twice. Each stage prints its wall time. The run fails when a stage fails or when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, and it ends by printing signoff/pending.
 
 Table 3 lists the tools that must be on PATH.
 
@@ -63,4 +63,5 @@ Table 3 lists the tools that must be on PATH.
 | klayout, magic, netgen | layout checks that signoff runs |
 | ngspice | simulation and characterisation |
 | iverilog, sta, yosys | Verilog models and Liberty files, read by signoff |
+| openroad | placement and routing of the block avrel_pipe |
 | python3.12 | venv |
