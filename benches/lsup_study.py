@@ -13,12 +13,15 @@ import subprocess
 import sys
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from avrel.characterise import spice  # noqa: E402
+
 CELL    = ROOT / "cells" / "avr_lsup_x1.cdl"
 SIZING  = ROOT / "benches" / "lsup_sizing.sp"
 POWER   = ROOT / "benches" / "powerup_study.sp"
 LOSS    = ROOT / "benches" / "lsup_study_loss.sp"
 BUILD   = ROOT / "build" / "lsup_study"
-MODELS  = "ihp-sg13g2/libs.tech/ngspice/models"
 WORKERS = 6
 MINUTES = 10
 
@@ -211,15 +214,10 @@ class Point:
 
 def models(process):
     """The model lines as signoff writes them for the kit at this process."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT must name the kit folder")
-    folder = f"{root}/{MODELS}"
-    diode = process if process in ("ss", "ff") else "tt"
-    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"),
-                ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}")]
-    return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections] + \
-           [f".include {folder}/sg13g2_bondpad.lib"]
+    try:
+        return spice.models(process)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def body(bench):

@@ -293,7 +293,8 @@ def test_netlist_port_that_is_no_pin_fails(tmp_path):
         spice.deck(job.title, TYP, netlist, job.cell, job.trials, {"VDD": 1.2, "VSS": 0.0}, {"A": 1.2, "Y": 1.2}, 2e-9)
 
 
-@pytest.mark.parametrize("text", [None, "MACRO avr_inv_x1\n  CLASS CORE ;\nEND avr_inv_x1\n"])
+@pytest.mark.parametrize("text", [None, "MACRO avr_inv_x1\n  CLASS CORE ;\nEND avr_inv_x1\n",
+                                  "MACRO avr_tie\n  SIZE 1.92 BY 9.24 ;\nEND avr_tie\n", "MACRO avr_inv_x1\n  SIZE 1.92 BY ;\nEND avr_inv_x1\n"])
 def test_missing_or_garbled_lef_fails(tmp_path, text):
     path = tmp_path / "avr_inv_x1.lef"
     if text:

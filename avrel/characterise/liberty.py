@@ -3,10 +3,10 @@
 # ==============================================================================
 
 import pathlib
-import re
 
 import numpy as np
 
+from avrel import pinaccess
 from avrel.characterise import cells, jobs
 
 PG_TYPES = {"VDD": "primary_power", "VDDH": "primary_power", "VSS": "primary_ground"}
@@ -28,16 +28,15 @@ def row(values, scale):
 
 
 def area(lef, cell):
-    """Width times height of the macro's SIZE in its LEF."""
+    """Width times height of the macro's SIZE in its LEF, in um2."""
     try:
-        text = pathlib.Path(lef).read_text()
-    except OSError as error:
-        raise LibertyError(f"{lef}: {error.strerror}") from None
-    macro = re.search(rf"(?s)^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M)
-    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
-    if not size:
-        raise LibertyError(f"{lef}: no SIZE of MACRO {cell}")
-    return float(size[1]) * float(size[2])
+        macros = [macro for macro in pinaccess.read_lef(lef) if macro.name == cell]
+    except pinaccess.LefError as error:
+        raise LibertyError(str(error)) from None
+    if len(macros) != 1:
+        raise LibertyError(f"{lef}: {len(macros)} MACRO {cell}, not one")
+    width, height = macros[0].size
+    return width * height / 1e6
 
 
 def table(kind, template, values, scale, indent):

@@ -77,18 +77,22 @@ def corners(path=LIMITS):
     return found
 
 
-def header(corner):
-    """The kit's models, seed, temperature and supplies, as signoff loads them."""
+def models(process):
+    """The kit's model sections at a process, as signoff loads them."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT must name the folder of the process kits")
     folder = f"{root}/{MODELS}"
-    diode = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", "res_typ"),
+    diode = process if process in ("ss", "ff") else "tt"
+    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"),
                 ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}")]
-    lines = [f".lib {folder}/corner{file}.lib {section}" for file, section in sections]
-    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option seed=1", f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g}", f".param vddh={corner.vddh:g}"]
+    return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections] + [f".include {folder}/sg13g2_bondpad.lib"]
+
+
+def header(corner):
+    """The kit's models, seed, temperature and supplies of a corner."""
+    lines = models(corner.process) + [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+                                      f".param vddh={corner.vddh:g}"]
     return "\n".join(lines)
 
 
