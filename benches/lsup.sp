@@ -14,6 +14,10 @@ Va a 0 pulse(0 {vdd} 10n 100p 100p 40n 200n)
 Xlsup_x1 a lsup_x1_x vdd vddh 0 avr_lsup_x1
 Clsup_x1 lsup_x1_x 0 0.1p
 
+* avr_lsup_dcvs_x1
+Xlsup_dcvs_x1 a lsup_dcvs_x1_x vdd vddh 0 avr_lsup_dcvs_x1
+Clsup_dcvs_x1 lsup_dcvs_x1_x 0 0.1p
+
 .control
 tran 10p 90n 0 10p
 
@@ -55,6 +59,26 @@ if k lt n
   set time_ns = "$&t_ns"
 end
 echo "lsup_x1_fall_ns = $time_ns"
+
+* avr_lsup_dcvs_x1
+meas tran lsup_dcvs_x1_x_high find v(lsup_dcvs_x1_x) at=rise_check
+meas tran lsup_dcvs_x1_x_low  find v(lsup_dcvs_x1_x) at=fall_check
+let lsup_dcvs_x1_converts = (lsup_dcvs_x1_x_high ge high) * (lsup_dcvs_x1_x_low le low)
+echo "lsup_dcvs_x1_converts = $&lsup_dcvs_x1_converts"
+let k = first_index((time ge a_rise) * (time lt a_fall) * (v(lsup_dcvs_x1_x) ge high))
+set time_ns = failed
+if k lt n
+  let t_ns = (time[k] - a_rise) * 1e9
+  set time_ns = "$&t_ns"
+end
+echo "lsup_dcvs_x1_rise_ns = $time_ns"
+let k = first_index((time ge a_fall) * (v(lsup_dcvs_x1_x) le low))
+set time_ns = failed
+if k lt n
+  let t_ns = (time[k] - a_fall) * 1e9
+  set time_ns = "$&t_ns"
+end
+echo "lsup_dcvs_x1_fall_ns = $time_ns"
 .endc
 
 .end

@@ -20,20 +20,28 @@ SECTION = "mos_sf"
 
 # the kit's MOS libraries, whose section the header names
 MOS_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib")
-# figures that the converts deck prints, one line each; a time is "failed"
-# where X never reaches its rail
-FIGURES = ("lsup_x1_converts", "lsup_x1_rise_ns", "lsup_x1_fall_ns")
-TIMES   = ("lsup_x1_rise_ns", "lsup_x1_fall_ns")
+# figures that the converts deck prints for a converter, one line each; a
+# time is "failed" where X never reaches its rail
+FIGURES = ("converts", "rise_ns", "fall_ns")
+TIMES   = ("rise_ns", "fall_ns")
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR   = re.compile(r"(?im)^\s*(error|fatal)\b|\berror:")
+
+# the converters that the decks hold, each in blocks headed by its name
+CONVERTERS = ("avr_lsup_x1", "avr_lsup_dcvs_x1")
+MARKER     = re.compile(r"\*\s+(avr_\w+)\s*$")
 
 
 class BenchError(Exception):
     pass
 
 
-def sf_header(text):
-    """The run header with both MOS libraries at the sf section, without its temperature and supplies."""
+# ------------------------------------------------------------------------------
+# Header and deck
+# ------------------------------------------------------------------------------
+
+def process_header(text, section):
+    """The run header with both MOS libraries at section, without its temperature and supplies."""
     lines = []
     for library in MOS_LIBRARIES:
         found = re.findall(rf"(?m)^\.lib\s+\S*{re.escape(library)}\s+\w+\s*$", text)
@@ -43,32 +51,88 @@ def sf_header(text):
         if re.match(r"\.temp\b|\.param\s+(vdd|vddh)\s*=", line, re.I):
             continue
         if any(library in line for library in MOS_LIBRARIES):
-            line = re.sub(r"\s+\w+\s*$", f" {SECTION}", line)
+            line = re.sub(r"\s+\w+\s*$", f" {section}", line)
         lines.append(line)
     return "\n".join(lines)
 
 
-def deck(header, netlist, vddh, temp):
-    """The converts deck at one point, its title line replaced by the run's header."""
-    body = DECK.read_text().split("\n", 1)[1]
+def sf_header(text):
+    return process_header(text, SECTION)
+
+
+def converter(netlist):
+    """The one converter whose subcircuit the netlist holds."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error.strerror}") from None
+    found = [name for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text) if name in CONVERTERS]
+    if len(found) != 1:
+        raise BenchError(f"{netlist} holds the converters {found or 'none'}, not one of {', '.join(CONVERTERS)}")
+    return found[0]
+
+
+def prefix(cell):
+    """The name of a converter's nets and figures in the decks: avr_lsup_x1 gives lsup_x1."""
+    return cell.removeprefix("avr_")
+
+
+def only(text, cell):
+    """The deck without the blocks of the other converters.
+
+    A block starts at a comment line naming a converter and ends before a
+    blank line, a dot command or the next such comment.
+    """
+    if cell not in CONVERTERS:
+        raise BenchError(f"{cell} is not one of {', '.join(CONVERTERS)}")
+    kept, owner, seen = [], None, set()
+    for line in text.split("\n"):
+        marker = MARKER.fullmatch(line.strip())
+        if marker and marker.group(1) in CONVERTERS:
+            owner = marker.group(1)
+            seen.add(owner)
+        elif not line.strip() or line.lstrip().startswith("."):
+            owner = None
+        if owner in (None, cell):
+            kept.append(line)
+    if cell not in seen:
+        raise BenchError(f"the deck has no block of {cell}")
+    for other in CONVERTERS:
+        if other != cell and prefix(other) in "\n".join(kept):
+            raise BenchError(f"{other} is named outside its blocks")
+    return "\n".join(kept)
+
+
+def deck(header, netlist, cell, vddh, temp):
+    """The converts deck of one converter at one point, its title line replaced by the run's header."""
+    body = only(DECK.read_text(), cell).split("\n", 1)[1]
     front = [f"* lsup at {SECTION}, VDD {VDD} V, VDDH {vddh} V, {temp} C", header, f".temp {temp}",
              f".param vdd={VDD}", f".param vddh={vddh}", f".include {netlist}"]
     return "\n".join(front) + "\n" + body
 
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
 
-def figures(log):
-    """Each figure of FIGURES, printed exactly once as a number."""
+def printed(log, name, allowed=NUMBER):
+    """The one value printed as 'name = value', which must match allowed."""
+    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
+    if len(values) != 1 or not re.fullmatch(allowed, values[0]):
+        raise BenchError(f"{name} is printed as {values}, not as one number")
+    return values[0]
+
+
+def figures(log, cell="avr_lsup_x1"):
+    """Each figure of FIGURES of the converter, printed exactly once as a number."""
     found = {}
-    for name in FIGURES:
-        values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
-        allowed = NUMBER + "|failed" if name in TIMES else NUMBER
-        if len(values) != 1 or not re.fullmatch(allowed, values[0]):
-            raise BenchError(f"{name} is printed as {values}, not as one number")
-        found[name] = values[0]
+    for figure in FIGURES:
+        name = f"{prefix(cell)}_{figure}"
+        found[name] = printed(log, name, NUMBER + "|failed" if figure in TIMES else NUMBER)
     return found
 
 
 def simulate(folder, text):
+    """The log of one deck run in its own folder; a failed run or an error line raises."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -79,22 +143,33 @@ def simulate(folder, text):
         raise BenchError(f"ngspice exited with {done.returncode} in {folder}")
     if error := ERROR.search(log):
         raise BenchError(f"ngspice printed '{error.group(0).strip()}' in {folder}")
-    return figures(log)
+    return log
+
+
+def environment():
+    """SIGNOFF_DIR, SIGNOFF_HEADER's text and SIGNOFF_NETLIST, which signoff sets."""
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise KeyError(f"{error.args[0]} is not set; signoff runs this bench") from None
+    return folder, header, netlist
 
 
 def main():
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = sf_header(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder, header, netlist = environment()
+        cell = converter(netlist)
+        header = sf_header(header)
         for vddh in VDDH:
             for temp in TEMPS:
-                found = simulate(folder / f"sf_vddh_{vddh}_temp_{temp}", deck(header, netlist, vddh, temp))
+                log = simulate(folder / f"sf_vddh_{vddh}_temp_{temp}", deck(header, netlist, cell, vddh, temp))
                 print(f"* {SECTION} VDDH {vddh} V {temp} C")
-                for name, value in found.items():
+                for name, value in figures(log, cell).items():
                     print(f"{name} = {value}")
     except KeyError as error:
-        sys.exit(f"lsup_sf: {error.args[0]} is not set; signoff runs this bench")
+        sys.exit(f"lsup_sf: {error.args[0]}")
     except (BenchError, OSError) as error:
         sys.exit(f"lsup_sf: {error}")
 

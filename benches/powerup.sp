@@ -15,6 +15,10 @@ Vddh vddh 0 pwl(0 0 10u {vddh})
 Vddh_lsup_x1 vddh lsup_x1_vddh 0
 Xlsup_x1 a lsup_x1_x vdd lsup_x1_vddh 0 avr_lsup_x1
 
+* avr_lsup_dcvs_x1
+Vddh_lsup_dcvs_x1 vddh lsup_dcvs_x1_vddh 0
+Xlsup_dcvs_x1 a lsup_dcvs_x1_x vdd lsup_dcvs_x1_vddh 0 avr_lsup_dcvs_x1
+
 .control
 tran 10n 100u
 
@@ -31,6 +35,18 @@ meas tran lsup_x1_x_settled avg v(lsup_x1_x)    from=90u to=100u
 meas tran lsup_x1_i_settled avg i(Vddh_lsup_x1) from=90u to=100u
 let share      = lsup_x1_x_settled / vddh_settled
 let current_na = lsup_x1_i_settled * 1e9
+if share gt x_share
+  let x_share = share
+end
+if current_na gt iddh_na
+  let iddh_na = current_na
+end
+
+* avr_lsup_dcvs_x1
+meas tran lsup_dcvs_x1_x_settled avg v(lsup_dcvs_x1_x)    from=90u to=100u
+meas tran lsup_dcvs_x1_i_settled avg i(Vddh_lsup_dcvs_x1) from=90u to=100u
+let share      = lsup_dcvs_x1_x_settled / vddh_settled
+let current_na = lsup_dcvs_x1_i_settled * 1e9
 if share gt x_share
   let x_share = share
 end

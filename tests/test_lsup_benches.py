@@ -18,6 +18,7 @@ POWERUP   = ROOT / "benches" / "powerup.sp"
 CHECK     = CASES / "lsup_check.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "avr_lsup_x1.spice"
 SCHEMATIC = ROOT / "cells" / "avr_lsup_x1.cdl"
+DCVS      = "avr_lsup_dcvs_x1"
 
 KIT     = "ihp-sg13g2"
 TIMEOUT = 300
@@ -93,10 +94,23 @@ def ngspice(text, folder, init=("set num_threads=1",)):
 
 
 def bench_deck(deck, vdd, vddh, cells, header=()):
-    """The deck as signoff runs it: its title replaced, parameters and cells in front."""
+    """The deck as signoff runs it: its title replaced, parameters and cells in front (one path or several)."""
     lines = deck.read_text().split("\n")
-    front = ["* bench at the test's conditions", *header, f".param vdd={vdd}", f".param vddh={vddh}", f".include {cells}"]
-    return "\n".join(front + lines[1:])
+    paths = cells if isinstance(cells, (list, tuple)) else [cells]
+    front = ["* bench at the test's conditions", *header, f".param vdd={vdd}", f".param vddh={vddh}"]
+    return "\n".join(front + [f".include {path}" for path in paths] + lines[1:])
+
+
+def twin(stand_in, folder, cell=DCVS):
+    """A copy of an avr_lsup_x1 stand-in that stands in for another converter."""
+    path = folder / f"{cell}_{stand_in.name}"
+    path.write_text(stand_in.read_text().replace("avr_lsup_x1", cell))
+    return path
+
+
+def both(stand_in, folder):
+    """The stand-in for avr_lsup_x1 and its twin for the DCVS converter."""
+    return [stand_in, twin(stand_in, folder)]
 
 
 def tt_header(temp):
@@ -264,50 +278,65 @@ STAND_INS = {
 SUPPLIES = [(1.2, 3.3), (1.08, 3.6), (1.2, 5.0)]
 
 
+CONVERTERS = ("lsup_x1", "lsup_dcvs_x1")
+
+
 @pytest.mark.parametrize("vdd, vddh", SUPPLIES)
 @pytest.mark.parametrize("stand_in", STAND_INS)
 def test_lsup_decides_at_its_limits(tmp_path, stand_in, vdd, vddh):
     converts, high, low = STAND_INS[stand_in]
-    log = ngspice(bench_deck(LSUP, vdd, vddh, CASES / stand_in), tmp_path)
+    log = ngspice(bench_deck(LSUP, vdd, vddh, both(CASES / stand_in, tmp_path)), tmp_path)
 
-    # the stand-in puts X where it is meant to, within 0.1 % of the rail
-    assert figure(log, "lsup_x1_x_high") / vddh == pytest.approx(high, abs=1e-3)
-    assert figure(log, "lsup_x1_x_low") / vddh == pytest.approx(low, abs=1e-3)
-    assert verdict(log, "lsup_x1_converts") == converts
+    # the stand-in puts X where it is meant to, within 0.1 % of the rail, for each converter
+    for name in CONVERTERS:
+        assert figure(log, f"{name}_x_high") / vddh == pytest.approx(high, abs=1e-3)
+        assert figure(log, f"{name}_x_low") / vddh == pytest.approx(low, abs=1e-3)
+        assert verdict(log, f"{name}_converts") == converts
+
+
+@pytest.mark.parametrize("first, second", [("lsup_stub_rise91.sp", "lsup_stub_rise89.sp"),
+                                           ("lsup_stub_rise89.sp", "lsup_stub_rise91.sp")])
+def test_lsup_judges_each_converter_on_its_own(tmp_path, first, second):
+    log = ngspice(bench_deck(LSUP, 1.2, 3.3, [CASES / first, twin(CASES / second, tmp_path)]), tmp_path)
+    assert verdict(log, "lsup_x1_converts") == STAND_INS[first][0]
+    assert verdict(log, "lsup_dcvs_x1_converts") == STAND_INS[second][0]
 
 
 def test_lsup_times_of_a_ramp(tmp_path):
     # X ramps over 20 ns / 0.91, so it is within 10 % of either rail 0.9 of that after the edge
-    log = ngspice(bench_deck(LSUP, 1.2, 3.3, CASES / "lsup_stub_rise91.sp"), tmp_path)
-    assert figure(log, "lsup_x1_rise_ns") == pytest.approx(0.9 * 20 / 0.91, abs=0.03)
-    assert figure(log, "lsup_x1_fall_ns") == pytest.approx(0.9 * 20 / 0.91, abs=0.03)
+    log = ngspice(bench_deck(LSUP, 1.2, 3.3, both(CASES / "lsup_stub_rise91.sp", tmp_path)), tmp_path)
+    for name in CONVERTERS:
+        assert figure(log, f"{name}_rise_ns") == pytest.approx(0.9 * 20 / 0.91, abs=0.03)
+        assert figure(log, f"{name}_fall_ns") == pytest.approx(0.9 * 20 / 0.91, abs=0.03)
 
 
-@pytest.mark.parametrize("stand_in, never", [("lsup_stub_stuck_low.sp", "lsup_x1_rise_ns"),
-                                             ("lsup_stub_stuck_high.sp", "lsup_x1_fall_ns")])
+@pytest.mark.parametrize("stand_in, never", [("lsup_stub_stuck_low.sp", "rise_ns"),
+                                             ("lsup_stub_stuck_high.sp", "fall_ns")])
 def test_lsup_stuck_output_is_a_valid_zero(tmp_path, stand_in, never):
-    log = ngspice(bench_deck(LSUP, 1.2, 3.3, CASES / stand_in), tmp_path)
-    assert verdict(log, "lsup_x1_converts") == 0
-    assert printed(log, never) == "failed"
+    log = ngspice(bench_deck(LSUP, 1.2, 3.3, both(CASES / stand_in, tmp_path)), tmp_path)
+    for name in CONVERTERS:
+        assert verdict(log, f"{name}_converts") == 0
+        assert printed(log, f"{name}_{never}") == "failed"
 
 # ------------------------------------------------------------------------------
 # powerup.sp on stand-ins
 # ------------------------------------------------------------------------------
 
-# The deck takes the worst over its converters, and avr_lsup_x1 is the only one
-# that exists, so each run holds one stand-in.
+# The deck takes the worst over its converters, so each run holds a stand-in
+# for avr_lsup_x1 and one for the DCVS converter, each worse in turn.
 
-# stand-in, VDDH, x_share, iddh_na
+# stand-in of avr_lsup_x1, of the DCVS converter, VDDH, x_share, iddh_na
 POWERUP_CASES = [
-    ("powerup_stub_leaky.sp", 3.3, 0.0437, 52.5),
-    ("powerup_stub_high.sp",  3.3, 1.0,    330.0),
-    ("powerup_stub_high.sp",  3.0, 1.0,    300.0),
+    ("powerup_stub_leaky.sp", "powerup_stub_leaky.sp", 3.3, 0.0437, 52.5),
+    ("powerup_stub_high.sp",  "powerup_stub_leaky.sp", 3.3, 1.0,    330.0),
+    ("powerup_stub_leaky.sp", "powerup_stub_high.sp",  3.3, 1.0,    330.0),
+    ("powerup_stub_high.sp",  "powerup_stub_high.sp",  3.0, 1.0,    300.0),
 ]
 
 
-@pytest.mark.parametrize("stand_in, vddh, share, current", POWERUP_CASES)
-def test_powerup_figures(tmp_path, stand_in, vddh, share, current):
-    log = ngspice(bench_deck(POWERUP, 1.2, vddh, CASES / stand_in), tmp_path)
+@pytest.mark.parametrize("first, second, vddh, share, current", POWERUP_CASES)
+def test_powerup_figures(tmp_path, first, second, vddh, share, current):
+    log = ngspice(bench_deck(POWERUP, 1.2, vddh, [CASES / first, twin(CASES / second, tmp_path)]), tmp_path)
     assert figure(log, "x_share") == pytest.approx(share, rel=1e-6)
     assert figure(log, "iddh_na") == pytest.approx(current, rel=1e-6)
 
@@ -322,6 +351,8 @@ def for_ngspice(cdl):
 
 def cell_netlist(extracted=EXTRACTED, schematic=SCHEMATIC):
     """(kind, text): the extracted netlist once signoff extract has written it, else the schematic."""
+    if isinstance(extracted, str):
+        extracted, schematic = ROOT / "build" / "extracted" / f"{extracted}.spice", ROOT / "cells" / f"{extracted}.cdl"
     if extracted.is_file():
         return "extracted", extracted.read_text()
     if not schematic.is_file():
@@ -356,7 +387,7 @@ def test_second_simulation_agrees(tmp_path, record_property, netlist):
     # lsup.sp as signoff runs it at tt, 1.2 V, 3.3 V, 25 C
     bench = tmp_path / "bench"
     bench.mkdir()
-    (bench / "cells.spice").write_text(text)
+    (bench / "cells.spice").write_text(text + cell_netlist(DCVS)[1])
     log = ngspice(bench_deck(LSUP, vdd, vddh, bench / "cells.spice", tt_header(25)), bench, signoff_init())
     printed_rise, printed_fall = figure(log, "lsup_x1_rise_ns"), figure(log, "lsup_x1_fall_ns")
 

@@ -12,8 +12,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from test_lsup_benches import (CASES, NUMBER, ROOT, SUPPLIES, SpiceError, bench_deck, cell_netlist, columns, crossing,
-                               figure, kit_folder, ngspice, printed, signoff_init)
+from test_lsup_benches import (CASES, DCVS, NUMBER, ROOT, SUPPLIES, SpiceError, bench_deck, both, cell_netlist, columns,
+                               crossing, figure, kit_folder, ngspice, printed, signoff_init)
 
 VDD_LOSS = ROOT / "benches" / "vdd_loss.sp"
 LSUP_SF  = ROOT / "benches" / "lsup_sf.py"
@@ -25,9 +25,12 @@ HEADER = ROOT / "tests" / "fixtures" / "lsup_sf_header_typ_1p2V_3p3V_25C.spice"
 
 # the rows' limits: figure, row, largest value that meets it
 LIMITS = {
-    "lsup_x1_clear_us": ("lsup_x1_vdd_loss",    10),
-    "lsup_x1_iddh_na":  ("lsup_x1_static_iddh", 100),
+    "lsup_x1_clear_us":      ("lsup_x1_vdd_loss",         10),
+    "lsup_x1_iddh_na":       ("lsup_x1_static_iddh",      100),
+    "lsup_dcvs_x1_clear_us": ("lsup_dcvs_x1_vdd_loss",    10),
+    "lsup_dcvs_x1_iddh_na":  ("lsup_dcvs_x1_static_iddh", 100),
 }
+CONVERTERS = ("lsup_x1", "lsup_dcvs_x1")
 
 # kit model sections at ss, in the order signoff writes them
 SS_SECTIONS = [
@@ -53,13 +56,13 @@ sf = load_bench(LSUP_SF)
 # Parsers and the rows' judgement
 # ------------------------------------------------------------------------------
 
-def clear_figure(log):
+def clear_figure(log, converter="lsup_x1"):
     """The clear time in us, or None where the deck prints failed, which signoff reads as no value."""
-    word = printed(log, "lsup_x1_clear_us")
+    word = printed(log, f"{converter}_clear_us")
     if word == "failed":
         return None
     if not re.fullmatch(NUMBER, word):
-        raise SpiceError(f"lsup_x1_clear_us = {word} is neither a number nor failed")
+        raise SpiceError(f"{converter}_clear_us = {word} is neither a number nor failed")
     return float(word)
 
 
@@ -72,8 +75,9 @@ def test_limits_are_the_rows():
     for name, (row, limit) in LIMITS.items():
         assert rows[row]["figure"] == f"vdd_loss.{name}"
         assert rows[row]["max"] == limit and "min" not in rows[row]
-    assert rows["lsup_x1_converts_sf"]["figure"] == "lsup_sf.lsup_x1_converts"
-    assert rows["lsup_x1_converts_sf"]["min"] == 1
+    for converter, bench in (("lsup_x1", "lsup_sf"), ("lsup_dcvs_x1", "lsup_sf_dcvs")):
+        assert rows[f"{converter}_converts_sf"]["figure"] == f"{bench}.{converter}_converts"
+        assert rows[f"{converter}_converts_sf"]["min"] == 1
 
 
 def test_loss_figures_read():
@@ -136,22 +140,23 @@ LOSS_CASES = {
 @pytest.mark.parametrize("stand_in", LOSS_CASES)
 def test_vdd_loss_decides_at_its_limits(tmp_path, stand_in, vdd, vddh):
     clear_us, current_na, time_meets, current_meets = LOSS_CASES[stand_in]
-    log = ngspice(bench_deck(VDD_LOSS, vdd, vddh, CASES / stand_in), tmp_path)
+    log = ngspice(bench_deck(VDD_LOSS, vdd, vddh, both(CASES / stand_in, tmp_path)), tmp_path)
 
     # X stands within one step's fall of VDDH when VDD crosses 0.3 V, except where it is held low
     assert figure(log, "vdd_gone") == pytest.approx(5e-6 + (vdd - 0.3) / vdd * 1e-6, abs=1e-10)
-    assert figure(log, "lsup_x1_x_at_gone") == pytest.approx(0 if clear_us == 0 else vddh, abs=1e-3 * vddh)
+    for converter in CONVERTERS:
+        assert figure(log, f"{converter}_x_at_gone") == pytest.approx(0 if clear_us == 0 else vddh, abs=1e-3 * vddh)
 
-    printed_us = clear_figure(log)
-    if clear_us is None:
-        assert printed_us is None
-    else:
-        assert clear_us <= printed_us <= clear_us + 2 * STEP_US
-    assert meets("lsup_x1_clear_us", printed_us) == time_meets
+        printed_us = clear_figure(log, converter)
+        if clear_us is None:
+            assert printed_us is None
+        else:
+            assert clear_us <= printed_us <= clear_us + 2 * STEP_US
+        assert meets(f"{converter}_clear_us", printed_us) == time_meets
 
-    printed_na = figure(log, "lsup_x1_iddh_na")
-    assert printed_na == pytest.approx(current_na, rel=1e-6)
-    assert meets("lsup_x1_iddh_na", printed_na) == current_meets
+        printed_na = figure(log, f"{converter}_iddh_na")
+        assert printed_na == pytest.approx(current_na, rel=1e-6)
+        assert meets(f"{converter}_iddh_na", printed_na) == current_meets
 
 # ------------------------------------------------------------------------------
 # lsup_sf.py
@@ -360,7 +365,7 @@ def test_second_simulation_of_the_loss_agrees(tmp_path, record_property, netlist
     # vdd_loss.sp as signoff runs it at ss
     bench = tmp_path / "bench"
     bench.mkdir()
-    (bench / "cells.spice").write_text(text)
+    (bench / "cells.spice").write_text(text + cell_netlist(DCVS)[1])
     log = ngspice(bench_deck(VDD_LOSS, vdd, vddh, bench / "cells.spice", ss_header(temp)), bench, signoff_init())
     printed_us = clear_figure(log)
     if printed_us is None:
