@@ -22,9 +22,9 @@ MN2 QB A VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
 * VDD-loss clear: VLIM sits two NMOS thresholds below VDDH, so MPD is off
 * while A is at VDD and CLR rises only when A is low. With VDD lost, A and
 * INB are both low and MNC pulls Q to VSS, so QB rises and X falls.
-MD1 VDDH VDDH VMID VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MD2 VMID VMID VLIM VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
-MPD CLR A VLIM VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MD1 VDDH VDDH VMID VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 m=1
+MD2 VMID VMID VLIM VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 m=1
+MPD CLR A VLIM VDDH sg13_hv_pmos w=0.3u l=2.0u ng=1 m=1
 MND CLR A VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MNC Q CLR VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 

@@ -306,20 +306,20 @@ room in the P band for a 1.13 um PMOS at most, below the inverter's
 carries ThickGateOx TGO.a past the Activ at its sides and TGO.c at the gate
 ends, and the island's NWell encloses its Activ by more than NW.c1.
 
-Series 3.3 V PMOS in the island (MP3 with MP1, MP4 with MP2 in avr_lsup_x1)
-share one Activ in the own drawing. A node between two gates that carries no
-contact is Gat.b1 (0.25 um) long, the space that the kit requires between
-unrelated 3.3 V gates over Activ. A shared node that carries contacts is
-2 Cnt.f + Cnt.a (0.38 um) long, so that its contact column keeps Cnt.f from
-both gates. Two NMOS PCells share a contacted diffusion in the same way, the
-second placed Gat.a3 + 0.38 um to the right of the first, so that their
-contact columns coincide.
+3.3 V PMOS in the island that share a node (MP1 to MP4 in avr_lsup_x1, MP1
+with MP2 in avr_lsup_dcvs_x1) share one Activ in the own drawing. A node
+between two gates that carries no contact is Gat.b1 (0.25 um) long, the space
+that the kit requires between unrelated 3.3 V gates over Activ. A shared node
+that carries contacts is 2 Cnt.f + Cnt.a (0.38 um) long, so that its contact
+column keeps Cnt.f from both gates. Two NMOS PCells share a contacted
+diffusion in the same way, the second placed Gat.a3 + 0.38 um to the right of
+the first, so that their contact columns coincide.
 
 The PCell of a 3.3 V NMOS draws ThickGateOx Gat.c + TGO.c (0.52 um) past its
 Activ at the gate ends. A 3.3 V NMOS whose oxide faces the VSS rail is placed
 so that the oxide keeps half of TGO.e (0.86 um) from the rail's centre,
-because the mirrored row's oxide meets it there. In avr_lsup_x1 this rule
-sets the Activ 0.95 um above the rail's centre, 0.01 um above the TGO.b
+because the mirrored row's oxide meets it there. In the up-converters this
+rule sets the Activ 0.95 um above the rail's centre, 0.01 um above the TGO.b
 clearance from the ring run.
 
 

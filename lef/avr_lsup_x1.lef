@@ -10,7 +10,7 @@ MACRO avr_lsup_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN avr_lsup_x1 0 0 ;
-  SIZE 20.16 BY 9.24 ;
+  SIZE 22.56 BY 9.24 ;
   SYMMETRY X Y ;
   SITE avrel_site ;
   PIN A
@@ -26,7 +26,7 @@ MACRO avr_lsup_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.93 0.4 16.23 1.91 ;
+        RECT 17.85 0.4 18.15 1.91 ;
     END
   END X
   PIN VDD
@@ -35,7 +35,7 @@ MACRO avr_lsup_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 9.02 20.16 9.46 ;
+        RECT 0 9.02 22.56 9.46 ;
     END
   END VDD
   PIN VDDH
@@ -44,7 +44,7 @@ MACRO avr_lsup_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 4.41 20.16 4.83 ;
+        RECT 0 4.41 22.56 4.83 ;
     END
   END VDDH
   PIN VSS
@@ -53,7 +53,7 @@ MACRO avr_lsup_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 20.16 0.22 ;
+        RECT 0 -0.22 22.56 0.22 ;
     END
   END VSS
   OBS
@@ -64,47 +64,47 @@ MACRO avr_lsup_x1
       POLYGON 2.26 0.95 2.26 1.62 2.235 1.62 2.235 1.91 2.26 1.91 2.26 2.45 2.42 2.45 2.42 1.91 2.445 1.91 2.445 1.62 2.42 1.62 2.42 0.95 ;
       RECT 3.09 0.22 3.25 2.45 ;
       POLYGON 3.92 0.95 3.92 2.03 3.895 2.03 3.895 2.32 3.92 2.32 3.92 2.45 4.08 2.45 4.08 2.32 4.105 2.32 4.105 2.03 4.08 2.03 4.08 0.95 ;
-      RECT 16 1.91 16.16 2.45 ;
-      RECT 16.83 0.22 16.99 2.45 ;
+      RECT 17.92 1.91 18.08 2.45 ;
+      RECT 18.75 0.22 18.91 2.45 ;
       POLYGON 5.26 0.95 5.26 2.44 5.235 2.44 5.235 2.73 5.445 2.73 5.445 2.44 5.42 2.44 5.42 0.95 ;
       POLYGON 1.335 2.195 1.335 2.44 1.31 2.44 1.31 2.73 1.335 2.73 1.335 2.89 1.495 2.89 1.495 2.73 1.52 2.73 1.52 2.44 1.495 2.44 1.495 2.195 ;
-      POLYGON 16.39 2.03 16.39 2.32 16.415 2.32 16.415 2.89 16.575 2.89 16.575 2.32 16.6 2.32 16.6 2.03 ;
-      POLYGON 18.17 0.95 18.17 2.63 17.755 2.63 17.755 2.89 18.33 2.89 18.33 0.95 ;
-      POLYGON 19 0.95 19 1.305 18.975 1.305 18.975 1.595 19 1.595 19 2.63 18.585 2.63 18.585 2.89 19.16 2.89 19.16 1.595 19.185 1.595 19.185 1.305 19.16 1.305 19.16 0.95 ;
+      POLYGON 18.31 2.03 18.31 2.32 18.335 2.32 18.335 2.89 18.495 2.89 18.495 2.32 18.52 2.32 18.52 2.03 ;
+      POLYGON 20.24 0.95 20.24 2.63 19.75 2.63 19.75 2.89 20.4 2.89 20.4 0.95 ;
+      POLYGON 21.22 0.95 21.22 1.555 21.195 1.555 21.195 1.845 21.22 1.845 21.22 2.63 20.73 2.63 20.73 2.89 21.38 2.89 21.38 1.845 21.405 1.845 21.405 1.555 21.38 1.555 21.38 0.95 ;
       POLYGON 12.585 1.62 12.585 1.91 12.61 1.91 12.61 3.2 12.77 3.2 12.77 1.91 12.795 1.91 12.795 1.62 ;
       POLYGON 7.235 1.62 7.235 1.91 7.26 1.91 7.26 3.21 7.42 3.21 7.42 1.91 7.445 1.91 7.445 1.62 ;
-      POLYGON 6.44 1.14 6.44 1.44 9.29 1.44 9.29 3.21 9.45 3.21 9.45 1.44 11.83 1.44 11.83 3.2 11.99 3.2 11.99 1.44 14.88 1.44 14.88 1.14 ;
+      POLYGON 6.44 1.14 6.44 1.44 9.29 1.44 9.29 3.21 9.45 3.21 9.45 1.44 11.83 1.44 11.83 3.2 11.99 3.2 11.99 1.44 16.48 1.44 16.48 1.14 ;
       POLYGON 11.295 2.03 11.295 2.32 11.32 2.32 11.32 3.21 11.48 3.21 11.48 2.32 11.505 2.32 11.505 2.03 ;
       POLYGON 13.095 2.44 13.095 2.73 13.12 2.73 13.12 3.21 13.28 3.21 13.28 2.73 13.305 2.73 13.305 2.44 ;
       POLYGON 3.505 2.63 3.505 2.85 3.48 2.85 3.48 3.14 3.505 3.14 3.505 3.325 3.665 3.325 3.665 3.14 3.69 3.14 3.69 2.85 3.665 2.85 3.665 2.63 ;
       POLYGON 4.845 2.63 4.845 2.85 4.82 2.85 4.82 3.14 4.845 3.14 4.845 3.325 5.005 3.325 5.005 3.14 5.03 3.14 5.03 2.85 5.005 2.85 5.005 2.63 ;
       POLYGON 2.675 2.63 2.675 3.26 2.65 3.26 2.65 3.55 2.86 3.55 2.86 3.26 2.835 3.26 2.835 2.63 ;
-      POLYGON 13.9 2.95 13.9 3.26 13.875 3.26 13.875 3.55 14.085 3.55 14.085 3.26 14.06 3.26 14.06 2.95 ;
-      POLYGON 17.34 0.95 17.34 3.26 17.315 3.26 17.315 3.55 17.525 3.55 17.525 3.26 17.5 3.26 17.5 0.95 ;
+      POLYGON 15.5 2.95 15.5 3.26 15.475 3.26 15.475 3.55 15.685 3.55 15.685 3.26 15.66 3.26 15.66 2.95 ;
+      POLYGON 19.26 0.95 19.26 3.26 19.235 3.26 19.235 3.55 19.445 3.55 19.445 3.26 19.42 3.26 19.42 0.95 ;
       POLYGON 7.65 2.885 7.65 3.26 7.625 3.26 7.625 3.55 7.65 3.55 7.65 3.58 7.81 3.58 7.81 3.55 7.835 3.55 7.835 3.26 7.81 3.26 7.81 2.885 ;
       POLYGON 8.575 2.03 8.575 2.32 8.6 2.32 8.6 3.58 8.76 3.58 8.76 2.32 8.785 2.32 8.785 2.03 ;
       POLYGON 9.955 1.62 9.955 1.91 9.98 1.91 9.98 3.58 10.14 3.58 10.14 1.91 10.165 1.91 10.165 1.62 ;
       POLYGON 10.905 2.85 10.905 3.14 10.93 3.14 10.93 3.58 11.09 3.58 11.09 3.14 11.115 3.14 11.115 2.85 ;
       POLYGON 12.195 2.03 12.195 2.32 12.22 2.32 12.22 3.58 12.38 3.58 12.38 2.32 12.405 2.32 12.405 2.03 ;
-      POLYGON 13.485 2.85 13.485 3.14 13.51 3.14 13.51 3.58 13.67 3.58 13.67 3.14 13.695 3.14 13.695 2.85 ;
-      RECT 6.44 3.84 14.88 4.14 ;
+      POLYGON 14.285 2.85 14.285 3.14 14.31 3.14 14.31 3.58 14.47 3.58 14.47 3.14 14.495 3.14 14.495 2.85 ;
+      RECT 6.44 3.84 16.48 4.14 ;
       RECT 0.58 0.22 0.74 5.11 ;
       RECT 0.09 5.64 0.39 5.94 ;
-      RECT 1.53 5.64 20.07 5.94 ;
+      RECT 1.53 5.64 22.47 5.94 ;
       RECT 0.09 6.42 0.39 6.72 ;
-      RECT 1.53 6.42 20.07 6.72 ;
+      RECT 1.53 6.42 22.47 6.72 ;
       RECT 1.05 3.26 1.35 8.25 ;
       RECT 0.58 7.25 0.74 9.02 ;
     LAYER Metal2 ;
       RECT 1.685 1.665 10.205 1.865 ;
-      RECT 12.545 1.665 16.225 1.865 ;
-      RECT 3.855 2.075 16.64 2.275 ;
+      RECT 12.545 1.665 18.145 1.865 ;
+      RECT 3.855 2.075 18.56 2.275 ;
       RECT 1.27 2.485 13.345 2.685 ;
       RECT 1.055 3.305 7.875 3.505 ;
-      RECT 13.835 3.305 17.565 3.505 ;
-      RECT 14.65 3.845 14.85 4.765 ;
-      RECT 18.98 1.305 19.18 4.765 ;
-      POLYGON 0.575 2.895 0.575 3.095 0.62 3.095 0.62 5.58 0.82 5.58 0.82 3.095 13.735 3.095 13.735 2.895 ;
+      RECT 15.435 3.305 19.485 3.505 ;
+      RECT 16.25 3.845 16.45 4.765 ;
+      RECT 21.2 1.555 21.4 4.765 ;
+      POLYGON 0.575 2.895 0.575 3.095 0.62 3.095 0.62 5.58 0.82 5.58 0.82 3.095 14.535 3.095 14.535 2.895 ;
   END
 END avr_lsup_x1
 

@@ -109,10 +109,18 @@ def test_chain_shares_a_contacted_column():
     assert first.drain_x == second.source_x
 
 
-@pytest.mark.parametrize("kind, lengths, contacted, message", [
-    ("sg13_hv_nmos", [450, 450], [True], "drawn from its PCell"),
-    ("sg13_hv_pmos", [400, 400], [], "need 1 inner"),
+def test_chain_flips_drains_to_the_left():
+    canvas = Canvas("chain")
+    first, second = devices.chain(canvas, "sg13_hv_pmos", 0, 0, 300, [1000, 1000], [True], [True, False])
+    assert first.source_x == second.source_x
+    assert first.drain_x < first.source_x < second.drain_x
+
+
+@pytest.mark.parametrize("kind, lengths, contacted, flipped, message", [
+    ("sg13_hv_nmos", [450, 450], [True], None, "drawn from its PCell"),
+    ("sg13_hv_pmos", [400, 400], [], None, "need 1 inner"),
+    ("sg13_hv_pmos", [400, 400], [True], [True], "need 2 flips, not 1"),
 ])
-def test_chain_refuses_bad_input(kind, lengths, contacted, message):
+def test_chain_refuses_bad_input(kind, lengths, contacted, flipped, message):
     with pytest.raises(ValueError, match=message):
-        devices.chain(Canvas("chain"), kind, 0, 0, 300, lengths, contacted)
+        devices.chain(Canvas("chain"), kind, 0, 0, 300, lengths, contacted, flipped)

@@ -47,9 +47,10 @@ class Arc:
 # ------------------------------------------------------------------------------
 
 CELLS = {cell.name: cell for cell in (
-    Cell("avr_inv_x1",  {"A": "VDD"}, {"Y": ("!A", "VDD")}),
-    Cell("avr_tie",     {},           {"HI": ("1", "VDD"), "LO": ("0", "VDD")}),
-    Cell("avr_lsup_x1", {"A": "VDD"}, {"X": ("A", "VDDH")}),
+    Cell("avr_inv_x1",       {"A": "VDD"}, {"Y": ("!A", "VDD")}),
+    Cell("avr_tie",          {},           {"HI": ("1", "VDD"), "LO": ("0", "VDD")}),
+    Cell("avr_lsup_x1",      {"A": "VDD"}, {"X": ("A", "VDDH")}),
+    Cell("avr_lsup_dcvs_x1", {"A": "VDD"}, {"X": ("A", "VDDH")}),
 )}
 
 

@@ -105,17 +105,22 @@ def own(canvas, kind, left, bottom, width, length, flipped=False):
     return Mos(kind, left, bottom, width, length, flipped)
 
 
-def chain(canvas, kind, left, bottom, width, lengths, contacted):
-    """Own devices in series on one Activ; returns them left to right, each with its source on the left.
+def chain(canvas, kind, left, bottom, width, lengths, contacted, flipped=None):
+    """Own devices in series on one Activ; returns them left to right.
 
     contacted tells for each inner diffusion whether it carries contacts: a
     contacted one is wide enough for a column Cnt.f from both gates, an
     uncontacted one (a series node) only Gat.b, or Gat.b1 between 3.3 V gates.
+    flipped tells for each device whether its drain is on the left; by default
+    every source is on the left.
     """
     if kind not in OWN:
         raise ValueError(f"{canvas.name}: {kind} is drawn from its PCell, which draws one device")
     if len(contacted) != len(lengths) - 1:
         raise ValueError(f"{canvas.name}: {len(lengths)} gates need {len(lengths) - 1} inner diffusions")
+    flipped = flipped or [False] * len(lengths)
+    if len(flipped) != len(lengths):
+        raise ValueError(f"{canvas.name}: {len(lengths)} gates need {len(lengths)} flips, not {len(flipped)}")
     shared = 2 * R["Cnt.f"] + R["Cnt.a"]
     series = R["Gat.b1"] if KINDS[kind]["hv"] else R["Gat.b"]
 
@@ -127,7 +132,8 @@ def chain(canvas, kind, left, bottom, width, lengths, contacted):
 
     # Each device is given an SD-wide box on both sides of its gate, so that
     # its source_x and drain_x fall on the columns of a shared diffusion.
-    return [Mos(kind, gate_left - SD, bottom, width, length, False) for gate_left, length in zip(gate_lefts, lengths)]
+    return [Mos(kind, gate_left - SD, bottom, width, length, flip)
+            for gate_left, length, flip in zip(gate_lefts, lengths, flipped)]
 
 
 def draw(canvas, kind, left, bottom, width, gate_lefts, lengths):
