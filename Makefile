@@ -36,7 +36,7 @@ PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all setup gds lef extract lib verilog block signoff test views clean
+.PHONY: all setup gds lef extract lib verilog block signoff test views lsup-compare clean
 
 # ------------------------------------------------------------------------------
 # Pipeline
@@ -98,6 +98,12 @@ views: lef lib verilog
 	mkdir -p lib
 	cp build/lib/avrel_*.lib lib/
 	cp build/verilog/avr_*.v verilog/
+
+# lsup-compare runs the PSLC against DCVS sweep on the extracted netlists and
+# writes doc/lsup_compare.rst with its plots, so neither all, test nor CI may
+# call it.
+lsup-compare: extract
+	$(IN_SCRATCH) $(PY) benches/lsup_compare.py
 
 clean:
 	rm -rf build

@@ -9,12 +9,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from avrel import ngspice  # noqa: E402
 from avrel.characterise import spice  # noqa: E402
 
 CELL    = ROOT / "cells" / "avr_lsup_x1.cdl"
@@ -23,7 +23,6 @@ POWER   = ROOT / "benches" / "powerup_study.sp"
 LOSS    = ROOT / "benches" / "lsup_study_loss.sp"
 BUILD   = ROOT / "build" / "lsup_study"
 WORKERS = 6
-MINUTES = 10
 
 # ------------------------------------------------------------------------------
 # Corners and limits
@@ -253,21 +252,21 @@ ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborte
 FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!)", re.I)
 
 
-def errors(text):
-    """The lines of a log that make its results worthless; failed measures of MAY_FAIL aside."""
+def errors(text, may_fail=MAY_FAIL):
+    """The lines of a log that make its results worthless; failed measures of may_fail aside."""
     found = []
     for line in text.splitlines():
         failed = FAILED.match(line)
-        if failed and (failed[1] or failed[2]).lower() in MAY_FAIL:
+        if failed and (failed[1] or failed[2]).lower() in may_fail:
             continue
         if failed or ERROR.search(line):
             found.append(line.strip()[:200])
     return found
 
 
-def points(text, keys):
+def points(text, keys, may_fail=MAY_FAIL):
     """The point lines of a log as dicts of floats; StudyError on an error, a missing or garbled value or a cut log."""
-    found = errors(text)
+    found = errors(text, may_fail)
     if found:
         raise StudyError("ngspice reported: " + "; ".join(found[:3]))
     lines = text.splitlines()
@@ -298,42 +297,31 @@ def points(text, keys):
     return result
 
 
-def parsed(point, text, keys):
+def parsed(point, text, keys, may_fail=MAY_FAIL):
     """points() with the point named in its error."""
     try:
-        return points(text, keys)
+        return points(text, keys, may_fail)
     except StudyError as error:
         raise StudyError(f"{point}: {error}") from None
 
 
-def run(folder, text, cell):
-    """Runs one deck with ngspice in its own folder and returns its output."""
+def run(folder, text, cell, limit=ngspice.POINTS):
+    """Runs one deck with ngspice in its own folder, beside its cell as cell.spice, and returns its output."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.spice").write_text(cell)
-    (folder / "run.sp").write_text(text)
-
-    # An empty folder as SPICE_USERINIT_DIR keeps any other .spiceinit out.
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=MINUTES * 60)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice did not finish {folder}/run.sp within {MINUTES} minutes") from None
-    output = done.stdout + "\n" + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise StudyError(f"ngspice exit code {done.returncode} on {folder}/run.sp")
+        output = ngspice.run(folder, text, folder.name, limit)
+    except ngspice.RunError as error:
+        raise StudyError(str(error)) from None
     return output
 
 
-def run_all(jobs, workers=WORKERS):
-    """Runs {key: (folder, deck, cell)} in a pool and returns {key: output}."""
-    count = max(1, min(workers, WORKERS, len(jobs), len(os.sched_getaffinity(0))))
+def run_all(jobs, workers=None, limit=ngspice.POINTS):
+    """Runs {key: (folder, deck, cell)} in a pool, by default of one worker per core, and returns {key: output}."""
+    count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
     with concurrent.futures.ThreadPoolExecutor(count) as pool:
-        futures = {key: pool.submit(run, *job) for key, job in jobs.items()}
+        futures = {key: pool.submit(run, *job, limit) for key, job in jobs.items()}
     outputs, failed = {}, []
     for key, future in futures.items():
         try:

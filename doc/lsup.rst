@@ -2051,8 +2051,10 @@ models, seed 1 and the kit's four OSDI files. The driver
 runs ngspice on the decks in a pool of six workers with one thread each, and
 the sizing bench runs every width of a point in one ngspice process. A run
 fails on an ngspice error, a missing or garbled value, or a log that does not
-reach its end. A failed measure is accepted only for a delay or the loss time,
-for which the bench prints a marked value. A point of Table 9 where the cell
+reach its end. It also fails, with its name, when one of its analyses reaches
+1 000 000 time points, a limit that the driver sets before every analysis. A
+failed measure is accepted only for a delay or the loss time, for which the
+bench prints a marked value. A point of Table 9 where the cell
 does not hold X within 10 % of VDDH before the loss and with A high, and below
 10 % of VDDH with A low, is marked in its notes, and its way then fails the
 gates. No point was so marked.

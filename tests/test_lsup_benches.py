@@ -5,11 +5,11 @@
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
+
+from avrel import ngspice as runner
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
@@ -20,7 +20,6 @@ EXTRACTED = ROOT / "build" / "extracted" / "avr_lsup_x1.spice"
 SCHEMATIC = ROOT / "cells" / "avr_lsup_x1.cdl"
 
 KIT     = "ihp-sg13g2"
-TIMEOUT = 300
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # lines of a log that void the run, as signoff reads them
@@ -66,25 +65,10 @@ def signoff_init():
 
 def ngspice(text, folder, init=("set num_threads=1",)):
     """Run a deck in batch mode in its own folder and return the log. Anything that voids a run raises."""
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "init").mkdir(exist_ok=True)
-    (folder / "init" / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "run.sp").write_text(text)
-
-    # The machine's default PDK is another kit, and HOME's start-up file is kept out.
-    environment = os.environ | {"PDK": KIT, "SPICE_USERINIT_DIR": str(folder / "init"), "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not end within {TIMEOUT} s in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-
-    if done.returncode:
-        raise SpiceError(f"ngspice exited with {done.returncode} in {folder}")
+        log = runner.run(folder, text, folder.name, init=init)
+    except runner.RunError as error:
+        raise SpiceError(str(error)) from None
     if voiding := VOIDING.search(log):
         raise SpiceError(f"ngspice printed '{voiding.group(0).strip()}' in {folder}")
     if "No. of Data Rows" not in log:

@@ -3,12 +3,12 @@
 # ==============================================================================
 
 import importlib.util
-import os
 import pathlib
 import re
-import subprocess
 
 import pytest
+
+from avrel import ngspice
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
@@ -161,7 +161,7 @@ def standin(tmp_path_factory):
     cell = STANDIN.read_text()
     jobs = {case: (folder / case, L.deck(L.SIZING, point, [L.CHOSEN_WIDTH], params), cell)
             for case, (params, _) in LIMITS.items()}
-    return {case: L.points(text, L.SIZING_KEYS) for case, text in L.run_all(jobs).items()}
+    return {case: L.points(text, L.SIZING_KEYS) for case, text in L.run_all(jobs, 3).items()}
 
 
 @pytest.mark.parametrize("case", LIMITS)
@@ -185,12 +185,9 @@ def test_delay_matches_hand_deck(tmp_path):
     cell = lambda p: L.netlist((ROOT / "cells" / "avr_lsup_x1.cdl").read_text(), p.order, p.clear)
     row = L.sweep([point], cell, tmp_path / "driver", widths=[L.CHOSEN_WIDTH])[point]
 
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", str(CHECK)], cwd=tmp_path, env=env, capture_output=True, text=True,
-                          timeout=300)
-    assert done.returncode == 0, done.stderr
-    hand = {name: float(value) for name, value in re.findall(r"(?m)^(tp\w+_ns) = (\S+)$", done.stdout)}
-    assert set(hand) == {"tphl_ns", "tplh_ns"}, done.stdout[-2000:]
+    log = ngspice.run(tmp_path / "hand", CHECK.read_text(), CHECK.stem)
+    hand = {name: float(value) for name, value in re.findall(r"(?m)^(tp\w+_ns) = (\S+)$", log)}
+    assert set(hand) == {"tphl_ns", "tplh_ns"}, log[-2000:]
 
     assert row["tphl"] == pytest.approx(hand["tphl_ns"], rel=0.1)
     assert row["tplh"] == pytest.approx(hand["tplh_ns"], rel=0.1)
@@ -396,12 +393,9 @@ def test_clear_time_matches_hand_deck(tmp_path):
     cell = lambda p: L.netlist(SCHEMA.read_text(), way=p.way, port=True)
     driver = L.loss([point], cell, tmp_path / "driver")[point]
 
-    env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", str(LOSS)], cwd=tmp_path, env=env, capture_output=True, text=True,
-                          timeout=300)
-    assert done.returncode == 0, done.stderr
-    hand = re.findall(r"(?m)^clear_ns = (\S+)$", done.stdout)
-    assert len(hand) == 1, done.stdout[-2000:]
+    log = ngspice.run(tmp_path / "hand", LOSS.read_text(), LOSS.stem)
+    hand = re.findall(r"(?m)^clear_ns = (\S+)$", log)
+    assert len(hand) == 1, log[-2000:]
 
     assert driver["holds"] and not driver["slow"]
     assert float(hand[0]) > 100

@@ -175,6 +175,14 @@ def test_views_is_no_prerequisite(goal, last):
     assert "target 'views'" not in trace
 
 
+@pytest.mark.parametrize("goal, last", [("all", "signoff"), ("test", "test")])
+def test_lsup_compare_is_no_prerequisite(goal, last):
+    trace = make(ROOT, "-n", "--trace", goal).stdout
+    assert f"update target '{last}'" in trace
+    assert "target 'lsup-compare'" not in trace
+    assert "lsup_compare.py" not in trace
+
+
 # ------------------------------------------------------------------------------
 # Developer target, which must be told apart
 # ------------------------------------------------------------------------------

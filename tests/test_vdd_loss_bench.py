@@ -249,7 +249,7 @@ def test_sf_main_needs_the_signoff_variables(signoff_environment, monkeypatch, m
 def test_sf_script_exits_non_zero_outside_signoff(tmp_path):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, str(LSUP_SF)], cwd=tmp_path, env=environment, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL, timeout=60)
+                          text=True, stdin=subprocess.DEVNULL)
     assert done.returncode != 0
     assert "is not set" in done.stderr
 
