@@ -64,16 +64,20 @@ def run(folder, text, name, limit=POINTS, init=("set num_threads=1",)):
     """Runs the deck in batch mode in its own folder with one thread and returns the log.
 
     The deck goes to run.sp with the limit, init to the folder's .spiceinit,
-    and the log to run.log. RunError names the run where ngspice is missing,
-    exits with an error or reaches the limit.
+    and the log to run.log. With init None the start-up file of the caller's
+    environment is kept, as under signoff, which writes its own. RunError
+    names the run where ngspice is missing, exits with an error or reaches
+    the limit.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "run.sp").write_text(limited(text, limit))
 
     # The machine's default PDK is another kit, and HOME's start-up file is kept out.
-    environment = os.environ | {"PDK": KIT, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    environment = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
+    if init is not None:
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True)

@@ -41,10 +41,12 @@ StudyError = study.StudyError
 
 CONVERTERS = {"avr_lsup_x1": "PSLC", "avr_lsup_dcvs_x1": "DCVS"}
 
-# VDD from VDD_LOW to VDD_TOP, the 1.2 V devices' rated maximum
+# VDD from VDD_LOW to VDD_TOP, the 1.2 V devices' rated maximum: the kit's
+# SG13G2 Process Specification, sections 2.1 and 2.2, allows VGS up to
+# 1.65 V at 125 C for the thin-oxide NMOS and PMOS
 VDD_LOW  = 0.60
 VDD_STEP = 0.02
-VDD_TOP  = 1.32
+VDD_TOP  = 1.65
 
 PROCESSES = ("tt", "ss", "sf")
 TEMPS     = (-40, 25, 125)

@@ -51,6 +51,7 @@ class Variant:
     diodes:  int   = 2      # diode-connected NMOS from VDDH to VLIM
     stacked: int   = 1      # MPD devices in series, all gated by A
     body:    str   = "VDDH" # NWell of MPD: VDDH (the island) or its source
+    reservoir: tuple = ()   # W, L of the NMOS capacitor MCR on VLIM, um; none when empty
 
 
 VARIANTS = {
@@ -64,7 +65,23 @@ VARIANTS = {
     "mpd_body":     Variant("diodes 0.3/5.0, MPD NWell at its source", 0.3, 5.0, body="source"),
     "long_mpd":     Variant("MPD 0.3/2.0", 1.0, 0.45, 0.3, 2.0),
     "diodes_055":   Variant("diodes 1.5/0.55, MPD 0.3/2.0", 1.5, 0.55, 0.3, 2.0),
-    "chosen":       Variant("diodes 1.5/0.6, MPD 0.3/2.0", 1.5, 0.6, 0.3, 2.0),
+    "no_reservoir": Variant("diodes 1.5/0.6, MPD 0.3/2.0", 1.5, 0.6, 0.3, 2.0),
+    "chosen":       Variant("diodes 1.5/0.6, MPD 0.3/2.0, MCR 1.5/2.0", 1.5, 0.6, 0.3, 2.0, reservoir=(1.5, 2.0)),
+}
+
+# Edits of an extracted netlist, which keeps the drawn detector: the
+# reservoir dropped, or the wiring capacitance between two nets removed.
+@dataclasses.dataclass(frozen=True)
+class Edit:
+    about:     str
+    drop:      bool  = False   # MCR removed
+    uncoupled: tuple = ()      # nets whose wiring capacitance is removed
+
+
+EDITS = {
+    "as_drawn":     Edit("as extracted"),
+    "no_reservoir": Edit("MCR removed", drop=True),
+    "uncoupled":    Edit("MCR removed, no wiring capacitance from A to CLR", drop=True, uncoupled=("A", "clr")),
 }
 
 
@@ -105,9 +122,41 @@ def resized(text, variant):
                            variant.mpd_w, variant.mpd_l))
         source = drain
 
-    text = text.replace(md1 + "\n", "\n".join(diodes) + "\n").replace(md2 + "\n", "")
+    text = text.replace(md2 + "\n", "", 1).replace(md1 + "\n", "\n".join(diodes) + "\n", 1)
     text = text.replace(mpd + "\n", "\n".join(stack) + "\n")
-    return text.replace(mnc, re.sub(r"\bw=\S+", f"w={variant.mnc_w:g}u", mnc))
+    text = text.replace(mnc, re.sub(r"\bw=\S+", f"w={variant.mnc_w:g}u", mnc))
+
+    # the reservoir: the schematic's own MCR, resized, or none
+    found = re.findall(r"(?m)^XMCR\s.*$", text)
+    if len(found) > 1:
+        raise S.StudyError(f"the netlist holds {len(found)} lines of MCR")
+    if found:
+        text = text.replace(found[0] + "\n", "")
+    if variant.reservoir:
+        w, l = variant.reservoir
+        text = re.sub(r"(?m)^(XMNC\s.*)$", rf"\1\nXMCR VSS VLIM VSS VSS sg13_hv_nmos w={w:g}u l={l:g}u ng=1 m=1", text)
+    return text
+
+
+def edited(text, edit):
+    """An extracted netlist with the CLRH port of the study decks and the edit applied."""
+    header = re.findall(r"(?im)^\.subckt\s+avr_lsup_x1\s.*$", text)
+    if len(header) != 1:
+        raise S.StudyError(f"the netlist holds {len(header)} .subckt lines of avr_lsup_x1, not one")
+    text = text.replace(header[0], header[0] + " CLRH")
+    if edit.drop:
+        found = re.findall(r"(?im)^X\S+\s+VSS\s+vlim\s+VSS\s+VSS\s+sg13_hv_nmos\s.*$", text)
+        if len(found) != 1:
+            raise S.StudyError(f"the netlist holds {len(found)} reservoir capacitors on vlim, not one")
+        text = text.replace(found[0] + "\n", "")
+    if edit.uncoupled:
+        one, two = edit.uncoupled
+        found = re.findall(rf"(?im)^C\S+\s+(?:{one}\s+{two}|{two}\s+{one})\s+\S+\s*$", text)
+        if not found:
+            raise S.StudyError(f"the netlist holds no capacitor between {one} and {two}")
+        for line in found:
+            text = text.replace(line + "\n", "")
+    return text
 
 
 # ------------------------------------------------------------------------------
@@ -193,14 +242,14 @@ def verdict(name, static_found, loss_found):
             "meets": held and current <= STATIC_MAX_NA and S.clear_meets(worst["clear_ns"])}
 
 
-def report(static_found, loss_found, variants):
+def report(static_found, loss_found, variants, table=VARIANTS):
     header = ("variant", "about") + tuple(f"{p} A=1" for p in HOT_PROCESSES) + ("worst nA", "longest us", "at", "meets")
     lines = []
     for name in variants:
         v = verdict(name, static_found, loss_found)
         currents = tuple(f"{static_found[(name, p)]['max_a1']:.2f}" for p in HOT_PROCESSES)
         where = v["worst"]["point"]
-        lines.append((name, VARIANTS[name].about) + currents + (
+        lines.append((name, table[name].about) + currents + (
             f"{v['current']:.2f}", S.clear_text(v["worst"]), f"{where[1]} {where[2]:g}C {where[3]:.1f}V",
             "yes" if v["meets"] else "no"))
     return S.table(header, lines)
@@ -221,22 +270,32 @@ def main(argv=None):
     parser.add_argument("variants", nargs="*", help=f"some of {', '.join(VARIANTS)}; all when none is given")
     parser.add_argument("--workers", type=int, default=S.WORKERS)
     parser.add_argument("--folder", type=pathlib.Path, default=BUILD)
+    parser.add_argument("--extracted", type=pathlib.Path,
+                        help="an extracted avr_lsup_x1 netlist, run with the edits of EDITS in place of the variants")
     args = parser.parse_args(argv)
-    variants = args.variants or list(VARIANTS)
-    if unknown := [name for name in variants if name not in VARIANTS]:
-        parser.error(f"no variant {', '.join(unknown)}; choose from {', '.join(VARIANTS)}")
-    base = S.netlist(S.CELL.read_text(), way="detector", port=True)
-    cell = lambda name: resized(base, VARIANTS[name])
+    table = EDITS if args.extracted else VARIANTS
+    variants = args.variants or list(table)
+    if unknown := [name for name in variants if name not in table]:
+        parser.error(f"no variant {', '.join(unknown)}; choose from {', '.join(table)}")
+    if args.extracted:
+        try:
+            base = args.extracted.read_text()
+        except OSError as error:
+            raise S.StudyError(f"{args.extracted}: {error.strerror}") from None
+        cell = lambda name: edited(base, EDITS[name])
+    else:
+        base = S.netlist(S.CELL.read_text(), way="detector", port=True)
+        cell = lambda name: resized(base, VARIANTS[name])
 
     static_found = static(variants, cell, args.folder, args.workers)
     loss_found = loss(variants, cell, args.folder, args.workers)
     print(f"Static VDDH current at {HOT_TEMP} C, VDDH {HOT_VDDH} V, the greatest over VDD {VDD_LOW} V to "
           f"{VDD_HIGH} V (nA), and the longest clear time over every process, {', '.join(map(str, LOSS_TEMPS))} C "
           f"and VDDH {', '.join(map(str, LOSS_VDDH))} V")
-    print(report(static_found, loss_found, variants))
+    print(report(static_found, loss_found, variants, table))
     for name in variants:
         print()
-        print(f"Loss of VDD, {name} ({VARIANTS[name].about})")
+        print(f"Loss of VDD, {name} ({table[name].about})")
         print(clear_table(loss_found, name))
     return 0
 

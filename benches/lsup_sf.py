@@ -6,11 +6,14 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 DECK  = ROOT / "benches" / "lsup.sp"
+
+sys.path.insert(0, str(ROOT))
+
+from avrel import ngspice as runner  # noqa: E402
 
 # the slow corner's VDD, both ends of VDDH, both ends of temperature
 VDD     = 1.08
@@ -132,15 +135,11 @@ def figures(log, cell="avr_lsup_x1"):
 
 
 def simulate(folder, text):
-    """The log of one deck run in its own folder; a failed run or an error line raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env=os.environ | {"PDK": "ihp-sg13g2"})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode:
-        raise BenchError(f"ngspice exited with {done.returncode} in {folder}")
+    """The log of one deck run in its own folder, with signoff's start-up file; a failed run or an error line raises."""
+    try:
+        log = runner.run(folder, text, folder.name, init=None)
+    except runner.RunError as error:
+        raise BenchError(f"ngspice failed in {folder}: {error}") from None
     if error := ERROR.search(log):
         raise BenchError(f"ngspice printed '{error.group(0).strip()}' in {folder}")
     return log

@@ -3,11 +3,13 @@
 // ==============================================================================
 
 // The 1.2 V request passes two inverters into the up-converter, whose X
-// leaves as the 3.3 V switch drive. The tie cell holds two 1.2 V outputs.
-module avrel_pipe (req, ack, sw, one, ready);
+// leaves as the 3.3 V switch drive. The DCVS up-converter drives the same
+// level onto the 3.3 V monitor output. The tie cell holds two 1.2 V outputs.
+module avrel_pipe (req, ack, sw, mon, one, ready);
   input  req;
   output ack;
   output sw;
+  output mon;
   output one;
   output ready;
 
@@ -18,6 +20,9 @@ module avrel_pipe (req, ack, sw, one, ready);
   avr_inv_x1  u_in1 (.A(req_n),  .Y(req_b));
   avr_inv_x1  u_ack (.A(req_n),  .Y(ack));
   avr_lsup_x1 u_up  (.A(req_b),  .X(sw));
+
+  // monitor output
+  avr_lsup_dcvs_x1 u_mon (.A(req_b), .X(mon));
 
   // constant outputs
   avr_tie     u_tie (.HI(one),   .LO(tie_lo));

@@ -91,8 +91,9 @@ def test_missing_netlist_fails_clearly(tmp_path):
 
 def test_sweep_runs_to_the_top():
     vdds = C.vdd_sweep()
-    assert vdds[0] == 0.60 and vdds[-1] == C.VDD_TOP and len(vdds) == 37
-    assert np.allclose(np.diff(vdds), 0.02)
+    # 0.60 V to 1.64 V in 20 mV steps, then the rated 1.65 V itself
+    assert vdds[0] == 0.60 and vdds[-1] == C.VDD_TOP == 1.65 and len(vdds) == 54
+    assert np.allclose(np.diff(vdds[:-1]), 0.02) and vdds[-2] == 1.64
     assert C.vdd_sweep(0.60, 0.65) == [0.60, 0.62, 0.64, 0.65]
     with pytest.raises(C.StudyError):
         C.vdd_sweep(0.70, 0.60)

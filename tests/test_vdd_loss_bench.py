@@ -264,7 +264,7 @@ def test_sf_main_exits_non_zero_when_ngspice_fails(signoff_environment, monkeypa
     with pytest.raises(SystemExit) as stopped:
         sf.main()
     assert stopped.value.code not in (None, 0)
-    assert "ngspice exited" in str(stopped.value.code)
+    assert "ngspice exit code" in str(stopped.value.code)
     logs = list(signoff_environment.glob("*/run.log"))
     assert len(logs) == 1 and "unknown subckt" in logs[0].read_text()
 
@@ -273,9 +273,9 @@ def test_sf_main_exits_non_zero_when_ngspice_fails(signoff_environment, monkeypa
 def test_sf_error_line_in_an_ended_run_fails(tmp_path, monkeypatch, line):
     # ngspice can print an error and still exit with 0 in batch mode
     ended = subprocess.CompletedProcess([], 0, stdout=FIGURES_LOG + line + "\n", stderr="")
-    monkeypatch.setattr(sf.subprocess, "run", lambda *arguments, **options: ended)
+    monkeypatch.setattr(sf.runner.subprocess, "run", lambda *arguments, **options: ended)
     with pytest.raises(sf.BenchError, match="printed"):
-        sf.simulate(tmp_path / "run", "* deck\n")
+        sf.simulate(tmp_path / "run", "* deck\n.control\ntran 1n 10n\n.endc\n")
 
 
 def test_sf_main_end_to_end(signoff_environment, capsys):

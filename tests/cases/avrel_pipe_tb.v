@@ -6,14 +6,14 @@
 
 module avrel_pipe_tb;
   reg  req;
-  wire ack, sw, one, ready;
+  wire ack, sw, mon, one, ready;
 
-  avrel_pipe dut (.req(req), .ack(ack), .sw(sw), .one(one), .ready(ready));
+  avrel_pipe dut (.req(req), .ack(ack), .sw(sw), .mon(mon), .one(one), .ready(ready));
 
   task expect_levels(input expected);
     begin
-      if (ack !== expected || sw !== expected || one !== 1'b1 || ready !== 1'b1)
-        $display("FAIL t=%0t req=%b ack=%b sw=%b one=%b ready=%b", $time, req, ack, sw, one, ready);
+      if (ack !== expected || sw !== expected || mon !== expected || one !== 1'b1 || ready !== 1'b1)
+        $display("FAIL t=%0t req=%b ack=%b sw=%b mon=%b one=%b ready=%b", $time, req, ack, sw, mon, one, ready);
       else
         $display("PASS t=%0t req=%b", $time, req);
     end
