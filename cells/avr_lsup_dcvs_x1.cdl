@@ -24,6 +24,10 @@ MPD CLR A VLIM VDDH sg13_hv_pmos w=0.3u l=2.0u ng=1 m=1
 MND CLR A VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MNC Q CLR VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 
+* MCR holds charge on VLIM so that CLR rises at -40 C, where the diodes
+* carry almost no current.
+MCR VSS VLIM VSS VSS sg13_hv_nmos w=1.5u l=2.0u ng=1 m=1
+
 * output inverter, X = !QB
 MPO X QB VDDH VDDH sg13_hv_pmos w=1.0u l=0.4u ng=1 m=1
 MNO X QB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1

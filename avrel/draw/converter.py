@@ -32,6 +32,10 @@ WN_DETECT     = 300             # MND
 LN_DETECT     = L_N
 WN_CLEAR      = 600             # MNC
 L_CLEAR       = L_N
+# MCR is a MOS capacitor from VLIM to VSS. Its charge lets CLR rise at
+# -40 C, where the diodes carry almost no current.
+WN_RESERVOIR  = 1500            # MCR
+L_RESERVOIR   = 2000
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -44,7 +48,7 @@ VIA       = tracks.VIA
 # the VSS rail's centre, where the mirrored row's oxide meets it
 N_OXIDE   = R["Gat.c"] + R["TGO.c"]
 N_BOTTOM  = max(T.RING // 2 + R["TGO.b"], R["TGO.e"] // 2) + N_OXIDE
-N_GATE_Y  = N_BOTTOM + max(WN_LATCH, WN_OUT, WN_DIODE, WN_DETECT, WN_CLEAR) + stack.GATE_IN
+N_GATE_Y  = N_BOTTOM + max(WN_LATCH, WN_OUT, WN_DIODE, WN_DETECT, WN_CLEAR, WN_RESERVOIR) + stack.GATE_IN
 N_SPACE   = R["Act.b"]
 # the first 3.3 V NMOS's source column keeps M1.b from the input NMOS's source strap
 N_LEFT    = stack.LEFT + R["Cnt.a"] + R["M1.b"]
@@ -60,9 +64,12 @@ P_TOP         = ISLAND_RING[1] - T.RING - T.ISLAND_GAP
 P_GATE_Y      = P_TOP + R["Cnt.e"] + HALF
 
 # Metal2 tracks inside the island's ring, which every terminal reaches
-# without crossing a ring run
+# without crossing a ring run. CLR takes the lowest track, beside QB alone,
+# to keep the clear fast at -40 C. A or INB beside it would pull CLR below
+# VSS as they fall with VDD, and Q, the drain of MNC, would feed its own
+# fall back onto MNC's gate.
 TRACK_LOW = ISLAND_RING[0] + T.RING + R["M1.b"] + R["V1.c1"] + VIA
-TRACKS    = tracks.table(TRACK_LOW, ["Q", "QB", "CLR", "A", "INB"])
+TRACKS    = tracks.table(TRACK_LOW, ["CLR", "QB", "Q", "A", "INB"])
 TRACKS.update({"X": TRACKS["Q"], "VLIM": TRACKS["INB"]})
 
 
@@ -156,13 +163,14 @@ def draw(name, pull_up):
     island_right = mpd.right + ISLAND_INSET
 
     # ------------------------------------------------------------------------------
-    # 3.3 V NMOS right of the island: MNO, the diode chain
+    # 3.3 V NMOS right of the island: MNO, MCR, the diode chain
     # ------------------------------------------------------------------------------
 
     # MNO's drain column is the pin X, on a Metal2 track
     x_column = T.M2_OFFSET + -(-(island_right + R["NW.d1"] + R["Cnt.c"] + HALF - T.M2_OFFSET) // T.SITE) * T.SITE
     mno = nmos(x_column - R["Cnt.c"] - HALF, WN_OUT, L_N, flipped=True)
-    left = mno.right + N_SPACE
+    mcr = nmos(mno.left + n_shared(L_N), WN_RESERVOIR, L_RESERVOIR)
+    left = mcr.right + N_SPACE
     diodes = [nmos(left + k * n_shared(L_DIODE), WN_DIODE, L_DIODE) for k in range(DIODES)]
     width = -(-(diodes[-1].right + R["TGO.a"] + R["TGO.b"] + T.RING) // T.SITE) * T.SITE
 
@@ -170,8 +178,9 @@ def draw(name, pull_up):
     # Sources to VSS
     # ------------------------------------------------------------------------------
 
-    for device in (mnc, mn1, mnd, mno):
-        x = device.source_x
+    # MCR shares its source with MNO, and its drain is VSS too
+    for device, x in ((mnc, mnc.source_x), (mn1, mn1.source_x), (mnd, mnd.source_x), (mno, mno.source_x),
+                      (mcr, mcr.drain_x)):
         canvas.rect("Metal1", x - HALF, 0, x + HALF, device.metal[1])
 
     # ------------------------------------------------------------------------------
@@ -196,13 +205,17 @@ def draw(name, pull_up):
     island.gate(mpo, "QB")
     island.gate(mpd, "A")
 
-    # output: MNO's drain column is the pin strip, down to M1.b from the VSS rail
+    # output: MNO's drain column is the pin strip, down to M1.b from the VSS rail.
+    # The strip ends M1.b below the QB via on MNO's gate, which lies closer
+    # than M1.b to its side, and a stub one contact wide takes X on to its track.
     x_left, x_right = stack.strip(x_column)
-    canvas.pin("Metal1", "X", x_left, T.RAIL // 2 + R["M1.b"], x_right, TRACKS["X"] + VIA + R["V1.c1"])
-    router.via("X", x_column)
+    x_top = TRACKS["QB"] - VIA - R["V1.c1"] - R["M1.b"]
+    canvas.pin("Metal1", "X", x_left, T.RAIL // 2 + R["M1.b"], x_right, x_top)
+    router.join("X", x_column, x_top)
 
-    # VLIM from the lowest diode's source
+    # VLIM from the lowest diode's source, and the reservoir's gate
     router.join("VLIM", diodes[0].source_x, diodes[0].metal[0], diodes[0].metal)
+    router.join("VLIM", gate(canvas, mcr, N_GATE_Y), N_GATE_Y)
 
     # each diode's gate to its drain above the gate contacts
     gate_top = N_GATE_Y + HALF + R["M1.c1"]
