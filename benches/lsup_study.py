@@ -95,7 +95,7 @@ WAYS = {
 }
 
 # the devices of the built detector
-DETECTOR = ("MD1", "MD2", "MPD", "MND", "MNC")
+DETECTOR = ("MD1", "MD2", "MPD", "MND", "MNC", "MCR")
 
 
 # ------------------------------------------------------------------------------

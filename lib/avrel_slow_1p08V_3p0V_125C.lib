@@ -180,13 +180,13 @@ library (avrel_slow_1p08V_3p0V_125C) {
   }
   /* avr_lsup_x1: decks and logs of this corner under build/char/slow_1p08V_3p0V_125C/avr_lsup_x1 */
   cell (avr_lsup_x1) {
-    area : 186.278;
-    cell_leakage_power : 526.75;
+    area : 230.63;
+    cell_leakage_power : 388.761;
     pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
     pg_pin (VDDH) { voltage_name : VDDH; pg_type : primary_power; }
     pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
-    leakage_power () { value : 209.106; when : "!A&!X"; }
-    leakage_power () { value : 844.394; when : "A&X"; }
+    leakage_power () { value : 209.007; when : "!A&!X"; }
+    leakage_power () { value : 568.516; when : "A&X"; }
     pin (X) {
       direction : output;
       function : "A";
@@ -201,52 +201,52 @@ library (avrel_slow_1p08V_3p0V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.939516, 1.25306, 1.4294, 1.7091, 2.17961, 2.96102, 4.26101", \
-            "0.980561, 1.29411, 1.47045, 1.75016, 2.22068, 3.00208, 4.30195", \
-            "1.02173, 1.33532, 1.51165, 1.79133, 2.26187, 3.04328, 4.34331", \
-            "1.10578, 1.41931, 1.59566, 1.87532, 2.34585, 3.12726, 4.42728", \
-            "1.27855, 1.59208, 1.7684, 2.04803, 2.51849, 3.29988, 4.59992", \
-            "1.63733, 1.95094, 2.1273, 2.40689, 2.87709, 3.65812, 4.95792", \
-            "2.38704, 2.70068, 2.87679, 3.15541, 3.62411, 4.40316, 5.70101" \
+            "0.96101, 1.2728, 1.45367, 1.7362, 2.20835, 2.9918, 4.29272", \
+            "1.00223, 1.31405, 1.49489, 1.77742, 2.2496, 3.03309, 4.33422", \
+            "1.04358, 1.35541, 1.53626, 1.81879, 2.29101, 3.0745, 4.3756", \
+            "1.12791, 1.43978, 1.62064, 1.90319, 2.3754, 3.15894, 4.46017", \
+            "1.30116, 1.61314, 1.79409, 2.07663, 2.54877, 3.33229, 4.63355", \
+            "1.66041, 1.97295, 2.15404, 2.43661, 2.90841, 3.69156, 4.99269", \
+            "2.41223, 2.72591, 2.90705, 3.18854, 3.65828, 4.43916, 5.73826" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.194322, 0.518912, 0.737562, 1.11822, 1.77905, 2.8959, 4.77044", \
-            "0.194333, 0.518898, 0.737446, 1.1182, 1.77893, 2.89604, 4.77595", \
-            "0.194529, 0.518881, 0.737319, 1.11801, 1.77905, 2.89625, 4.76894", \
-            "0.194469, 0.518874, 0.737452, 1.11795, 1.7785, 2.89687, 4.76672", \
-            "0.19437, 0.518912, 0.73722, 1.11808, 1.77908, 2.8955, 4.77157", \
-            "0.194365, 0.51904, 0.737512, 1.11797, 1.77895, 2.89568, 4.77476", \
-            "0.194661, 0.519789, 0.737974, 1.11877, 1.77954, 2.898, 4.77487" \
+            "0.230015, 0.554793, 0.773724, 1.15098, 1.80644, 2.92129, 4.794", \
+            "0.229909, 0.554987, 0.773326, 1.15061, 1.80649, 2.92054, 4.79892", \
+            "0.229987, 0.555289, 0.773576, 1.15056, 1.80647, 2.92058, 4.79307", \
+            "0.229905, 0.55483, 0.773775, 1.15063, 1.8063, 2.92022, 4.79658", \
+            "0.230152, 0.555365, 0.773949, 1.15086, 1.80634, 2.92118, 4.79519", \
+            "0.230723, 0.555934, 0.774456, 1.15166, 1.80744, 2.9221, 4.79535", \
+            "0.232508, 0.558707, 0.776278, 1.15283, 1.80755, 2.92012, 4.78909" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "2.43638, 2.72413, 2.85983, 3.04294, 3.29236, 3.63434, 4.1122", \
-            "2.45858, 2.74656, 2.88237, 3.06559, 3.31476, 3.6565, 4.13491", \
-            "2.48613, 2.77395, 2.9098, 3.09296, 3.34249, 3.68433, 4.16224", \
-            "2.53895, 2.82644, 2.96227, 3.14548, 3.39482, 3.73672, 4.21493", \
-            "2.61961, 2.90714, 3.04296, 3.22634, 3.47535, 3.81732, 4.29528", \
-            "2.72485, 3.01214, 3.14798, 3.33142, 3.58043, 3.92201, 4.40038", \
-            "2.88211, 3.16941, 3.305, 3.48816, 3.73737, 4.07939, 4.5575" \
+            "2.54055, 2.81207, 2.94502, 3.1262, 3.37481, 3.71611, 4.19544", \
+            "2.56371, 2.83605, 2.969, 3.15023, 3.39878, 3.74022, 4.21955", \
+            "2.59344, 2.86548, 2.99845, 3.1801, 3.42849, 3.76982, 4.24921", \
+            "2.64985, 2.92137, 3.0545, 3.23599, 3.48434, 3.82588, 4.3052", \
+            "2.73436, 3.00538, 3.1384, 3.31988, 3.56806, 3.90967, 4.38908", \
+            "2.85245, 3.12319, 3.25639, 3.43734, 3.68583, 4.02729, 4.50652", \
+            "3.02714, 3.29765, 3.43042, 3.61156, 3.85995, 4.20098, 4.68021" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.372429, 0.552639, 0.636841, 0.758964, 0.941204, 1.22291, 1.66782", \
-            "0.372387, 0.55265, 0.637653, 0.758963, 0.941402, 1.22282, 1.66776", \
-            "0.372348, 0.55223, 0.637014, 0.758965, 0.941392, 1.22292, 1.66789", \
-            "0.372309, 0.551966, 0.637423, 0.758965, 0.9413, 1.22271, 1.66749", \
-            "0.372399, 0.552244, 0.637083, 0.758886, 0.941396, 1.22293, 1.66783", \
-            "0.371529, 0.551895, 0.637496, 0.758848, 0.941411, 1.22202, 1.66786", \
-            "0.37203, 0.552208, 0.637556, 0.759131, 0.94089, 1.22287, 1.66764" \
+            "0.433652, 0.594826, 0.677161, 0.797256, 0.977463, 1.25794, 1.70412", \
+            "0.433508, 0.595601, 0.677167, 0.797193, 0.978094, 1.25864, 1.70382", \
+            "0.433157, 0.595608, 0.67719, 0.797643, 0.977869, 1.25866, 1.70413", \
+            "0.433498, 0.595399, 0.677585, 0.797531, 0.97782, 1.25867, 1.70406", \
+            "0.433603, 0.595216, 0.677528, 0.797396, 0.978093, 1.25861, 1.704", \
+            "0.433414, 0.594516, 0.677609, 0.796558, 0.977869, 1.25819, 1.70316", \
+            "0.432759, 0.594568, 0.676323, 0.796515, 0.976563, 1.2574, 1.70105" \
           );
         }
       }
@@ -256,26 +256,26 @@ library (avrel_slow_1p08V_3p0V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.189958, 0.166872, 0.162479, 0.158312, 0.154559, 0.151288, 0.14817", \
-            "0.189199, 0.166106, 0.161716, 0.157556, 0.153805, 0.150536, 0.147251", \
-            "0.18889, 0.165796, 0.161405, 0.157229, 0.153485, 0.150206, 0.147129", \
-            "0.188684, 0.165578, 0.16119, 0.157011, 0.153262, 0.14992, 0.146907", \
-            "0.188997, 0.1659, 0.161513, 0.157319, 0.153531, 0.150222, 0.147107", \
-            "0.191377, 0.168311, 0.163917, 0.159673, 0.155767, 0.152306, 0.149055", \
-            "0.203034, 0.180013, 0.175421, 0.170749, 0.166139, 0.161741, 0.157683" \
+            "0.222202, 0.198316, 0.194027, 0.190162, 0.18661, 0.18373, 0.180415", \
+            "0.22145, 0.197565, 0.19329, 0.189405, 0.185876, 0.18301, 0.179559", \
+            "0.221179, 0.197289, 0.192997, 0.18913, 0.185609, 0.182769, 0.179522", \
+            "0.221045, 0.197148, 0.192861, 0.188985, 0.185464, 0.182634, 0.179301", \
+            "0.221554, 0.197628, 0.193346, 0.189458, 0.185897, 0.183056, 0.179775", \
+            "0.224431, 0.200412, 0.196123, 0.192156, 0.188447, 0.185257, 0.182085", \
+            "0.236476, 0.212041, 0.207468, 0.202955, 0.198436, 0.194501, 0.19046" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.339668, 0.301279, 0.286331, 0.270107, 0.254305, 0.241163, 0.235161", \
-            "0.338409, 0.300029, 0.285086, 0.268865, 0.253052, 0.239925, 0.234129", \
-            "0.337712, 0.299327, 0.284374, 0.26816, 0.252355, 0.23923, 0.233608", \
-            "0.336878, 0.298478, 0.283526, 0.267308, 0.251489, 0.2384, 0.233038", \
-            "0.336146, 0.297741, 0.282789, 0.26656, 0.250747, 0.2377, 0.232792", \
-            "0.335347, 0.296933, 0.281981, 0.265763, 0.249954, 0.237083, 0.232769", \
-            "0.334552, 0.296128, 0.281179, 0.264969, 0.249175, 0.236962, 0.233106" \
+            "0.356122, 0.315289, 0.298668, 0.280338, 0.262171, 0.246607, 0.23495", \
+            "0.355089, 0.314318, 0.2977, 0.279376, 0.261216, 0.245677, 0.234016", \
+            "0.35469, 0.313912, 0.297299, 0.278991, 0.260826, 0.245294, 0.233649", \
+            "0.35434, 0.313542, 0.296932, 0.278626, 0.26048, 0.244969, 0.233327", \
+            "0.354167, 0.313352, 0.296747, 0.278454, 0.260316, 0.244833, 0.233197", \
+            "0.354427, 0.313637, 0.29707, 0.278785, 0.260679, 0.245243, 0.23362", \
+            "0.355121, 0.314427, 0.297882, 0.279627, 0.261566, 0.246232, 0.234694" \
           );
         }
       }
@@ -285,9 +285,121 @@ library (avrel_slow_1p08V_3p0V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.0196412;
-      rise_capacitance : 0.0218822;
-      fall_capacitance : 0.0174002;
+      capacitance : 0.0115658;
+      rise_capacitance : 0.0121128;
+      fall_capacitance : 0.0110188;
+    }
+  }
+  /* avr_lsup_dcvs_x1: decks and logs of this corner under build/char/slow_1p08V_3p0V_125C/avr_lsup_dcvs_x1 */
+  cell (avr_lsup_dcvs_x1) {
+    area : 217.325;
+    cell_leakage_power : 383.29;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VDDH) { voltage_name : VDDH; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    leakage_power () { value : 203.536; when : "!A&!X"; }
+    leakage_power () { value : 563.045; when : "A&X"; }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.25447, 1.60328, 1.79729, 2.08337, 2.54061, 3.30761, 4.59684", \
+            "1.2959, 1.64466, 1.83874, 2.12476, 2.58206, 3.34901, 4.63833", \
+            "1.33767, 1.68647, 1.8805, 2.16654, 2.62382, 3.39083, 4.68016", \
+            "1.42345, 1.77229, 1.96641, 2.25239, 2.70972, 3.47664, 4.76601", \
+            "1.60205, 1.95098, 2.14507, 2.43106, 2.88833, 3.65525, 4.94451", \
+            "1.97976, 2.32915, 2.52325, 2.80919, 3.26602, 4.03242, 5.32118", \
+            "2.78429, 3.13353, 3.32719, 3.61234, 4.06783, 4.83248, 6.11953" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.347348, 0.654281, 0.85886, 1.20284, 1.82116, 2.9166, 4.79172", \
+            "0.347409, 0.654557, 0.858822, 1.20276, 1.82116, 2.91414, 4.79187", \
+            "0.347442, 0.654731, 0.858891, 1.20278, 1.82105, 2.91777, 4.79206", \
+            "0.347747, 0.65485, 0.858902, 1.20292, 1.82095, 2.91378, 4.79209", \
+            "0.349189, 0.65502, 0.859236, 1.20319, 1.82144, 2.91774, 4.79222", \
+            "0.352854, 0.657519, 0.860771, 1.20443, 1.82182, 2.91469, 4.79444", \
+            "0.359421, 0.660382, 0.862471, 1.20525, 1.8224, 2.91788, 4.79113" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "2.40452, 2.64701, 2.76373, 2.92172, 3.13914, 3.44118, 3.87227", \
+            "2.42664, 2.66986, 2.78664, 2.94491, 3.16236, 3.46469, 3.89569", \
+            "2.45311, 2.69599, 2.81283, 2.97114, 3.18873, 3.49099, 3.92201", \
+            "2.49671, 2.73882, 2.85579, 3.01419, 3.23153, 3.53374, 3.96504", \
+            "2.55933, 2.80102, 2.91772, 3.07576, 3.29346, 3.59564, 4.02657", \
+            "2.6396, 2.88072, 2.99742, 3.15565, 3.37284, 3.67508, 4.10615", \
+            "2.73735, 2.9783, 3.09455, 3.25241, 3.46971, 3.77188, 4.20292" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.334514, 0.478232, 0.551849, 0.660757, 0.829154, 1.09545, 1.53067", \
+            "0.334212, 0.478201, 0.551904, 0.660788, 0.829149, 1.09518, 1.53138", \
+            "0.334781, 0.478237, 0.55188, 0.660926, 0.828944, 1.09473, 1.53079", \
+            "0.334778, 0.478236, 0.551998, 0.660238, 0.829123, 1.09523, 1.53093", \
+            "0.33445, 0.47774, 0.55182, 0.660765, 0.828826, 1.09518, 1.5307", \
+            "0.334473, 0.478164, 0.551778, 0.659939, 0.828866, 1.09523, 1.53108", \
+            "0.334342, 0.477597, 0.551388, 0.659993, 0.828414, 1.09488, 1.52991" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.302832, 0.261109, 0.252207, 0.243626, 0.235655, 0.228447, 0.222356", \
+            "0.302329, 0.260587, 0.251717, 0.243116, 0.235163, 0.228086, 0.221882", \
+            "0.302216, 0.26047, 0.251607, 0.24299, 0.235032, 0.227976, 0.221781", \
+            "0.302397, 0.260639, 0.251751, 0.243133, 0.235207, 0.227848, 0.221927", \
+            "0.303852, 0.261988, 0.25307, 0.244417, 0.236397, 0.229297, 0.223088", \
+            "0.309796, 0.267617, 0.258558, 0.249793, 0.241589, 0.23426, 0.228099", \
+            "0.328154, 0.285522, 0.276247, 0.267113, 0.258323, 0.250226, 0.243333" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.356694, 0.320622, 0.30744, 0.293967, 0.281651, 0.272264, 0.265275", \
+            "0.354994, 0.319019, 0.30586, 0.292407, 0.280114, 0.270759, 0.263779", \
+            "0.354127, 0.318113, 0.304954, 0.291515, 0.27924, 0.26989, 0.262921", \
+            "0.35309, 0.317007, 0.303852, 0.290419, 0.278174, 0.26883, 0.261881", \
+            "0.352164, 0.316043, 0.30288, 0.289442, 0.277229, 0.267933, 0.260966", \
+            "0.351101, 0.314986, 0.301839, 0.288424, 0.276253, 0.267006, 0.26007", \
+            "0.348973, 0.312931, 0.299818, 0.286417, 0.274371, 0.265203, 0.258354" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00829986;
+      rise_capacitance : 0.00888935;
+      fall_capacitance : 0.00771038;
     }
   }
 }

@@ -180,13 +180,13 @@ library (avrel_typ_1p2V_3p3V_25C) {
   }
   /* avr_lsup_x1: decks and logs of this corner under build/char/typ_1p2V_3p3V_25C/avr_lsup_x1 */
   cell (avr_lsup_x1) {
-    area : 186.278;
-    cell_leakage_power : 102.162;
+    area : 230.63;
+    cell_leakage_power : 41.0927;
     pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
     pg_pin (VDDH) { voltage_name : VDDH; pg_type : primary_power; }
     pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
-    leakage_power () { value : 28.9632; when : "!A&!X"; }
-    leakage_power () { value : 175.36; when : "A&X"; }
+    leakage_power () { value : 28.9628; when : "!A&!X"; }
+    leakage_power () { value : 53.2226; when : "A&X"; }
     pin (X) {
       direction : output;
       function : "A";
@@ -201,52 +201,52 @@ library (avrel_typ_1p2V_3p3V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.439516, 0.616709, 0.723796, 0.903107, 1.20525, 1.70605, 2.53841", \
-            "0.478519, 0.65572, 0.762825, 0.942124, 1.24429, 1.74511, 2.57734", \
-            "0.517989, 0.6952, 0.80225, 0.981623, 1.28372, 1.78452, 2.61688", \
-            "0.599217, 0.776399, 0.883485, 1.06279, 1.36484, 1.86559, 2.69782", \
-            "0.767998, 0.945179, 1.05221, 1.23125, 1.53303, 2.03349, 2.86579", \
-            "1.11908, 1.29512, 1.40111, 1.5787, 1.87847, 2.377, 3.2077", \
-            "1.77944, 1.96691, 2.0725, 2.24525, 2.53922, 3.03176, 3.85702" \
+            "0.450588, 0.627565, 0.735817, 0.91597, 1.21954, 1.72167, 2.55445", \
+            "0.489696, 0.666684, 0.774936, 0.955063, 1.25871, 1.76089, 2.59374", \
+            "0.529268, 0.706272, 0.814509, 0.99463, 1.29826, 1.80048, 2.63349", \
+            "0.610637, 0.787671, 0.895921, 1.07604, 1.37958, 1.88178, 2.71485", \
+            "0.779584, 0.956786, 1.06498, 1.24486, 1.54805, 2.04997, 2.88297", \
+            "1.13216, 1.30847, 1.41559, 1.59367, 1.89448, 2.39423, 3.22563", \
+            "1.80083, 1.98663, 2.09366, 2.2664, 2.56027, 3.053, 3.87861" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0921997, 0.2915, 0.437323, 0.688348, 1.11321, 1.82153, 3.00683", \
-            "0.0922001, 0.291408, 0.437333, 0.688338, 1.11334, 1.82171, 3.00504", \
-            "0.0921962, 0.291262, 0.437312, 0.688267, 1.11322, 1.82106, 3.00335", \
-            "0.0921758, 0.291382, 0.43737, 0.688321, 1.11334, 1.82133, 3.00724", \
-            "0.0921735, 0.291405, 0.437291, 0.68837, 1.11337, 1.82116, 3.00635", \
-            "0.0925242, 0.291846, 0.437903, 0.688622, 1.11354, 1.8219, 3.00858", \
-            "0.125174, 0.315399, 0.453244, 0.694631, 1.11456, 1.8212, 3.00673" \
+            "0.107304, 0.307401, 0.452839, 0.703734, 1.12788, 1.83471, 3.02033", \
+            "0.107234, 0.307347, 0.45283, 0.703536, 1.12788, 1.83428, 3.01944", \
+            "0.107282, 0.307469, 0.452839, 0.703513, 1.12786, 1.83455, 3.01721", \
+            "0.107338, 0.307376, 0.452935, 0.70377, 1.12788, 1.83455, 3.02078", \
+            "0.10739, 0.307676, 0.453135, 0.703817, 1.12791, 1.83497, 3.01529", \
+            "0.108413, 0.308733, 0.453862, 0.703943, 1.12756, 1.83429, 3.01726", \
+            "0.148447, 0.33615, 0.472057, 0.711013, 1.12795, 1.83351, 3.02001" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.34786, 1.52789, 1.61427, 1.73178, 1.89311, 2.11709, 2.43488", \
-            "1.37036, 1.55038, 1.63671, 1.75434, 1.91561, 2.13971, 2.45737", \
-            "1.39525, 1.57513, 1.6614, 1.77899, 1.94033, 2.1643, 2.48212", \
-            "1.435, 1.61482, 1.70117, 1.81867, 1.98008, 2.20385, 2.5218", \
-            "1.48322, 1.66305, 1.74929, 1.86684, 2.02823, 2.2522, 2.57011", \
-            "1.55065, 1.73033, 1.81657, 1.9342, 2.09547, 2.31938, 2.6374", \
-            "1.68232, 1.86451, 1.95222, 2.07115, 2.23365, 2.45876, 2.77721" \
+            "1.407, 1.57782, 1.66269, 1.77935, 1.94047, 2.1648, 2.48381", \
+            "1.42865, 1.59953, 1.68447, 1.8013, 1.96238, 2.18661, 2.50574", \
+            "1.45409, 1.62461, 1.70957, 1.82637, 1.9875, 2.21169, 2.53084", \
+            "1.4946, 1.66479, 1.74966, 1.86642, 2.02763, 2.25173, 2.57087", \
+            "1.55156, 1.72162, 1.80646, 1.92305, 2.08429, 2.30861, 2.62749", \
+            "1.62656, 1.79625, 1.88106, 1.99766, 2.15872, 2.38286, 2.70189", \
+            "1.76582, 1.93673, 2.02202, 2.13922, 2.30071, 2.52506, 2.84405" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.228973, 0.343946, 0.399248, 0.47803, 0.598154, 0.785133, 1.08622", \
-            "0.228976, 0.343566, 0.399227, 0.478032, 0.597863, 0.785226, 1.08654", \
-            "0.228952, 0.344184, 0.398838, 0.47805, 0.597871, 0.785411, 1.08657", \
-            "0.228883, 0.344178, 0.399205, 0.478076, 0.598015, 0.785609, 1.08666", \
-            "0.228944, 0.344182, 0.398909, 0.478215, 0.597878, 0.785458, 1.08692", \
-            "0.228931, 0.344202, 0.39888, 0.478066, 0.597911, 0.785543, 1.08677", \
-            "0.242389, 0.357699, 0.412499, 0.489876, 0.608144, 0.792872, 1.09156" \
+            "0.265897, 0.370299, 0.42378, 0.501972, 0.620755, 0.80799, 1.10966", \
+            "0.265383, 0.370388, 0.423876, 0.501693, 0.620805, 0.80797, 1.10932", \
+            "0.265841, 0.370424, 0.423618, 0.501694, 0.620752, 0.808045, 1.10943", \
+            "0.265854, 0.370362, 0.423818, 0.501695, 0.620755, 0.807954, 1.10903", \
+            "0.265768, 0.370159, 0.423743, 0.501693, 0.620632, 0.80788, 1.10919", \
+            "0.264928, 0.369947, 0.423508, 0.501573, 0.620416, 0.80752, 1.10884", \
+            "0.277403, 0.380725, 0.433069, 0.510024, 0.627511, 0.812132, 1.11189" \
           );
         }
       }
@@ -256,26 +256,26 @@ library (avrel_typ_1p2V_3p3V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.20469, 0.185669, 0.182498, 0.179416, 0.177014, 0.174979, 0.171968", \
-            "0.203716, 0.184702, 0.181523, 0.178438, 0.176041, 0.17403, 0.171329", \
-            "0.203559, 0.184548, 0.181357, 0.178259, 0.17585, 0.173851, 0.171105", \
-            "0.204093, 0.185073, 0.181883, 0.178742, 0.176272, 0.174195, 0.171475", \
-            "0.207466, 0.188445, 0.185193, 0.181885, 0.179138, 0.176849, 0.173942", \
-            "0.226222, 0.206289, 0.202199, 0.197642, 0.193293, 0.189375, 0.185283", \
-            "0.290985, 0.259853, 0.252912, 0.245003, 0.236489, 0.228047, 0.219874" \
+            "0.240979, 0.223704, 0.220875, 0.218483, 0.216429, 0.214768, 0.211669", \
+            "0.240034, 0.22278, 0.219932, 0.217555, 0.215531, 0.213818, 0.210807", \
+            "0.239917, 0.222663, 0.219811, 0.217435, 0.215404, 0.213818, 0.210448", \
+            "0.240579, 0.223272, 0.220459, 0.218036, 0.21594, 0.214339, 0.211205", \
+            "0.244151, 0.226818, 0.223889, 0.221258, 0.218872, 0.217073, 0.214154", \
+            "0.26159, 0.24293, 0.239038, 0.234992, 0.230905, 0.227445, 0.223359", \
+            "0.323759, 0.291948, 0.28486, 0.277168, 0.268782, 0.26037, 0.25223" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.422368, 0.375264, 0.357146, 0.338178, 0.320657, 0.309344, 0.298366", \
-            "0.420243, 0.373352, 0.355421, 0.336567, 0.318929, 0.307222, 0.296151", \
-            "0.419308, 0.372624, 0.354844, 0.336062, 0.318299, 0.306299, 0.295162", \
-            "0.4186, 0.37241, 0.35484, 0.336095, 0.318108, 0.305647, 0.294413", \
-            "0.417661, 0.372454, 0.355066, 0.336163, 0.317736, 0.304568, 0.293194", \
-            "0.417036, 0.372714, 0.355133, 0.335763, 0.316795, 0.302908, 0.291373", \
-            "0.433678, 0.387166, 0.368183, 0.347133, 0.326403, 0.310644, 0.297934" \
+            "0.442717, 0.391758, 0.370564, 0.346841, 0.323076, 0.302961, 0.28794", \
+            "0.440931, 0.390003, 0.368833, 0.345123, 0.321361, 0.301249, 0.286241", \
+            "0.440441, 0.389466, 0.368308, 0.344598, 0.320833, 0.300742, 0.285736", \
+            "0.440284, 0.389285, 0.368124, 0.344426, 0.320682, 0.300606, 0.285612", \
+            "0.440644, 0.389689, 0.368553, 0.344868, 0.32115, 0.301123, 0.286146", \
+            "0.440215, 0.389355, 0.368253, 0.344606, 0.320925, 0.30099, 0.28609", \
+            "0.451901, 0.39986, 0.378026, 0.353445, 0.328802, 0.307986, 0.292339" \
           );
         }
       }
@@ -285,9 +285,121 @@ library (avrel_typ_1p2V_3p3V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 2.5074;
-      capacitance : 0.0201607;
-      rise_capacitance : 0.0224448;
-      fall_capacitance : 0.0178767;
+      capacitance : 0.0121634;
+      rise_capacitance : 0.0127556;
+      fall_capacitance : 0.0115712;
+    }
+  }
+  /* avr_lsup_dcvs_x1: decks and logs of this corner under build/char/typ_1p2V_3p3V_25C/avr_lsup_dcvs_x1 */
+  cell (avr_lsup_dcvs_x1) {
+    area : 217.325;
+    cell_leakage_power : 41.1503;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VDDH) { voltage_name : VDDH; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    leakage_power () { value : 29.0204; when : "!A&!X"; }
+    leakage_power () { value : 53.2802; when : "A&X"; }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.528572, 0.71842, 0.829693, 1.00765, 1.30561, 1.8027, 2.63282", \
+            "0.567883, 0.757764, 0.869009, 1.04696, 1.34497, 1.84205, 2.67225", \
+            "0.608001, 0.79785, 0.909127, 1.08711, 1.38508, 1.8822, 2.71223", \
+            "0.691285, 0.881237, 0.992547, 1.17048, 1.46841, 1.96546, 2.79572", \
+            "0.866754, 1.05707, 1.16844, 1.34624, 1.64388, 2.14069, 2.97077", \
+            "1.23907, 1.42939, 1.54016, 1.71692, 2.01302, 2.50813, 3.33688", \
+            "2.01583, 2.20239, 2.30953, 2.48115, 2.77108, 3.25948, 4.08177" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.137109, 0.334865, 0.472904, 0.711178, 1.12578, 1.83288, 3.01965", \
+            "0.137053, 0.334748, 0.472827, 0.711111, 1.12612, 1.82973, 3.01928", \
+            "0.137176, 0.3349, 0.472671, 0.711207, 1.12624, 1.83122, 3.01984", \
+            "0.137427, 0.335004, 0.473141, 0.711249, 1.12611, 1.83257, 3.02002", \
+            "0.138412, 0.335753, 0.473513, 0.711442, 1.12633, 1.83153, 3.02103", \
+            "0.139881, 0.336393, 0.473713, 0.711369, 1.12626, 1.8309, 3.02021", \
+            "0.161448, 0.342895, 0.476917, 0.712158, 1.12546, 1.83302, 3.0197" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.20576, 1.35857, 1.43317, 1.5356, 1.67778, 1.87841, 2.1693", \
+            "1.22827, 1.38107, 1.45578, 1.55817, 1.70045, 1.90115, 2.19199", \
+            "1.24932, 1.4017, 1.4764, 1.57878, 1.7211, 1.92175, 2.21269", \
+            "1.2809, 1.43291, 1.50755, 1.60985, 1.75216, 1.95288, 2.24369", \
+            "1.31956, 1.47147, 1.54604, 1.64834, 1.79061, 1.99131, 2.28219", \
+            "1.35915, 1.51066, 1.5852, 1.68747, 1.82968, 2.03034, 2.32117", \
+            "1.41732, 1.56955, 1.64437, 1.74692, 1.88959, 2.09092, 2.38222" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.204189, 0.296804, 0.345118, 0.417097, 0.529571, 0.709317, 1.00937", \
+            "0.204183, 0.296929, 0.345154, 0.417121, 0.529674, 0.709811, 1.0092", \
+            "0.20417, 0.29677, 0.345148, 0.416845, 0.529721, 0.709245, 1.00929", \
+            "0.204263, 0.296755, 0.345225, 0.417008, 0.529662, 0.709811, 1.00924", \
+            "0.204185, 0.296853, 0.344986, 0.417158, 0.529659, 0.709267, 1.00915", \
+            "0.203866, 0.296504, 0.344806, 0.416926, 0.529266, 0.709209, 1.00887", \
+            "0.20642, 0.299486, 0.347508, 0.419834, 0.531593, 0.71181, 1.01035" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.294575, 0.264616, 0.259152, 0.253841, 0.249459, 0.245634, 0.241878", \
+            "0.294019, 0.264054, 0.258586, 0.253287, 0.248901, 0.245264, 0.241392", \
+            "0.294221, 0.264249, 0.258788, 0.253472, 0.249021, 0.245398, 0.241194", \
+            "0.295765, 0.265697, 0.260228, 0.254873, 0.25043, 0.246713, 0.242941", \
+            "0.302106, 0.271749, 0.266216, 0.260733, 0.255965, 0.252063, 0.248246", \
+            "0.323948, 0.293204, 0.287217, 0.280937, 0.274976, 0.269709, 0.264716", \
+            "0.398243, 0.362314, 0.353746, 0.344073, 0.333599, 0.322928, 0.313025" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.424057, 0.378581, 0.361645, 0.344132, 0.328137, 0.316119, 0.30707", \
+            "0.421208, 0.375757, 0.358852, 0.341357, 0.325397, 0.313402, 0.304358", \
+            "0.420137, 0.374594, 0.357689, 0.3402, 0.324281, 0.312295, 0.30327", \
+            "0.419401, 0.373778, 0.356875, 0.339389, 0.323504, 0.311552, 0.302526", \
+            "0.417794, 0.372234, 0.355356, 0.337906, 0.322105, 0.310212, 0.301209", \
+            "0.413256, 0.36776, 0.350884, 0.333448, 0.317794, 0.306008, 0.297102", \
+            "0.414676, 0.369169, 0.352188, 0.33461, 0.318834, 0.306916, 0.297918" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.00882829;
+      rise_capacitance : 0.00948224;
+      fall_capacitance : 0.00817434;
     }
   }
 }

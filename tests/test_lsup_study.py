@@ -117,7 +117,7 @@ def test_margin_is_chosen_over_smallest():
 def test_netlist_calls_the_kit_models():
     text = L.netlist((ROOT / "cells" / "avr_lsup_x1.cdl").read_text())
     devices = [line for line in text.splitlines() if line and line[0] in "MX"]
-    assert len(devices) == 15 and all(line.startswith("XM") for line in devices)
+    assert len(devices) == 16 and all(line.startswith("XM") for line in devices)
     assert "XMN1 Q INB VSS VSS sg13_hv_nmos w={wn*1e-6} l=0.45u ng=1 m=1" in devices
     assert "XMNO X QB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1" in devices
 
@@ -354,7 +354,7 @@ def devices(text):
 def test_bias_way_drops_the_detector():
     text = L.netlist(SCHEMA.read_text(), way="bias_on")
     names = [line.split()[0] for line in devices(text)]
-    assert not set(names) & {"XMD1", "XMD2", "XMPD", "XMND", "XMNC"}
+    assert not set(names) & {"XMD1", "XMD2", "XMPD", "XMND", "XMNC", "XMCR"}
     assert "XMPB QB VSS VDDH VDDH sg13_hv_pmos w=0.15u l=200u ng=1 m=1" in devices(text)
     assert len(names) == 11 and text.splitlines()[-1].upper() == ".ENDS"
 
@@ -363,13 +363,13 @@ def test_clrh_way_wires_the_port():
     text = L.netlist(SCHEMA.read_text(), way="clrh", port=True)
     assert ".SUBCKT avr_lsup_x1 A X VDD VDDH VSS CLRH" in text.splitlines()
     assert "XMNC Q CLRH VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1" in devices(text)
-    assert not {line.split()[0] for line in devices(text)} & {"XMD1", "XMD2", "XMPD", "XMND"}
+    assert not {line.split()[0] for line in devices(text)} & {"XMD1", "XMD2", "XMPD", "XMND", "XMCR"}
 
 
 def test_detector_with_port_is_the_schematic():
     plain = L.netlist(SCHEMA.read_text())
     wider = L.netlist(SCHEMA.read_text(), port=True)
-    assert devices(plain) == devices(wider) and len(devices(wider)) == 15
+    assert devices(plain) == devices(wider) and len(devices(wider)) == 16
     assert ".SUBCKT avr_lsup_x1 A X VDD VDDH VSS CLRH" in wider.splitlines()
 
 
@@ -389,8 +389,10 @@ def test_bias_way_needs_the_detector_devices():
 # ------------------------------------------------------------------------------
 
 def test_clear_time_matches_hand_deck(tmp_path):
+    # With MCR the schematic clears before VDD reaches 0.3 V, so the check
+    # runs the detector without it, where the clear takes microseconds.
     point = L.Point("ss", -40, 3.0)
-    cell = lambda p: L.netlist(SCHEMA.read_text(), way=p.way, port=True)
+    cell = lambda p: re.sub(r"(?m)^XMCR .*\n", "", L.netlist(SCHEMA.read_text(), way=p.way, port=True))
     driver = L.loss([point], cell, tmp_path / "driver")[point]
 
     log = ngspice.run(tmp_path / "hand", LOSS.read_text(), LOSS.stem)
