@@ -81,7 +81,7 @@ class Edit:
 EDITS = {
     "as_drawn":     Edit("as extracted"),
     "no_reservoir": Edit("MCR removed", drop=True),
-    "uncoupled":    Edit("MCR removed, no wiring capacitance from A to CLR", drop=True, uncoupled=("A", "clr")),
+    "uncoupled":    Edit("no wiring capacitance from A to CLR", uncoupled=("A", "clr")),
 }
 
 

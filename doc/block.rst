@@ -10,7 +10,9 @@ Block avrel_pipe
 avrel_pipe is the block in which the Avrel row cells are placed and routed, so
 that signoff can judge them in a real layout. This first version holds the
 cells that exist: a 1.2 V request passes two avr_inv_x1 into avr_lsup_x1, whose
-X leaves the block as a 3.3 V output. A third inverter returns the buffered
+X leaves the block as a 3.3 V output. The DCVS up-converter avr_lsup_dcvs_x1
+takes the same buffered request to a second 3.3 V output, the monitor output
+of Avrel architecture, section 7. A third inverter returns the buffered
 request as a 1.2 V acknowledge, and avr_tie holds one output high directly and
 another through an inverter. avr_fill fills every gap of the rows. The full
 request and acknowledge pipeline replaces this netlist once the C-elements, the
@@ -30,6 +32,7 @@ Table 1 lists the ports of block/avrel_pipe.v.
    req     input     VDD    request
    ack     output    VDD    request after two inverters  
    sw      output    VDDH   request through avr_lsup_x1, the switch drive
+   mon     output    VDDH   request through avr_lsup_dcvs_x1, the monitor
    one     output    VDD    HI of avr_tie
    ready   output    VDD    LO of avr_tie through an inverter, high
    VDD     supply           1.2 V, on TopMetal1
@@ -38,8 +41,8 @@ Table 1 lists the ports of block/avrel_pipe.v.
    ======= ========= ====== ===============================================
 
 tests/test_block.py runs tests/cases/avrel_pipe_tb.v in Icarus with the cells'
-Verilog models, and checks that ack and sw follow req and that one and ready
-stay high.
+Verilog models, and checks that ack, sw and mon follow req and that one and
+ready stay high.
 
 
 2. Flow
@@ -88,21 +91,22 @@ is cut off or places no component, or a missing file stops it.
 3. Results
 ==========
 
-Table 3 gives the figures of the run of `make block` on the cells of this
-release, from build/block/openroad.log and signoff's routed check.
+Table 3 gives the figures of the run of `make block` on commit fdd3d09
+(2026-12-20), from build/block/openroad.log and signoff's routed check.
 
 .. table:: Table 3. Block figures
 
    ============================ =====================================
    Figure                       Value
    ============================ =====================================
-   Instances                    6 cells and 98 avr_fill
-   Utilisation                  38.75 % of the core
-   Signal wire                  142 um (50 um Metal1, 92 um Metal2)
-   Signal vias                  24
+   Instances                    7 cells and 39 avr_fill
+   Utilisation                  75.6 % of the core
+   Signal wire                  191 um (45 um Metal1, 111 um Metal2,
+                                15 um Metal3, 18 um Metal4)
+   Signal vias                  36
    Detailed-route violations    0
    signoff routed, DRC          no violation in the kit's KLayout deck
-   signoff routed, LVS          25 devices match
+   signoff routed, LVS          40 devices match
    ============================ =====================================
 
 signoff's routed check leaves out the block's timing, antennas and metal
@@ -128,21 +132,24 @@ the same cell alone (block/pinaccess_check.tcl).
 
 .. table:: Table 4. Access points per signal pin
 
-   =========== === ===== ===================== ===============
-   Cell        Pin Count OpenROAD, on the grid OpenROAD, all
-   =========== === ===== ===================== ===============
-   avr_inv_x1  A   4     4                     4
-   avr_inv_x1  Y   10    10                    10
-   avr_tie     HI  6     6                     6
-   avr_tie     LO  5     6                     6
-   avr_lsup_x1 A   2     2                     5
-   avr_lsup_x1 X   2     2                     4
-   =========== === ===== ===================== ===============
+   ================ === ===== ===================== ===============
+   Cell             Pin Count OpenROAD, on the grid OpenROAD, all
+   ================ === ===== ===================== ===============
+   avr_inv_x1       A   4     4                     4
+   avr_inv_x1       Y   10    10                    10
+   avr_tie          HI  6     6                     6
+   avr_tie          LO  5     6                     6
+   avr_lsup_x1      A   2     2                     5
+   avr_lsup_x1      X   3     3                     3
+   avr_lsup_dcvs_x1 A   2     2                     5
+   avr_lsup_dcvs_x1 X   3     3                     3
+   ================ === ===== ===================== ===============
 
 Every point of the count is one that OpenROAD also finds. OpenROAD takes one
 more point on LO of avr_tie at y = 4.62 um, where the pin's Metal1 ends at 4.61
 um and the via's Metal1 would reach past it, which the count refuses. Where a
 pin has fewer than three points on the grid, OpenROAD adds points between the
-tracks, which is why its totals for avr_lsup_x1 are higher. Both sides agree
-on which pins have at least two points. The Metal2 rule removes two points of A
-and one of X in avr_lsup_x1, where the cell's own Metal2 runs near the pins.
+tracks, which is why its totals for A of the up-converters are higher. Both
+sides agree on which pins have at least two points. The Metal2 rule removes
+points of A in both up-converters, where the cell's own Metal2 runs near the
+pin.

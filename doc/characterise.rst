@@ -33,11 +33,12 @@ them.
    slow_1p08V_3p0V_125C    ss      1.08 V 3.00 V 125 C  lib/avrel_slow_1p08V_3p0V_125C.lib
    ======================= ======= ====== ====== ====== ==========================================
 
-The files hold avr_inv_x1, avr_tie and avr_lsup_x1. avr_fill has no logic and
-is judged by its own bench. Each file carries voltage_map entries for VDD, VDDH
-and VSS, and each cell its pg_pin groups. Every pin names its supply in
-related_power_pin, so the output X of avr_lsup_x1 is related to VDDH and every
-tool sees it at 3.3 V (3.0 V at the slow corner).
+The files hold avr_inv_x1, avr_tie and the up-converters avr_lsup_x1 and
+avr_lsup_dcvs_x1. avr_fill has no logic and is judged by its own bench. Each
+file carries voltage_map entries for VDD, VDDH and VSS, and each cell its
+pg_pin groups. Every pin names its supply in related_power_pin, so the output X
+of each up-converter is related to VDDH and every tool sees it at 3.3 V (3.0 V
+at the slow corner).
 
 The units are those of the kit's own Liberty: ns, pF, V, pW, and pJ for
 internal energy.
@@ -133,20 +134,23 @@ comment, and the generator replaces an earlier block of its own.
 ==========
 
 Table 3 gives the main figures of the committed Liberty files at the grid point
-of the specify blocks (slew 0.0966 ns, load 0.0234 pF).
+of the specify blocks (slew 0.0966 ns, load 0.0234 pF). The files were written
+by ``make lib verilog`` on 2026-12-20 and committed in fdd3d09.
 
 .. table:: Table 3. Main figures at slew 0.0966 ns and load 0.0234 pF
 
-   =========== ======================= ========= ========= ========= ========= ========== ===========
-   Cell        Corner                  Rise (ns) Fall (ns) Rise slew Fall slew Input (fF) Leakage (pW)
-   =========== ======================= ========= ========= ========= ========= ========== ===========
-   avr_inv_x1  typ_1p2V_3p3V_25C       0.103     0.101     0.085     0.073     4.55       55.4
-   avr_inv_x1  slow_1p08V_3p0V_125C    0.140     0.141     0.128     0.118     4.40       372
-   avr_lsup_x1 typ_1p2V_3p3V_25C       0.656     1.550     0.291     0.344     20.2       102
-   avr_lsup_x1 slow_1p08V_3p0V_125C    1.294     2.747     0.519     0.553     19.6       527
-   avr_tie     typ_1p2V_3p3V_25C       -         -         -         -         -          21.1
-   avr_tie     slow_1p08V_3p0V_125C    -         -         -         -         -          4.42
-   =========== ======================= ========= ========= ========= ========= ========== ===========
+   ================ ======================= ========= ========= ========= ========= ========== ============
+   Cell             Corner                  Rise (ns) Fall (ns) Rise slew Fall slew Input (fF) Leakage (pW)
+   ================ ======================= ========= ========= ========= ========= ========== ============
+   avr_inv_x1       typ_1p2V_3p3V_25C       0.103     0.101     0.085     0.073     4.55       55.4
+   avr_inv_x1       slow_1p08V_3p0V_125C    0.140     0.141     0.128     0.118     4.40       372
+   avr_lsup_x1      typ_1p2V_3p3V_25C       0.667     1.600     0.307     0.370     12.2       41.1
+   avr_lsup_x1      slow_1p08V_3p0V_125C    1.314     2.836     0.555     0.596     11.6       389
+   avr_lsup_dcvs_x1 typ_1p2V_3p3V_25C       0.758     1.381     0.335     0.297     8.83       41.2
+   avr_lsup_dcvs_x1 slow_1p08V_3p0V_125C    1.645     2.670     0.655     0.478     8.30       383
+   avr_tie          typ_1p2V_3p3V_25C       -         -         -         -         -          21.1
+   avr_tie          slow_1p08V_3p0V_125C    -         -         -         -         -          4.42
+   ================ ======================= ========= ========= ========= ========= ========== ============
 
 The leakage of avr_tie is gate current through its two conducting devices, so
 it falls with the lower VDD of the slow corner although the temperature is

@@ -7,10 +7,10 @@
 Design review table
 ===================
 
-This table holds every finding of the Design review of the plan, section 1,
-with the fix made for it and the test or run that covers it. The library now
-contains the row template and four cells (avr_inv_x1, avr_tie, avr_fill and
-the up-converter avr_lsup_x1).
+This table holds every finding of the Design review of the plan, sections 1
+and 3, with the fix made for it and the test or run that covers it. The library
+now contains the row template and five cells (avr_inv_x1, avr_tie, avr_fill
+and the up-converters avr_lsup_x1 and avr_lsup_dcvs_x1).
 Where a finding concerns a part that is not built yet, the table names the
 issue step that will cover it and the key in ``signoff/pending`` that holds it
 open until then. Severity is given as the design review marks it.
@@ -66,16 +66,17 @@ Table 1 lists the thirteen findings.
      - moderate
      - ``ISLAND_BOTTOM`` in ``avrel/template.py`` keeps the island 0.90 um
        above the VSS edge.
-     - signoff abutment with avr_lsup_x1 beside itself and the step-1 cells
-       in every pair and flip, which passes. avr_lsup_x2 joins the run when
-       it is built (``plan:avr_lsup_x2``).
+     - signoff abutment with avr_lsup_x1 and avr_lsup_dcvs_x1 beside
+       themselves, each other and the step-1 cells in every pair and flip,
+       which passes. avr_lsup_x2 joins the run when it is built
+       (``plan:avr_lsup_x2``).
    * - 5
      - An island 0.31 um from the cell side comes within 0.16 um of a ring's
        P+ tap, below NW.f (0.24 um) and NW.f1 (0.62 um, tap in ThickGateOx).
      - moderate
      - ``ISLAND_SIDE`` and ``ISLAND_SIDE_TGO`` in ``avrel/template.py`` hold
        the island sides at those two distances.
-     - signoff abutment with avr_lsup_x1 beside itself and beside
+     - signoff abutment with both up-converters beside themselves and beside
        avr_inv_x1, avr_tie and avr_fill, which passes.
    * - 6
      - Sizing only at VDD 1.08 V with VDDH 3.0 V misses the hard case. At
@@ -86,10 +87,11 @@ Table 1 lists the thirteen findings.
      - Both converters are sized at each corner's VDD with VDDH from 3.0 V to
        3.6 V, at -40 C and 125 C, with a stated ratio margin. The study runs
        sf.
-     - Locked row lsup_x1_converts on the extracted avr_lsup_x1, which
-       passes at both corners, and the sizing study of doc/lsup.rst. The rows
-       lsup_x2_converts and lsup_dcvs_x1_converts wait for their cells
-       (``avrel:spec:lsup_x2_converts``, ``avrel:spec:lsup_dcvs_x1_converts``).
+     - Locked rows lsup_x1_converts and lsup_dcvs_x1_converts on the
+       extracted cells, which pass at both corners, the own sf rows
+       lsup_x1_converts_sf and lsup_dcvs_x1_converts_sf, and the sizing study
+       of doc/lsup.rst. The row lsup_x2_converts waits for its cell
+       (``avrel:spec:lsup_x2_converts``).
    * - 7
      - With VDDH up and VDD at 0, both inputs are low and a symmetric PSLC
        leaves QB floating at 1.76 V, drawing 82 uA from VDDH at tt.
@@ -99,8 +101,8 @@ Table 1 lists the thirteen findings.
      - Locked rows powerup_x_share and powerup_iddh, whose 30 mismatch
        samples signoff draws at the typical corner, and the own rows
        powerup_x_share_slow and powerup_iddh_slow with 30 samples at the slow
-       corner, all on the extracted avr_lsup_x1, which pass. The other two
-       converters join benches/powerup.sp when they are built.
+       corner, all on the extracted avr_lsup_x1 and avr_lsup_dcvs_x1, which
+       pass. avr_lsup_x2 joins benches/powerup.sp when it is built.
    * - 8
      - HR.2 allowed 1.0 um between ring contacts, but a contact removed from
        the 0.34 um grid leaves only 0.68 um. A clean cell with crossing pins
@@ -270,10 +272,98 @@ each sets.
 
 One weakness was found while avr_lsup_x1 was built and studied. With A = 1
 and both supplies up, MPD of the VDD-loss detector is held off only by VLIM,
-which two NMOS thresholds set below VDDH. At 125 C and VDDH 3.6 V it conducts
-in weak inversion, and the schematic draws 8.3 nA (tt), 15 nA (sf), 25 nA (fs)
-and 114 nA (ff) from VDDH (doc/lsup.rst, Table 7). The own row
-lsup_x1_static_iddh holds only the typical corner at 25 C (0.038 nA on the
-extracted cell), and the PSLC against DCVS study counts a converter only with
-no static current above 10 nA. The weakness stays open under
-``case:lsup_x1_static_hot`` in ``signoff/pending``.
+which two NMOS thresholds set below VDDH. At 125 C and VDDH 3.6 V the first
+detector (MD1 and MD2 1.0/0.45 um, MPD 0.3/0.4 um) conducted in weak inversion,
+and the schematic drew 19.4 nA (tt), 2.75 nA (ss), 15.5 nA (sf), 24.7 nA (fs)
+and 114 nA (ff) from VDDH at VDD 1.08 V. Table 4 gives the case with its fix.
+
+.. list-table:: Table 4. Findings of the up-converter
+   :header-rows: 1
+   :widths: 4 34 34 10 18
+
+   * - No.
+     - Case
+     - Fix
+     - Status
+     - Covered by
+   * - U1
+     - Static VDDH current above 10 nA at 125 C and VDDH 3.6 V with A = 1,
+       in both converters, because MPD of the shared detector conducts in
+       weak inversion.
+     - The diodes MD1 and MD2 are 1.5/0.6 um and MPD is 0.3/2.0 um, which
+       lowers VLIM and the leakage of MPD. The capacitor MCR (1.5/2.0 um)
+       on VLIM and the CLR track beside QB keep the clear on loss of VDD
+       fast at -40 C (doc/lsup.rst, section 7).
+     - Met.
+     - The own rows lsup_x1_static_hot and lsup_dcvs_x1_static_hot run
+       benches/lsup_hot.py on the extracted cells at tt, ss, ff, sf and fs,
+       125 C, VDDH 3.6 V, VDD 1.08 V to 1.65 V, A = 0 and A = 1: 4.45 nA at
+       worst (ff, A = 1) against 10 nA. The rows lsup_x1_vdd_loss and
+       lsup_dcvs_x1_vdd_loss hold the clear at both corners: 0.313 us at
+       worst. doc/lsup.rst, section 7, gives every process. The pending
+       row ``case:lsup_x1_static_hot`` is removed.
+
+
+5. Findings of the step-2 review
+================================
+
+The Design review of the plan, section 3, adds five findings for the step-2
+work. Table 5 lists them with the run that covers each one. Findings 14, 16
+and 18 concern parts that are not built yet.
+
+.. list-table:: Table 5. Findings of the step-2 review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - HR.2 as first planned fails every clean cell, and HR.3 fails
+       avr_fill.
+     - serious
+     - HR.2 is stated per kind of ring run, and HR.3 applies to cells with
+       devices.
+     - Not built yet (``plan:hardening_qa``, ``avrel:spec:hardening_rules``).
+   * - 15
+     - The study counted a converter only with no static VDDH current above
+       10 nA, and the shared detector alone drew 8.3 nA at VDD 1.20 V and
+       19.4 nA at 1.08 V (tt, 125 C, VDDH 3.6 V), so the lowest converting
+       VDD at 125 C would have been that of the detector for both
+       converters.
+     - serious
+     - The study deck feeds the detector's top diode from a VDDH source of
+       its own and reports its current in a column of its own. The detector's
+       own limit holds from VDD 1.08 V up.
+     - ``make lsup-compare`` (benches/lsup_compare.py and
+       benches/lsup_compare.sp), whose report doc/lsup_compare.rst gives the
+       detector column. The own rows lsup_x1_static_hot and
+       lsup_dcvs_x1_static_hot (Table 4, U1).
+   * - 16
+     - HR.1 traced through Activ puts all four nodes of avr_c2_x1 on one
+       net.
+     - serious
+     - HR.1 traces source and drain diffusion, Cont and Metal1.
+     - Not built yet (``plan:avr_c2_x1``, ``plan:hardening_qa``).
+   * - 17
+     - A per-cycle energy reported per transition lies within a factor of
+       two of C*VDDH^2 and would pass a per-cycle comparison.
+     - serious
+     - Energy is compared per edge: a rising X against C*VDDH^2 plus the
+       internal charge times VDDH, a falling X against the internal charge
+       alone, each within 30 %.
+     - tests/test_lsup_compare.py, test_energy_per_edge_matches_charge, on
+       the extracted avr_lsup_x1 at tt, 25 C, VDD 1.2 V, VDDH 3.3 V. The
+       rising edge passes (1.311 pJ against 1.291 pJ). The falling edge
+       misses (0.305 pJ against 0.181 pJ, 69 % over), because short-circuit
+       charge is not in the hand calculation, and stands as
+       ``case:lsup_compare_energy_fall`` in ``signoff/pending``.
+   * - 18
+     - A single-node limit of 100 fC says little of a four-node interlocked
+       cell, and two struck same-value nodes upset it at a few fC.
+     - serious
+     - The single-node target is 1 pC, and the same-value pairs are placed
+       farthest apart.
+     - Not built yet (``plan:avr_c2_x1``, ``plan:study_hardening``).

@@ -14,8 +14,14 @@ Converter for Dual Supply Voltages", section 3, with an added clear that pulls
 X low when VDD is lost and when VDDH comes up before VDD. The figures of this
 document come from ngspice runs of the schematic netlist
 (cells/avr_lsup_x1.cdl) with the kit's models. The only exceptions are the
-signoff figures in sections 3 and 5, which come from the extracted netlist.
-Section 7 lists the runs.
+signoff figures in sections 3, 5 and 7, which come from the extracted netlist.
+Section 8 lists the runs.
+
+The detector of the VDD-loss clear was mended after the first build, because
+it drew up to 114 nA from VDDH at 125 C (section 7). Table 1 gives the mended
+detector. The figures of sections 2 to 6 come from runs of the first detector
+(MD1 and MD2 1.0/0.45 um, MPD 0.3/0.4 um, no MCR), and section 7 gives the
+runs of the mended one where the detector bears on them.
 
 
 1. Topology
@@ -107,21 +113,21 @@ Table 1 lists the devices of the schematic. Widths and lengths are in um.
      - VSS
    * - MD1
      - sg13_hv_nmos
-     - 1.0/0.45
+     - 1.5/0.6
      - VDDH
      - VDDH
      - VMID
      - VSS
    * - MD2
      - sg13_hv_nmos
-     - 1.0/0.45
+     - 1.5/0.6
      - VMID
      - VMID
      - VLIM
      - VSS
    * - MPD
      - sg13_hv_pmos
-     - 0.3/0.4
+     - 0.3/2.0
      - CLR
      - A
      - VLIM
@@ -138,6 +144,13 @@ Table 1 lists the devices of the schematic. Widths and lengths are in um.
      - 0.6/0.45
      - Q
      - CLR
+     - VSS
+     - VSS
+   * - MCR
+     - sg13_hv_nmos
+     - 1.5/2.0
+     - VSS
+     - VLIM
      - VSS
      - VSS
    * - MPO
@@ -163,9 +176,10 @@ The devices form five groups:
   with MP1 pulls Q to VDDH once QB is low.
 * QB side (MP4, MP2, MN2). MN2 pulls QB to VSS while A is high, and MP4 in
   series with MP2 pulls QB to VDDH once Q is low.
-* VDD-loss clear (MD1, MD2, MPD, MND, MNC). MD1 and MD2 hold VLIM about two
-  NMOS thresholds below VDDH, MPD passes VLIM to CLR while A is low, and MNC
-  then pulls Q to VSS, which is the only pull-down of Q when VDD is lost.
+* VDD-loss clear (MD1, MD2, MPD, MND, MNC, MCR). MD1 and MD2 hold VLIM about
+  two NMOS thresholds below VDDH, MPD passes VLIM to CLR while A is low, and
+  MNC then pulls Q to VSS, which is the only pull-down of Q when VDD is lost.
+  MCR is a capacitor that holds charge on VLIM for CLR (section 7).
 * Output inverter (MPO, MNO). It drives X = !QB between VSS and VDDH into the
   load.
 
@@ -1995,12 +2009,251 @@ loss`` with the benches benches/lsup_study_loss.sp and benches/lsup_sizing.sp,
 run on 2026-12-20.
 
 
-7. Runs
+7. Static current when hot
+==========================
+
+With A high and both supplies up, MPD is held off only by the difference
+between VLIM and VDD. The first detector (MD1 and MD2 1.0/0.45 um, MPD
+0.3/0.4 um) let MPD conduct in weak inversion at 125 C and VDDH 3.6 V, and the
+current flowed on through MND to VSS. At VDD 1.08 V the schematic drew
+19.4 nA at tt, 2.75 nA at ss, 15.5 nA at sf, 114 nA at ff and 24.7 nA at fs
+from VDDH. The detector must draw at most 10 nA at every process at 125 C and
+VDDH 3.6 V, with A low and with A high, for every VDD from 1.08 V up to the
+1.2 V devices' rated 1.65 V (the kit's SG13G2 Process Specification, sections
+2.1 and 2.2). It must also still clear X within 10 us of VDD falling through
+0.3 V at every process, at -40 C, 25 C and 125 C, with VDDH 3.0 V and 3.6 V.
+
+7.1 Detector variants on the schematic
+--------------------------------------
+
+The two gates pull the detector in opposite directions. VLIM lies about two
+NMOS thresholds below VDDH, so it rises at 125 C, where MPD leaks, and falls at
+-40 C, where the clear needs it. A weaker chain or a weaker MPD cuts the hot
+current and slows the clear at ss, -40 C and VDDH 3.0 V, the point with the
+lowest VLIM. Table 10 gives the variants that were run on the schematic: the
+greatest static current over the five processes and the VDD sweep, the current
+with A high at each process (the greatest over the sweep, which lies at
+1.08 V), and the longest clear time over the 30 loss points. The table comes
+from ``.venv/bin/python benches/lsup_detector.py`` with the benches
+benches/lsup_detector_static.sp and benches/lsup_study_loss.sp, run on
+2026-12-20 at commit fdd3d09 (12 min 28 s with two workers).
+
+.. list-table:: Table 10. Detector variants on the schematic (nA, us)
+   :header-rows: 1
+   :widths: 30 8 8 8 8 8 9 9 12
+
+   * - Variant
+     - tt
+     - ss
+     - sf
+     - ff
+     - fs
+     - Greatest
+     - Clear
+     - Gates met
+   * - first detector
+     - 19.40
+     - 2.75
+     - 15.45
+     - 114.34
+     - 24.72
+     - 114.34
+     - 0.455
+     - no
+   * - diodes 0.3/2.0
+     - 1.30
+     - 0.25
+     - 1.15
+     - 6.98
+     - 1.58
+     - 6.98
+     - 12.5
+     - no
+   * - diodes 0.3/2.0, MPD 0.3/2.0
+     - 0.32
+     - 0.08
+     - 0.21
+     - 1.36
+     - 0.53
+     - 1.36
+     - 122
+     - no
+   * - diodes 0.3/2.0, MNC 1.5
+     - 1.33
+     - 0.26
+     - 1.17
+     - 7.12
+     - 1.65
+     - 7.12
+     - 20.4
+     - no
+   * - diodes 0.3/2.0, MPD 1.0/0.4
+     - 1.30
+     - 0.28
+     - 1.10
+     - 6.38
+     - 1.66
+     - 6.38
+     - 10.4
+     - no
+   * - three diodes 1.0/0.45
+     - 0.29
+     - 0.07
+     - 0.18
+     - 1.59
+     - 0.53
+     - 1.59
+     - 2230
+     - no
+   * - two MPD 0.3/0.4 in series
+     - 10.92
+     - 1.54
+     - 8.66
+     - 66.36
+     - 14.01
+     - 66.36
+     - 0.545
+     - no
+   * - diodes 0.3/5.0, NWell of MPD at its source
+     - 51.81
+     - 19.91
+     - 51.68
+     - 113.17
+     - 52.85
+     - 113.17
+     - 0.139
+     - no
+   * - MPD 0.3/2.0
+     - 2.70
+     - 0.49
+     - 1.86
+     - 13.69
+     - 3.98
+     - 13.69
+     - 1.75
+     - no
+   * - diodes 1.5/0.55, MPD 0.3/2.0
+     - 1.21
+     - 0.26
+     - 0.88
+     - 5.74
+     - 1.74
+     - 5.74
+     - 3.74
+     - yes
+   * - diodes 1.5/0.6, MPD 0.3/2.0
+     - 0.96
+     - 0.21
+     - 0.70
+     - 4.45
+     - 1.39
+     - 4.45
+     - 5.06
+     - yes
+   * - diodes 1.5/0.6, MPD 0.3/2.0, MCR 1.5/2.0 (built)
+     - 0.96
+     - 0.21
+     - 0.70
+     - 4.45
+     - 1.39
+     - 4.45
+     - 0.037
+     - yes
+
+Every longest clear time of Table 10 lies at ss, -40 C and VDDH 3.0 V, except
+for the built detector, whose longest lies at fs, 125 C and 3.0 V. A third
+diode cuts the current most but leaves VLIM too low to clear at -40 C. A second
+MPD in series, or MPD in an NWell of its own at its source, keeps the current
+far above the limit. The minimum-length diodes leak most at 125 C, and a
+length of 0.55 um or 0.6 um with an MPD 2 um long meets both gates. Of these,
+the 0.6 um diodes keep the larger margin on the current (4.45 nA at ff).
+
+7.2 Extracted layout and the reservoir capacitor
+------------------------------------------------
+
+The schematic carries no junction or wiring capacitance, and the extracted
+cell cleared far more slowly than Table 10 gives. At -40 C the diodes carry
+almost no current, so CLR can rise only by the charge held on VLIM, which the
+capacitance of CLR shares. In the first layout of the mended detector, the CLR
+track also ran beside the A track, and A pulled CLR below VSS as it fell with
+VDD. Two changes followed: the CLR track lies beside QB, which rises during the
+clear, and MCR, an NMOS capacitor of 1.5/2.0 um from VLIM to VSS, holds charge
+on VLIM. MCR draws no static current and lies outside the signal path.
+
+Table 11 gives the longest clear time of the extracted avr_lsup_x1 over the same
+30 loss points, for the layout before the change (commit c7a3002, tracks Q, QB,
+CLR, A, INB from the bottom, no MCR) and the built layout (commit fdd3d09,
+tracks CLR, QB, Q, A, INB, with MCR), each as extracted and with one edit of
+the extracted netlist. The static currents of every row equal those of the
+built detector in Table 10 within 0.01 nA. The table comes from
+``.venv/bin/python benches/lsup_detector.py --extracted
+build/extracted/avr_lsup_x1.spice`` on each commit's own extraction, run on
+2026-12-20.
+
+.. list-table:: Table 11. Clear time of the extracted avr_lsup_x1
+   :header-rows: 1
+   :widths: 30 40 15 15
+
+   * - Layout
+     - Netlist
+     - Longest clear (us)
+     - Where
+   * - c7a3002
+     - as extracted
+     - 30.2
+     - ss, -40 C, 3.0 V
+   * - c7a3002
+     - without the wiring capacitance from A to CLR
+     - 16.9
+     - ss, -40 C, 3.0 V
+   * - fdd3d09 (built)
+     - as extracted
+     - 0.314
+     - ss, -40 C, 3.0 V
+   * - fdd3d09 (built)
+     - without MCR
+     - 15.2
+     - ss, -40 C, 3.0 V
+   * - fdd3d09 (built)
+     - without the wiring capacitance from A to CLR
+     - 0.295
+     - ss, -40 C, 3.0 V
+
+7.3 The built detector
+----------------------
+
+The mended detector was run again through the power-up, supply-order and
+loss benches of sections 4 to 6 on the schematic, with
+``.venv/bin/python benches/lsup_study.py power loss`` on 2026-12-20 at commit
+fdd3d09 (11 min 18 s with two workers). At every point of Table 5, X stays
+below 0.001 of VDDH after both ramps, QB sits at VDDH, and the VDDH current is
+at most 0.66 nA (ff, 3.6 V, 125 C). X follows A at every point of Table 7 for
+either supply order. On loss of VDD, X falls below 10 % of VDDH within
+0.040 us of VDD crossing 0.3 V at every point (fs, 3.0 V, 125 C), and the
+detector remains the way that section 6 keeps.
+
+Two own rows of signoff/avrel.toml hold the detector of both converters on
+their extracted netlists in every sign-off run. lsup_x1_static_hot and
+lsup_dcvs_x1_static_hot run benches/lsup_hot.py, which loads each of the
+kit's tt, ss, ff, sf and fs sections at 125 C and VDDH 3.6 V, sweeps VDD from
+1.08 V to 1.65 V in 10 mV steps with A low and with A high, and prints the
+greatest VDDH current. The bench fails where X leaves its rail by more than
+10 % of VDDH over the sweep. The rows lsup_x1_vdd_loss and
+lsup_dcvs_x1_vdd_loss hold the clear time at both corners at -40 C, 25 C and
+125 C. In the sign-off run on commit fdd3d09, avr_lsup_x1 drew at most
+4.45 nA (ff, A high, VDD 1.08 V) and cleared within 0.313 us (slow corner,
+-40 C), and avr_lsup_dcvs_x1 gave the same figures within 0.001 nA.
+tests/test_lsup_hot.py compares the swept current at ff, 1.08 V and A high
+with a transient of 50 us that averages the settled current (tests/cases/
+lsup_hot_check.sp), within 5 %.
+
+
+8. Runs
 =======
 
-Table 10 lists the runs behind the figures of this document.
+Table 12 lists the runs behind the figures of this document.
 
-.. list-table:: Table 10. Runs
+.. list-table:: Table 12. Runs
    :header-rows: 1
    :widths: 34 30 12 24
 
@@ -2033,6 +2286,28 @@ Table 10 lists the runs behind the figures of this document.
        tests/cases/lsup_study_loss_check.sp
      - 2026-12-20
      - the delay and clear time checks below
+   * - ``.venv/bin/python benches/lsup_detector.py`` at fdd3d09 (12 min
+       28 s with two workers)
+     - benches/lsup_detector_static.sp, benches/lsup_study_loss.sp
+     - 2026-12-20
+     - Table 10
+   * - ``.venv/bin/python benches/lsup_detector.py --extracted
+       build/extracted/avr_lsup_x1.spice`` at c7a3002 (the edits as_drawn
+       and uncoupled) and at fdd3d09 (all three edits)
+     - benches/lsup_detector_static.sp, benches/lsup_study_loss.sp
+     - 2026-12-20
+     - Table 11
+   * - ``.venv/bin/python benches/lsup_study.py power loss`` at fdd3d09
+       (11 min 18 s with two workers)
+     - benches/powerup_study.sp, benches/lsup_study_loss.sp,
+       benches/lsup_sizing.sp
+     - 2026-12-20
+     - section 7.3
+   * - ``signoff run signoff/avrel.toml`` at fdd3d09 (extracted netlists)
+     - benches/lsup_hot.sp through benches/lsup_hot.py,
+       benches/vdd_loss.sp
+     - 2026-12-20
+     - section 7.3
 
 benches/lsup_study.py reads the schematic netlist and writes its MOS devices
 as subcircuit calls of the kit's models, with MN1 and MN2 at the swept width.
@@ -2040,7 +2315,8 @@ For the swapped order it exchanges the drain and source nets of MP3 with those
 of MP1 and those of MP4 with those of MP2. For Tables 6 and 8 it ties the gate
 of MNC to VSS. For Table 9 it gives the cell the port CLRH, which only way c
 wires to the gate of MNC. Way b drops MD1, MD2, MPD, MND and MNC and adds the
-bias PMOS (XMPB), and way c drops MD1, MD2, MPD and MND. The schematic file
+bias PMOS (XMPB), and way c drops MD1, MD2, MPD and MND. Since the mended
+detector, both ways also drop MCR. The schematic file
 itself is not changed. The driver writes one
 deck per process, temperature, VDDH and variant under build/lsup_study. Each
 deck loads the kit's models in the same way as the decks that
@@ -2074,7 +2350,17 @@ clear time, the greatest current and the way to keep with their inputs in
 either order, and the netlist edits of each way. A hand-written deck gives a
 clear time of 454.96 ns at ss, 1.08 V, VDDH 3.0 V and -40 C, against
 454.96 ns from the driver and 0.455 us in Table 9, and the test holds the two
-within 10 %.
+within 10 %. This was run with the first detector. With the mended detector
+the schematic clears before VDD reaches 0.3 V, so the test now runs the mended
+detector without MCR, where the hand-written deck gives 5060.34 ns and the
+driver 5059.94 ns (5.06 us in Table 10).
+
+tests/test_lsup_detector.py checks the netlist edits of every variant of
+Table 10 and of the extracted edits of Table 11, the choice of the greatest
+current with its inputs in either order, and the two gates at 9.9 nA and
+10.1 nA, 9.9 us and 10.1 us, and with X off its rail. The detector study reuses
+the loss deck, runner and parser of benches/lsup_study.py, which are tested
+as described above.
 
 The study's own runs use no mismatch samples and no extracted netlist, and
 they do not cover the loss of VDDH while VDD is held.

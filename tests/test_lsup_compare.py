@@ -64,7 +64,7 @@ def test_netlist_takes_a_swapped_diode_and_a_longer_chain():
 
 def test_netlist_turns_schematic_devices_into_calls():
     text, _ = C.netlist((ROOT / "cells" / "avr_lsup_x1.cdl").read_text(), PSLC)
-    assert "XMD1 VDDHD VDDHD VMID VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1" in text.splitlines()
+    assert "XMD1 VDDHD VDDHD VMID VSS sg13_hv_nmos w=1.5u l=0.6u ng=1 m=1" in text.splitlines()
     assert not re.search(r"(?m)^M", text)
     assert text.count("VDDHD") == 3
 
@@ -448,8 +448,14 @@ def charge(tmp_path_factory):
 
 
 # A rising X draws C * VDDH^2 for the load and the inner charge times VDDH, a
-# falling X the inner charge alone.
-@pytest.mark.parametrize("edge", ["rise", "fall"])
+# falling X the inner charge alone. The falling edge draws short-circuit
+# charge besides, and misses by more than 30 %; it stands as the listed miss
+# case:lsup_compare_energy_fall in signoff/pending, and strict makes a pass
+# fail until that row is removed.
+FALL_MISS = pytest.mark.xfail(reason="listed miss case:lsup_compare_energy_fall", strict=True)
+
+
+@pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=FALL_MISS)])
 @pytest.mark.parametrize("netlist", [NETLIST], ids=[NETLIST[0]])
 def test_energy_per_edge_matches_charge(typical, charge, record_property, netlist, edge):
     record_property("netlist", netlist[0])

@@ -77,7 +77,7 @@ def test_extracted_edits():
     dropped = D.edited(EXTRACTED, D.EDITS["no_reservoir"])
     assert "X15" not in dropped and "Cw4" in dropped
     uncoupled = D.edited(EXTRACTED, D.EDITS["uncoupled"])
-    assert "Cw4" not in uncoupled and "Cw5" not in uncoupled and "Cw6 A inb" in uncoupled
+    assert "Cw4" not in uncoupled and "Cw5" not in uncoupled and "Cw6 A inb" in uncoupled and "X15" in uncoupled
 
 
 @pytest.mark.parametrize("text, edit", [
