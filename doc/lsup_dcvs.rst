@@ -222,5 +222,16 @@ netlist.
 The Liberty figures of both corners are in doc/characterise.rst, Table 3. At
 the typical corner and the grid point of the specify blocks, X rises 0.758 ns
 and falls 1.381 ns after A, against 0.667 ns and 1.600 ns for avr_lsup_x1.
+
 doc/lsup_compare.rst compares both converters over VDD, VDDH, process and
-temperature.
+temperature on their extracted netlists (``make lsup-compare`` at commit
+dc94d06, 2026-12-20). At the paper's point (VDD 1.08 V, VDDH 3.6 V) the PSLC
+has 0.79 to 0.93 times the delay (tPLH plus tPHL) and 0.87 to 0.95 times the
+energy per cycle of the DCVS, and 1.04 to 1.05 times its rise plus fall time.
+The DCVS needs a higher VDD to convert: at tt, 25 C and VDDH 3.3 V its lowest
+converting VDD is 0.86 V, against 0.80 V for avr_lsup_x1, and over every
+condition of the study it lies 0.04 V to 0.08 V above that of the PSLC. Its
+pull-down must overpower a PMOS that is fully on, which is the contention that
+the PSLC removes. The DCVS falls faster at high VDD (Figure 1 of
+doc/lsup_compare.rst), because its QB rises through one PMOS rather than two
+in series.
