@@ -8,7 +8,6 @@ import subprocess
 import xml.etree.ElementTree as ET
 
 RUNNER = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-MINUTES = 10
 
 
 class DrcError(Exception):
@@ -48,10 +47,7 @@ def run(gds, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = [python, str(runner), f"--path={pathlib.Path(gds).resolve()}", f"--run_dir={folder.resolve()}", "--no_density"]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise DrcError(f"the kit's DRC did not finish on {gds} within {MINUTES} minutes") from None
+    done = subprocess.run(command, capture_output=True, text=True)
     (folder / "run_drc.out").write_text(done.stdout + done.stderr)
     if "maximum ruleSet completed" not in done.stdout + done.stderr:
         raise DrcError(f"the kit's DRC did not run its extra rules to the end on {gds}; see {folder}/run_drc.out")

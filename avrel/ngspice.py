@@ -14,8 +14,10 @@ POINTS = 1_000_000
 
 KIT = "ihp-sg13g2"
 
-# analysis commands of a control block, which each get the limit
+# analysis commands of a control block, which each get the limit; an
+# operating point takes no points, and ngspice's iteration count itl1 bounds it
 ANALYSIS = re.compile(r"^\s*(tran|dc|ac|noise|run)\b", re.I)
+OP       = re.compile(r"^\s*op\b", re.I)
 CONTROL  = re.compile(r"^\s*\.control\b", re.I)
 ENDC     = re.compile(r"^\s*\.endc\b", re.I)
 
@@ -49,6 +51,8 @@ def limited(text, limit=POINTS):
         elif inside and ANALYSIS.match(line):
             indent = line[:len(line) - len(line.lstrip())]
             lines.append(f"{indent}stop after {limit}")
+            found += 1
+        elif inside and OP.match(line):
             found += 1
         lines.append(line)
     if not found:

@@ -685,12 +685,14 @@ def main(argv=None):
     conditions = [Condition(cell, process, temp, vddh) for cell in CONVERTERS for process in args.processes
                   for temp in args.temps for vddh in args.vddh]
 
+    # the commit is read before the sweep, which the tree may move past while it runs
+    made_by = commit()
     started = time.monotonic()
     results, seconds = sweep(conditions, cells, args.folder, vdds, args.workers)
     minutes = (time.monotonic() - started) / 60
     workers = max(1, min(args.workers or len(os.sched_getaffinity(0)), len(conditions)))
     longest = max(max(v["edge_points"], v["hold_points"]) for found in results.values() for v in found.values())
-    run = {"command": command(argv), "commit": commit(), "date": datetime.date.today().isoformat(),
+    run = {"command": command(argv), "commit": made_by, "date": datetime.date.today().isoformat(),
            "minutes": minutes, "workers": workers, "runs": len(conditions), "points": int(longest),
            "seconds": (min(seconds.values()), max(seconds.values())), "folder": args.folder}
 

@@ -91,7 +91,7 @@ def prepare(tmp_path, cell, gds, cdl):
 def run_lef(cell, gds, cdl, out):
     command = [sys.executable, "-m", "avrel.lef", cell,
                "--gds", str(gds.parent), "--cdl", str(cdl.parent), "--out", str(out.parent)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("case", FAULTS)

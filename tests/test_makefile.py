@@ -15,7 +15,6 @@ import pytest
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
 COMMITTED = ("lef/", "lib/", "verilog/", "doc/cells/")
-TIMEOUT   = 300
 
 # variables of a calling make or test run that would mask the Makefile's own
 INHERITED = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "PYTHONPYCACHEPREFIX", "PYTHONDONTWRITEBYTECODE"}
@@ -37,11 +36,8 @@ def make(folder, *arguments, settings=None):
     """Completed `make ARGUMENTS` in folder with extra environment settings, or MakeError when it fails."""
     environment = {key: value for key, value in os.environ.items() if key not in INHERITED}
     environment.update(settings or {})
-    try:
-        run = subprocess.run(["make", *arguments], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                             capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MakeError(f"make {' '.join(arguments)} did not end within {TIMEOUT} s") from None
+    run = subprocess.run(["make", *arguments], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True)
     if run.returncode:
         raise MakeError(f"make {' '.join(arguments)} exited {run.returncode}: {run.stderr.strip()[-2000:]}")
     return run

@@ -61,8 +61,14 @@ def test_limit_goes_before_every_analysis():
     assert ngspice.limited(RC + RC.replace("* rc", "* second"), 7).count("stop after 7") == 2
 
 
+def test_operating_point_needs_no_limit():
+    text = "* op\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert ngspice.limited(text) == text
+
+
 @pytest.mark.parametrize("text", ["* no control\nR1 a 0 1k\n.tran 1n 10n\n.end\n",
-                                  "* no analysis\nR1 a 0 1k\n.control\nop\n.endc\n.end\n",
+                                  "* no analysis\nR1 a 0 1k\n.control\nprint v(a)\n.endc\n.end\n",
+                                  "* op outside control\nR1 a 0 1k\nop\n.end\n",
                                   "* analysis outside control\nR1 a 0 1k\ntran 1n 10n\n.end\n"])
 def test_deck_without_a_limited_analysis_fails(text):
     with pytest.raises(ngspice.RunError):

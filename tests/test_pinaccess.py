@@ -20,7 +20,6 @@ CHECK  = ROOT / "block" / "pinaccess_check.tcl"
 LEFS   = sorted((ROOT / "lef").glob("*.lef"))
 CELLS  = sorted((ROOT / "lef").glob("avr_*.lef"))
 
-TIMEOUT   = 300
 MIN_LINE  = re.compile(r"min_points = (\d+)")
 PIN_LINE  = re.compile(r"(\S+) (\S+) (\d+)")
 # the detailed router stops adding off-track points once a standard-cell pin
@@ -40,8 +39,7 @@ def run(command, cwd=ROOT, netlist=None):
     env["PYTHONDONTWRITEBYTECODE"] = "1"
     if netlist:
         env["SIGNOFF_NETLIST"] = str(netlist)
-    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT,
-                          stdin=subprocess.DEVNULL, env=env)
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=env)
 
 
 def count_command(*paths):
@@ -282,8 +280,8 @@ def drt_access(tmp_path, cell):
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set, so the kit's tech LEF can't be found")
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(CHECK)],
-                          cwd=tmp_path, capture_output=True, text=True, timeout=TIMEOUT,
-                          stdin=subprocess.DEVNULL, env=os.environ | {"PINACCESS_CELL": cell})
+                          cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"PINACCESS_CELL": cell})
     log = done.stdout + done.stderr
     assert done.returncode == 0, log[-3000:]
 

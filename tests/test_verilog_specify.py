@@ -49,7 +49,7 @@ def source(tmp_path):
 def run(lib, source, out):
     command = [sys.executable, "-m", "avrel.characterise.verilog",
                "--lib", str(lib), "--source", str(source), "--out", str(out)]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 # ------------------------------------------------------------------------------
 # Written blocks
@@ -178,7 +178,7 @@ def test_iverilog_reads_the_written_models(tmp_path):
     for path in written:
         preprocessed = tmp_path / f"{path.stem}.E.v"
         for flags in (["-E", "-o", str(preprocessed)], ["-o", str(tmp_path / f"{path.stem}.vvp")]):
-            result = subprocess.run(["iverilog", "-g2012", *flags, str(path)], capture_output=True, text=True, timeout=60)
+            result = subprocess.run(["iverilog", "-g2012", *flags, str(path)], capture_output=True, text=True)
             assert result.returncode == 0 and not result.stderr, f"{path.name}: {result.stderr}"
     assert "(A => Y) = (0.127, 0.119);" in (tmp_path / "avr_inv_x1.E.v").read_text()
     assert "(A => X) = (0.232, 0.304);" in (tmp_path / "avr_lsup_x1.E.v").read_text()

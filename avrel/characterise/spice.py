@@ -6,10 +6,11 @@ import dataclasses
 import os
 import pathlib
 import re
-import subprocess
 import tomllib
 
 import numpy as np
+
+from avrel import ngspice
 
 ROOT   = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "avrel.limits.toml"
@@ -232,18 +233,10 @@ def run(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("trial*.txt"):
         old.unlink()
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(text)
-    env = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    log = done.stdout + "\n" + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode:
-        raise SpiceError(f"ngspice exit code {done.returncode} on {folder}/run.sp")
+        log = ngspice.run(folder, text, folder.name, init=spiceinit().splitlines())
+    except ngspice.RunError as error:
+        raise SpiceError(str(error)) from None
     if found := errors(log):
         raise SpiceError(f"ngspice reported in {folder}/run.log: {found[0]}")
     return log
