@@ -8,8 +8,8 @@ import tomllib
 
 import pytest
 
-from test_lsup_benches import CASES, ROOT, cell_netlist, figure, ngspice, signoff_init
-from test_vdd_loss_bench import HEADER
+from test_lsup_benches import CASES, ROOT, cell_netlist, figure, ngspice
+from test_vdd_loss_bench import HEADER, signoff_variables
 
 CONFIG = ROOT / "signoff" / "avrel.toml"
 STUB   = CASES / "lsup_hot_stub.sp"
@@ -132,13 +132,7 @@ def test_hot_state_must_hold(high, low, holds):
 
 @pytest.fixture
 def signoff_environment(tmp_path, monkeypatch):
-    init = tmp_path / "init"
-    init.mkdir()
-    (init / ".spiceinit").write_text("\n".join(signoff_init()) + "\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
-    monkeypatch.setenv("OMP_NUM_THREADS", "1")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
+    signoff_variables(tmp_path, monkeypatch)
     return tmp_path
 
 

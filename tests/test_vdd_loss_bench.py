@@ -226,9 +226,8 @@ def test_sf_missing_duplicated_or_garbled_figure_raises(log):
         sf.figures(log)
 
 
-@pytest.fixture
-def signoff_environment(tmp_path, monkeypatch):
-    """SIGNOFF_* as signoff sets them, with its start-up file and one thread."""
+def signoff_variables(tmp_path, monkeypatch):
+    """SIGNOFF_DIR and SIGNOFF_HEADER as signoff sets them, with its start-up file and one thread."""
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text("\n".join(signoff_init()) + "\n")
@@ -236,8 +235,14 @@ def signoff_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("OMP_NUM_THREADS", "1")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(HEADER))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "lsup_stub_rise91.sp"))
     return tmp_path / "run"
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    """SIGNOFF_* as signoff sets them, with a stand-in netlist."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "lsup_stub_rise91.sp"))
+    return signoff_variables(tmp_path, monkeypatch)
 
 
 @pytest.mark.parametrize("missing", [["SIGNOFF_DIR"], ["SIGNOFF_HEADER"], ["SIGNOFF_NETLIST"],
