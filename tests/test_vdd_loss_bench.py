@@ -361,16 +361,33 @@ def test_comparison_catches_double_and_swapped_times():
 NETLIST = cell_netlist()
 
 
+def without_reservoir(kind, text):
+    """The schematic without MCR, the netlist as extracted.
+
+    The schematic, with no junction or wiring capacitance, clears before VDD
+    reaches 0.3 V at this point, where the bench prints 0 and the waveform has
+    no clear time, so its check runs the detector without the capacitor.
+    """
+    return re.sub(r"(?im)^XMCR\s.*\n", "", text) if kind == "schematic" else text
+
+
+def test_schematic_loses_only_its_reservoir():
+    text = "XMNC Q CLR VSS VSS sg13_hv_nmos w=0.6u l=0.45u\nXMCR VSS VLIM VSS VSS sg13_hv_nmos w=1.5u l=2u\n"
+    assert without_reservoir("schematic", text) == "XMNC Q CLR VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n"
+    assert without_reservoir("extracted", text) == text
+
+
 @pytest.mark.parametrize("netlist", [NETLIST], ids=[NETLIST[0]])
 def test_second_simulation_of_the_loss_agrees(tmp_path, record_property, netlist):
     kind, text = netlist
     record_property("netlist", kind)
     vdd, vddh, temp = 1.08, 3.0, -40
+    text = without_reservoir(kind, text)
 
     # vdd_loss.sp as signoff runs it at ss
     bench = tmp_path / "bench"
     bench.mkdir()
-    (bench / "cells.spice").write_text(text + cell_netlist(DCVS)[1])
+    (bench / "cells.spice").write_text(text + without_reservoir(*cell_netlist(DCVS)))
     log = ngspice(bench_deck(VDD_LOSS, vdd, vddh, bench / "cells.spice", ss_header(temp)), bench, signoff_init())
     printed_us = clear_figure(log)
     if printed_us is None:
