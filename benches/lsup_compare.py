@@ -329,10 +329,6 @@ def paper_rows(results, processes, temps):
     return rows
 
 
-def number(value, form):
-    return "-" if value is None else format(value, form)
-
-
 def list_table(title, header, rows, widths=None):
     lines = [f".. list-table:: {title}", "   :header-rows: 1"]
     if widths:
@@ -468,7 +464,7 @@ def report(results, run, processes, temps, vddhs, vdds, netlists):
                 other = (row["DCVS"] or {}).get(key)
                 share = ratio(one, other)
                 ratios[key].append(share)
-                cells += [f"{number(one, form)} / {number(other, form)}", number(share, ".2f")]
+                cells += [f"{study.number(one, form)} / {study.number(other, form)}", study.number(share, ".2f")]
             table.append(cells)
         header = ["Process", "Temp (C)", "Delay PSLC / DCVS (ns)", "Ratio", "Rise + fall PSLC / DCVS (ns)", "Ratio",
                   "Energy PSLC / DCVS (pJ)", "Ratio"]
@@ -626,7 +622,7 @@ def table_text(results):
         for vdd, values in sorted(found.items()):
             cells = [condition.cell, condition.process, f"{condition.temp:g}", f"{condition.vddh:g}", f"{vdd:g}",
                      str(int(values["converts"])), ",".join(values["reasons"]).replace(" ", "") or "-"]
-            cells += [number(values[name], ".6g") for name in FIELDS]
+            cells += [study.number(values[name], ".6g") for name in FIELDS]
             lines.append(" ".join(cells))
     return "\n".join(lines) + "\n"
 
