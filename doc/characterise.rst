@@ -34,7 +34,9 @@ them.
    ======================= ======= ====== ====== ====== ==========================================
 
 The files hold avr_inv_x1, avr_tie and the up-converters avr_lsup_x1 and
-avr_lsup_dcvs_x1. avr_fill has no logic and is judged by its own bench. Each
+avr_lsup_dcvs_x1. avr_fill has no logic and is judged by its own bench. The
+characteriser also describes the C-element avr_c2_x1, which stores its output,
+and section 7 gives the method for such a cell. Each
 file carries voltage_map entries for VDD, VDDH and VSS, and each cell its
 pg_pin groups. Every pin names its supply in related_power_pin, so the output X
 of each up-converter is related to VDDH and every tool sees it at 3.3 V (3.0 V
@@ -126,7 +128,10 @@ The Verilog models in verilog/ are written by hand for function.
 avrel/characterise/verilog.py adds a specify block before endmodule from the
 typical Liberty. Each path delay is the cell_rise and cell_fall entry at the
 second slew (0.0966 ns) and the second load (0.0234 pF), so every specify delay
-lies within the tables' range. The block states its source and grid point in a
+lies within the tables' range. Where several timing groups with a when condition
+time one path, each edge takes the largest entry of the groups that hold it. A
+group may hold one edge alone, but a path whose groups lack the rise or the fall
+stops the generator. The block states its source and grid point in a
 comment, and the generator replaces an earlier block of its own.
 
 
@@ -172,3 +177,129 @@ so that test simulates the schematic on both sides. Run here by hand on the
 extracted netlist at the second slew and load, the hand-written deck gave a
 cell_rise of 102.815 ps and a rise slew of 84.21 ps, against 102.829 ps and
 84.84 ps in the typical Liberty.
+
+
+7. Cells that store state
+=========================
+
+The C-element avr_c2_x1 keeps Y while A and B differ, so its output depends on
+the state before an edge as well as on its inputs. The characteriser describes
+the cell by the next-state function of one internal node, IQ = A&B | IQ&(A|B),
+and Y follows IQ. The arcs, the leakage states and the Liberty statetable are
+derived from this function.
+
+
+7.1 Arcs and trials
+-------------------
+
+A raises Y only while B is high and Y holds 0, and lowers Y only while B is low
+and Y holds 1. Each arc therefore holds one output edge under a when condition
+on the side input, and the same applies to B. Table 4 lists the arcs and the
+state from which each trial starts.
+
+.. table:: Table 4. Arcs of avr_c2_x1
+
+   =========== ==== ====================== ========== ========
+   Arc         When Levels before the edge Written at Stored Y
+   =========== ==== ====================== ========== ========
+   A to Y rise B    A = 0, B = 1           A = B = 0  0
+   A to Y fall !B   A = 1, B = 0           A = B = 1  1
+   B to Y rise A    A = 1, B = 0           A = B = 0  0
+   B to Y fall !A   A = 0, B = 1           A = B = 1  1
+   =========== ==== ====================== ========== ========
+
+A plain operating point at the levels before the edge can settle in either
+state. Each trial therefore starts from the operating point of the input vector
+that sets the stored state from any state before it, the one nearest to those
+levels (the column written at). The inputs then ramp to their levels in one
+ramp of the trial's slew, and the cell settles for the trial's settling time
+before the timed part begins. From that point on, the input edge, the settling
+time and the time steps are those of a cell without state, as signoff's arcs
+check gives them. An output that does not start within 10 % of its old rail,
+as after a lost state, stops the build like any other failed measurement.
+
+Where the when condition of an arc allows several side states or stored states,
+each table entry takes the slowest of them, as in section 2.
+
+
+7.2 Leakage states
+------------------
+
+Each pair of an input vector and a stored state that holds at it is a leakage
+state, six for the C-element, and the when condition of each leakage_power
+group names A, B and Y. The two states with A = B come from a plain operating
+point. A hold state cannot, because that operating point may settle in the
+other state. The deck therefore sweeps the inputs of each hold state in DC from
+the vector that writes it to its own levels, in ten steps. Each point of the
+sweep starts from the solution of the point before it, which carries the
+written state to the last point, where the power and the output levels are
+read. Only the ports of the cell are driven, so the method does not depend on
+the names of internal nets. The cell's leakage is the mean over the six states.
+
+
+7.3 Liberty groups
+------------------
+
+The cell group holds a statetable of the node, an internal pin IQ with
+internal_node, and the output Y with state_function "IQ" in place of function.
+The statetable of avr_c2_x1 is the following.
+
+.. code-block:: text
+
+   statetable ("A B", "IQ") {
+     table : "L L : - : L, \
+              L H : - : N, \
+              H L : - : N, \
+              H H : - : H";
+   }
+
+Each timing group holds the delay and slew tables of one output edge, with its
+when condition and an sdf_cond in the form of the kit's Liberty (B == 1'b1). An
+internal_power group with the same when condition and one table follows each
+timing group. An input that makes only one output edge over all its groups
+stops the build. OpenSTA and Yosys (read_liberty -lib) read the statetable and
+the when groups without a warning.
+
+
+7.4 Verilog model
+-----------------
+
+verilog/avr_c2_x1.v holds the sequential UDP avr_c2_x1_state inside the module
+avr_c2_x1 (A, B, Y). Inputs that agree set Y, and inputs that differ keep it.
+An unknown input keeps Y where the known input agrees with Y, and makes Y
+unknown otherwise. The cell has no reset, so the model has no initial value and
+Y stays unknown until A and B first agree. The specify block takes the rise of
+A => Y from the timing group of when B and its fall from the group of when !B,
+and likewise for B.
+
+
+7.5 Checks
+----------
+
+tests/test_characterise.py compares the arcs from A at the first slew and load
+(tt, 25 C) with the hand-written deck tests/cases/char_c2_check.sp, which writes
+the state by driving B first. It compares the leakage of the hold state A = 0,
+B = 1, Y = 1 with tests/cases/char_c2_leakage_check.sp, which sets the state
+nodes of the schematic by nodeset. Both sides simulate the schematic. Table 5
+gives the figures of ``pytest -s tests/test_characterise.py -k hand_written``
+on 2026-12-20.
+
+.. table:: Table 5. avr_c2_x1 against hand-written decks, tt, 25 C
+
+   ================================ ============= =================
+   Figure                           Characteriser Hand-written deck
+   ================================ ============= =================
+   cell_rise, when B                111.13 ps     111.19 ps
+   rise_transition, when B          61.68 ps      61.92 ps
+   cell_fall, when !B               170.13 ps     167.75 ps
+   fall_transition, when !B         39.32 ps      40.10 ps
+   Leakage, A = 0, B = 1, Y = 1     322.60 pW     322.60 pW
+   ================================ ============= =================
+
+The fall and its slew lie 1.4 % and 1.9 % from the hand-written deck, which
+takes time steps of 2 ps at most, because the characteriser keeps the transient
+options of signoff's arcs check. The test allows 3 %. Rise and fall differ by
+half, and the two hold states at A = 0, B = 1 differ by 8 % (298.59 pW with
+Y = 0), so a swapped edge or a swapped state fails the test.
+tests/test_verilog_specify.py holds Liberty cases with one-edge groups in
+either order, and one with a rise and no fall, which must fail.

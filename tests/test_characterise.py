@@ -10,13 +10,17 @@ import numpy as np
 import pytest
 
 from avrel.characterise import __main__ as command
-from avrel.characterise import cells, jobs, liberty, measure, spice
+from avrel.characterise import cells, jobs, liberty, liberty_read, measure, spice
 from test_lsup_benches import for_ngspice, ngspice
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CHECK = CASES / "char_inv_check.sp"
 INV   = ROOT / "cells" / "avr_inv_x1.cdl"
+C2    = ROOT / "cells" / "avr_c2_x1.cdl"
+
+C2_CHECK   = CASES / "char_c2_check.sp"
+C2_LEAKAGE = CASES / "char_c2_leakage_check.sp"
 
 RAIL = 1.2
 TYP  = spice.Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)
@@ -87,8 +91,105 @@ def test_arcs_of_a_wider_function():
 
 
 def test_states_name_their_outputs():
-    assert [when for _, _, when in cells.states(cells.CELLS["avr_inv_x1"])] == ["!A&Y", "A&!Y"]
-    assert [when for _, _, when in cells.states(cells.CELLS["avr_tie"])] == [""]
+    assert [state.when for state in cells.states(cells.CELLS["avr_inv_x1"])] == ["!A&Y", "A&!Y"]
+    assert [state.when for state in cells.states(cells.CELLS["avr_tie"])] == [""]
+    assert not any(state.written for state in cells.states(cells.CELLS["avr_inv_x1"]))
+
+
+# ------------------------------------------------------------------------------
+# Cells that store state
+# ------------------------------------------------------------------------------
+
+ELEMENT = cells.CELLS["avr_c2_x1"]
+
+
+def test_c_element_arcs_name_their_side_and_stored_state():
+    found = [(arc.name, arc.sense, arc.sides, arc.stored) for arc in cells.arcs(ELEMENT)]
+    assert found == [
+        ("A-Y/rise/B",  "positive_unate", ({"B": 1},), ({"IQ": 0},)),
+        ("A-Y/fall/!B", "positive_unate", ({"B": 0},), ({"IQ": 1},)),
+        ("B-Y/rise/A",  "positive_unate", ({"A": 1},), ({"IQ": 0},)),
+        ("B-Y/fall/!A", "positive_unate", ({"A": 0},), ({"IQ": 1},)),
+    ]
+
+
+def test_c_element_trials_write_the_stored_state_first(tmp_path):
+    """Each trial starts from the vector that sets the stored state, then moves the side input to its level."""
+    wanted = {"A-Y/rise/B":  ({"A": 0, "B": 1}, {"A": 0, "B": 0}), "A-Y/fall/!B": ({"A": 1, "B": 0}, {"A": 1, "B": 1}),
+              "B-Y/rise/A":  ({"A": 1, "B": 0}, {"A": 0, "B": 0}), "B-Y/fall/!A": ({"B": 1, "A": 0}, {"A": 1, "B": 1})}
+    netlist = tmp_path / "avr_c2_x1.spice"
+    netlist.write_text(for_ngspice(C2.read_text()))
+    for arc in cells.arcs(ELEMENT):
+        job = jobs.arc_job(TYP, ELEMENT, arc, netlist, tmp_path, jobs.SLEWS[:1], lambda load: 2e-9, spice.QUICKEST)
+        assert {(trial.moved, tuple(sorted(trial.levels.items())), tuple(sorted(trial.written.items()))) for trial in job.trials} == \
+               {(arc.related, tuple(sorted(wanted[arc.name][0].items())), tuple(sorted(wanted[arc.name][1].items())))}
+
+
+def test_c_element_states_are_the_six_stable_pairs():
+    found = [(state.when, state.stored, state.written) for state in cells.states(ELEMENT)]
+    assert found == [
+        ("!A&!B&!Y", {"IQ": 0}, None),
+        ("!A&B&!Y",  {"IQ": 0}, {"A": 0, "B": 0}),
+        ("!A&B&Y",   {"IQ": 1}, {"A": 1, "B": 1}),
+        ("A&!B&!Y",  {"IQ": 0}, {"A": 0, "B": 0}),
+        ("A&!B&Y",   {"IQ": 1}, {"A": 1, "B": 1}),
+        ("A&B&Y",    {"IQ": 1}, None),
+    ]
+
+
+def test_statetable_rows():
+    assert cells.statetable(ELEMENT) == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"]
+    toggle = cells.Cell("toggle", {"T": "VDD"}, {"Q": ("IQ", "VDD")}, {"IQ": "T&IQ|!T&IQ"})
+    assert cells.statetable(toggle) == ["L : - : N", "H : - : N"]
+    clear = cells.Cell("clear", {"C": "VDD", "D": "VDD"}, {"Q": ("IQ", "VDD")}, {"IQ": "!C&(D^IQ)"})
+    assert cells.statetable(clear)[:2] == ["L L : - : N", "L H : L : H"]
+
+
+def test_writer_takes_the_nearest_setting_vector():
+    c3 = cells.Cell("c3", {"A": "VDD", "B": "VDD", "C": "VDD"}, {"Y": ("IQ", "VDD")}, {"IQ": "A&B&C|IQ&(A|B|C)"})
+    assert cells.writer(c3, {"A": 0, "B": 1, "C": 1}, {"IQ": 0}) == {"A": 0, "B": 0, "C": 0}
+    assert cells.writer(c3, {"A": 0, "B": 1, "C": 1}, {"IQ": 1}) == {"A": 1, "B": 1, "C": 1}
+    assert cells.writer(c3, {"A": 0, "B": 0, "C": 0}, {"IQ": 0}) is None
+
+
+@pytest.mark.parametrize("cell, fails", [
+    (cells.Cell("ring", {"A": "VDD"}, {"Y": ("IQ", "VDD")}, {"IQ": "!IQ"}), "no internal state holds"),
+    (cells.Cell("stuck", {"A": "VDD"}, {"Y": ("IQ", "VDD")}, {"IQ": "IQ"}), "no input vector sets"),
+    (cells.Cell("hidden", {"A": "VDD", "B": "VDD"}, {"Y": ("A", "VDD")}, {"IQ": "A&B|IQ&(A|B)"}), "same inputs and outputs"),
+    (cells.Cell("garbled", {"A": "VDD"}, {"Y": ("IQ", "VDD")}, {"IQ": "A&|IQ"}), "unexpected"),
+])
+def test_stored_state_that_cannot_be_characterised_fails(cell, fails):
+    with pytest.raises(cells.CellError, match=fails):
+        cells.states(cell)
+
+
+def test_written_trial_keeps_the_timed_part_as_signoff_times_it():
+    plain = spice.Trial({"A": 0, "B": 1}, "A", 0.0966e-9, 1e-15, 2e-9)
+    written = spice.Trial({"A": 0, "B": 1}, "A", 0.0966e-9, 1e-15, 2e-9, {"A": 0, "B": 0})
+    assert written.start == pytest.approx(plain.ramp + plain.step)
+    for name in ("watch", "edge", "end"):
+        assert getattr(written, name) - written.start == pytest.approx(getattr(plain, name)), name
+    assert spice.pwl(written, "B", RAIL) == [(0.0, 0.0), (written.ramp, RAIL), (1e3, RAIL)]
+    low, high = written.edge - written.ramp / 2, written.edge + written.ramp / 2
+    assert spice.pwl(written, "A", RAIL) == [(0.0, 0.0), (low, 0.0), (high, RAIL), (1e3, RAIL)]
+    assert spice.pwl(plain, "B", RAIL) == [(0.0, RAIL), (1e3, RAIL)]
+
+
+def test_leakage_deck_sweeps_hold_states_only_where_a_cell_stores(tmp_path):
+    rails, supplies = {"A": RAIL, "B": RAIL, "Y": RAIL}, {"VDD": RAIL, "VSS": 0.0}
+    netlist = tmp_path / "avr_c2_x1.spice"
+    netlist.write_text(for_ngspice(C2.read_text()))
+    text = spice.leakage_deck("c2", TYP, netlist, ELEMENT, cells.states(ELEMENT), supplies, rails)
+    assert "\ndc vsweep 0 1 0.1\n" in text and "\nop\n" not in text
+    assert "bb b 0 v = 0 + (1.2) * v(sweep)" in text.split(".subckt state1 sweep")[1].split(".ends")[0]
+    assert "ba a 0 v = 1.2 + (-1.2) * v(sweep)" in text.split(".subckt state2 sweep")[1].split(".ends")[0]
+    assert "let power2 = supply2[last]" in text
+
+    netlist = tmp_path / "avr_inv_x1.spice"
+    netlist.write_text(for_ngspice(INV.read_text()))
+    inverter = cells.CELLS["avr_inv_x1"]
+    text = spice.leakage_deck("inv", TYP, netlist, inverter, cells.states(inverter), supplies, rails)
+    assert "\nop\n" in text and "vsweep" not in text and "v(sweep)" not in text
 
 
 # ------------------------------------------------------------------------------
@@ -230,6 +331,59 @@ def test_failed_measure_names_cell_arc_and_point(tmp_path, monkeypatch):
         jobs.read_edges(job)
 
 
+def element_job(tmp_path):
+    netlist = tmp_path / "avr_c2_x1.spice"
+    netlist.write_text(for_ngspice(C2.read_text()))
+    arc = cells.arcs(ELEMENT)[0]
+    return jobs.arc_job(TYP, ELEMENT, arc, netlist, tmp_path / "work", jobs.SLEWS[:1], lambda load: 2e-9)
+
+
+def write_element_waves(folder, trials, start=0.0, final=RAIL, garble=None):
+    """trialN.txt of A-Y/rise/B: B high, A rises at each trial's edge, Y rises from start to final."""
+    for at, trial in enumerate(trials):
+        time = np.linspace(trial.watch, trial.end, 400)
+        a = np.interp(time, [trial.edge - trial.ramp / 2, trial.edge + trial.ramp / 2], [0, RAIL])
+        y = np.interp(time, [trial.edge, trial.edge + 1e-10], [start, final])
+        data = np.array([time, a, np.full_like(time, RAIL), y] + [np.zeros_like(time)] * 4).T
+        np.savetxt(folder / f"trial{at}.txt", data)
+        if at == garble:
+            (folder / f"trial{at}.txt").write_text((folder / f"trial{at}.txt").read_text().replace("e", "x", 1))
+
+
+POINT = r"slew 0\.0186 ns, load 0\.001 pF, B=1, state written at A=0 B=0"
+
+
+@pytest.mark.parametrize("start, final, garble, fails", [
+    (0.0, 0.85 * RAIL, None, rf", {POINT}: Y ends at 1\.02 V"),
+    (0.101 * RAIL, RAIL, None, rf", {POINT}: Y starts 0\.1212 V"),
+    (0.0, RAIL, 3, r": ngspice failed in all 3 runs; the last: slew 0\.0186 ns, load 0\.0648 pF, B=1, "
+                   r"state written at A=0 B=0: \S+trial3\.txt: a value is not a number"),
+])
+def test_failed_stored_state_trial_names_cell_arc_and_point(tmp_path, monkeypatch, start, final, garble, fails):
+    job = element_job(tmp_path)
+
+    def fake(folder, text):
+        pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+        write_element_waves(pathlib.Path(folder), job.trials, start, final, garble)
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake)
+    with pytest.raises(jobs.CharacteriseError, match=r"avr_c2_x1 A-Y/rise/B at typ_1p2V_3p3V_25C" + fails):
+        jobs.read_edges(job)
+
+
+def test_stored_state_trial_just_inside_its_start(tmp_path, monkeypatch):
+    job = element_job(tmp_path)
+
+    def fake(folder, text):
+        pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+        write_element_waves(pathlib.Path(folder), job.trials, 0.099 * RAIL)
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake)
+    assert len(jobs.read_edges(job)) == len(jobs.LOADS)
+
+
 def test_missing_waves_file_is_a_failed_run(tmp_path, monkeypatch):
     job, arc = inverter_job(tmp_path)
     monkeypatch.setattr(spice, "run", lambda folder, text: "")
@@ -266,8 +420,90 @@ def test_missing_garbled_or_lost_leakage_fails(log, fails):
         measure.leakage(log, 0, {"Y": 1}, {"Y": RAIL})
 
 
+ELEMENT_LOG = "".join(f"power{at} = 3e-10\nout{at}_y = {volts}\n" for at, volts in enumerate((0.0, 0.0, 1.2, 0.0, 1.2, 1.2)))
+
+
+def test_hold_states_read(tmp_path, monkeypatch):
+    netlist = tmp_path / "avr_c2_x1.spice"
+    netlist.write_text(for_ngspice(C2.read_text()))
+    job = jobs.leakage_job(TYP, ELEMENT, netlist, tmp_path / "work")
+    monkeypatch.setattr(spice, "run", lambda folder, text: ELEMENT_LOG)
+    assert job.read(job) == [(state.when, 3e-10) for state in cells.states(ELEMENT)]
+
+
+@pytest.mark.parametrize("log, fails", [
+    (ELEMENT_LOG.replace("power2 = 3e-10\n", ""), r"A=0 B=1 Y=1: power2 is printed 0 times"),
+    (ELEMENT_LOG.replace("out3_y = 0.0", "out3_y = 0.0.1"), r"A=1 B=0 Y=0: out3_y = 0\.0\.1 is not a number"),
+    (ELEMENT_LOG.replace("out4_y = 1.2", "out4_y = 0.0"), r"A=1 B=0 Y=1: Y is at 0 V in the operating point, not at its level 1"),
+])
+def test_missing_garbled_or_lost_hold_state_fails(tmp_path, monkeypatch, log, fails):
+    netlist = tmp_path / "avr_c2_x1.spice"
+    netlist.write_text(for_ngspice(C2.read_text()))
+    job = jobs.leakage_job(TYP, ELEMENT, netlist, tmp_path / "work")
+    monkeypatch.setattr(spice, "run", lambda folder, text: log)
+    with pytest.raises(jobs.CharacteriseError, match=r"avr_c2_x1 leakage at typ_1p2V_3p3V_25C, " + fails):
+        job.read(job)
+
+
 def test_leakage_state_just_inside_its_level():
     assert measure.leakage("power0 = 1e-11\nout0_y = 1.081\n", 0, {"Y": 1}, {"Y": RAIL}) == pytest.approx(1e-11)
+
+
+# ------------------------------------------------------------------------------
+# Liberty of a cell that stores state
+# ------------------------------------------------------------------------------
+
+def element_found(arcs=None):
+    """Results of avr_c2_x1 at one corner, each arc's tables filled with its own number."""
+    arcs = cells.arcs(ELEMENT) if arcs is None else arcs
+    filled = [(arc, {kind: np.full((len(jobs.SLEWS), len(jobs.LOADS)), (at + 1) * scale)
+                     for kind, scale in (("delay", 1e-10), ("slew", 1e-11), ("energy", 1e-15))})
+              for at, arc in enumerate(arcs)]
+    return {(TYP.name, ELEMENT.name): {"arcs": filled, "capacitance": {"A": {0: [2e-15], 1: [3e-15]}, "B": {0: [4e-15], 1: [5e-15]}},
+                                       "leakage": [(state.when, (at + 1) * 1e-10) for at, state in enumerate(cells.states(ELEMENT))]}}
+
+
+def test_statetable_and_when_groups_read_back(tmp_path):
+    liberty.write(tmp_path / "c2.lib", TYP, [ELEMENT.name], element_found(), {ELEMENT.name: 10.0}, "work")
+    cell, = liberty_read.read(tmp_path / "c2.lib").children("cell")
+
+    table, = cell.children("statetable")
+    assert table.args == ["A B", "IQ"]
+    assert " ".join(table.attributes["table"].split()) == "L L : - : L, L H : - : N, H L : - : N, H H : - : H"
+    pins = {pin.args[0]: pin for pin in cell.children("pin")}
+    assert pins["IQ"].attributes == {"direction": "internal", "internal_node": "IQ"}
+    assert pins["Y"].attributes["state_function"] == "IQ" and "function" not in pins["Y"].attributes
+    assert [(group.attributes["when"], float(group.attributes["value"])) for group in cell.children("leakage_power")] == \
+           [(state.when, pytest.approx((at + 1) * 100)) for at, state in enumerate(cells.states(ELEMENT))]
+
+    timing = [(group.attributes["related_pin"], group.attributes["when"], group.attributes["sdf_cond"],
+               [table.kind for table in group.groups], group.children(group.groups[0].kind)[0].attributes["values"][0])
+              for group in pins["Y"].children("timing")]
+    assert timing == [
+        ("A", "B",  "B == 1'b1", ["cell_rise", "rise_transition"], ", ".join(["0.1"] * 7)),
+        ("A", "!B", "B == 1'b0", ["cell_fall", "fall_transition"], ", ".join(["0.2"] * 7)),
+        ("B", "A",  "A == 1'b1", ["cell_rise", "rise_transition"], ", ".join(["0.3"] * 7)),
+        ("B", "!A", "A == 1'b0", ["cell_fall", "fall_transition"], ", ".join(["0.4"] * 7)),
+    ]
+    power = [(group.attributes["related_pin"], group.attributes["when"], [table.kind for table in group.groups])
+             for group in pins["Y"].children("internal_power")]
+    assert power == [("A", "B", ["rise_power"]), ("A", "!B", ["fall_power"]), ("B", "A", ["rise_power"]), ("B", "!A", ["fall_power"])]
+    assert [pins[pin].attributes["capacitance"] for pin in "AB"] == ["0.0025", "0.0045"]
+
+
+def test_pin_with_one_output_edge_fails(tmp_path):
+    rises = [arc for arc in cells.arcs(ELEMENT) if arc.related == "B" or arc.edge == 1]
+    with pytest.raises(liberty.LibertyError, match="avr_c2_x1 A to Y: only one output edge was characterised"):
+        liberty.write(tmp_path / "c2.lib", TYP, [ELEMENT.name], element_found(rises), {ELEMENT.name: 10.0}, "work")
+
+
+@pytest.mark.parametrize("when, condition", [("B", "B == 1'b1"), ("!A&B", "A == 1'b0 && B == 1'b1"), ("A|B", None), ("", None)])
+def test_sdf_condition(when, condition):
+    if condition:
+        assert liberty.sdf_condition(when) == condition
+    else:
+        with pytest.raises(liberty.LibertyError, match="no conjunction"):
+            liberty.sdf_condition(when)
 
 
 # ------------------------------------------------------------------------------
@@ -344,6 +580,57 @@ def test_delays_and_slews_against_a_hand_written_deck(tmp_path):
     assert hand["cell_fall"] > 1.5 * hand["cell_rise"]
     for name in found:
         assert found[name] == pytest.approx(hand[name], rel=0.02), name
+
+
+def test_when_conditioned_delays_against_a_hand_written_deck(tmp_path):
+    """The rise of Y from A when B and its fall when !B, at the first slew and load, tt, 25 C, which differ by half."""
+    text = for_ngspice(C2.read_text())
+    netlist = tmp_path / "avr_c2_x1.spice"
+    netlist.write_text(text)
+    found = {}
+    for arc in cells.arcs(ELEMENT)[:2]:
+        job = jobs.arc_job(TYP, ELEMENT, arc, netlist, tmp_path / "work", jobs.SLEWS[:1], lambda load: 2e-9)
+
+        # the first load alone, to keep the run short
+        job.trials, job.labels = job.trials[:1], job.labels[:1]
+        edge, = jobs.read_edges(job)
+        word = "rise" if arc.edge else "fall"
+        found[f"cell_{word}"], found[f"{word}_transition"] = edge["delay"], edge["slew"]
+
+    check = tmp_path / "check"
+    check.mkdir()
+    (check / "avr_c2_x1.spice").write_text(text)
+    log = ngspice(C2_CHECK.read_text(), check)
+    hand = {name: float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)[1]) for name in [*found, "y_before_rise", "y_before_fall"]}
+
+    print(", ".join(f"{name} {found[name] * 1e12:.2f} ps against {hand[name] * 1e12:.2f} ps" for name in found))
+    assert hand["y_before_rise"] < 0.1 * RAIL and hand["y_before_fall"] > 0.9 * RAIL
+    assert hand["cell_fall"] > 1.4 * hand["cell_rise"] and hand["rise_transition"] > 1.4 * hand["fall_transition"]
+    # Under signoff's transient options the fall lies 1 % to 2 % from the
+    # converged hand-written deck, so 3 % is allowed here.
+    for name in found:
+        assert found[name] == pytest.approx(hand[name], rel=0.03), name
+
+
+def test_hold_state_leakage_against_a_hand_written_deck(tmp_path):
+    """A = 0 and B = 1 holding Y = 1 at tt, 25 C. The deck sets the schematic's state nodes, and the characteriser drives only its ports."""
+    text = for_ngspice(C2.read_text())
+    netlist = tmp_path / "avr_c2_x1.spice"
+    netlist.write_text(text)
+    job = jobs.leakage_job(TYP, ELEMENT, netlist, tmp_path / "work")
+    found = dict(job.read(job))
+
+    check = tmp_path / "check"
+    check.mkdir()
+    (check / "avr_c2_x1.spice").write_text(text)
+    log = ngspice(C2_LEAKAGE.read_text(), check)
+    hand = {name: float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)[1]) for name in ("leakage", "y")}
+
+    print(f"leakage {found['!A&B&Y'] * 1e12:.2f} pW against {hand['leakage'] * 1e12:.2f} pW, "
+          f"the other hold state {found['!A&B&!Y'] * 1e12:.2f} pW")
+    assert hand["y"] > 0.9 * RAIL
+    assert abs(found["!A&B&!Y"] - hand["leakage"]) > 0.05 * hand["leakage"]
+    assert found["!A&B&Y"] == pytest.approx(hand["leakage"], rel=0.01)
 
 
 @pytest.mark.parametrize("failures, passes", [(2, True), (3, False)])

@@ -73,6 +73,23 @@ def test_largest_edge_of_the_when_groups(tmp_path, lib):
     assert re.findall(r"^.*=>.*$", text, re.M) == ["    (A => Y) = (0.141, 0.119);"]
 
 
+@pytest.mark.parametrize("lib", ["specify_c2_rise_first.lib", "specify_c2_fall_first.lib"])
+def test_one_edge_groups_give_each_path_its_rise_and_fall(source, tmp_path, lib):
+    """Rise from the group of when B (when A), fall from the group of when !B (when !A), in either order of the groups."""
+    verilog.generate(CASES / lib, source, tmp_path / "out")
+    model = tmp_path / "out" / "avr_c2_x1.v"
+    assert re.findall(r"^.*=>.*$", model.read_text(), re.M) == ["    (A => Y) = (0.231, 0.198);", "    (B => Y) = (0.245, 0.212);"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "c2.vvp"), str(model)], capture_output=True, text=True)
+    assert result.returncode == 0 and not result.stderr, result.stderr
+
+
+def test_pair_with_a_rise_and_no_fall_fails(source, tmp_path):
+    with pytest.raises(verilog.SpecifyError, match=r"specify_c2_no_fall\.lib: line \d+: cell avr_c2_x1, pin Y, timing group "
+                                                   r"holds 0 cell_fall tables, and no other group of A => Y holds one"):
+        verilog.generate(CASES / "specify_c2_no_fall.lib", source, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
 def test_output_run_again_is_unchanged(source, tmp_path):
     first, second = tmp_path / "first", tmp_path / "second"
     verilog.generate(LIB, source, first)
@@ -133,6 +150,11 @@ FAULTS = {
                              r"specify_inv\.lib: time_unit is '1ps', and the models need 1ns"),
     "no cell_fall":         (lambda text: re.sub(r"cell_fall \(delay_3x4\) \{.*?\}", "", text, count=1, flags=re.S), None,
                              r"specify_inv\.lib: line \d+: cell avr_inv_x1, pin Y, timing group holds 0 cell_fall tables"),
+    "no delay table":       (lambda text: re.sub(r"cell_(rise|fall) \(delay_3x4\) \{.*?\}", "", text, count=2, flags=re.S), None,
+                             r"specify_inv\.lib: line \d+: cell avr_inv_x1, pin Y, timing group holds no cell_rise and no "
+                             r"cell_fall table"),
+    "two cell_rise":        (lambda text: re.sub(r"(cell_rise \(delay_3x4\) \{.*?\})", r"\1\n\1", text, count=1, flags=re.S), None,
+                             r"specify_inv\.lib: line \d+: cell avr_inv_x1, pin Y, timing group holds 2 cell_rise tables, not one"),
     "no endmodule":         (lambda text: text, drop_endmodule,
                              r"avr_lsup_x1\.v: module avr_lsup_x1 has no endmodule"),
     "module not the stem":  (lambda text: text, lambda folder: (folder / "avr_tie.v").rename(folder / "avr_tie_x1.v"),

@@ -5,6 +5,7 @@
 import dataclasses
 import itertools
 import re
+import typing
 
 SUPPLIES = ("VDD", "VDDH", "VSS")
 
@@ -17,7 +18,8 @@ class CellError(Exception):
 class Cell:
     name:    str
     inputs:  dict   # pin: its supply
-    outputs: dict   # pin: (Liberty function, its supply)
+    outputs: dict   # pin: (Liberty function of inputs and nodes, its supply)
+    nodes:   dict = dataclasses.field(default_factory=dict)   # internal node: its next state
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,6 +33,12 @@ class Arc:
     edge:    int    # edge of the output: 1 rise, 0 fall
     sides:   tuple  # ({other input: level}, ...)
     when:    str = ""
+    stored:  tuple = ()   # ({node: level}, ...) before the edge, one for each side state
+
+    @property
+    def starts(self):
+        """(side state, stored state) pairs before the edge."""
+        return list(zip(self.sides, self.stored or ({},) * len(self.sides)))
 
     @property
     def moved(self):
@@ -42,6 +50,16 @@ class Arc:
         return f"{self.related}-{self.pin}/{'rise' if self.edge else 'fall'}" + (f"/{self.when}" if self.when else "")
 
 
+class State(typing.NamedTuple):
+    """One stable state of a cell, for its leakage."""
+
+    levels:  dict   # input: level
+    outputs: dict   # output: level
+    when:    str
+    stored:  dict   # internal node: level
+    written: dict   # input levels that write the stored state first, or None where levels set it
+
+
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
@@ -51,6 +69,7 @@ CELLS = {cell.name: cell for cell in (
     Cell("avr_tie",          {},           {"HI": ("1", "VDD"), "LO": ("0", "VDD")}),
     Cell("avr_lsup_x1",      {"A": "VDD"}, {"X": ("A", "VDDH")}),
     Cell("avr_lsup_dcvs_x1", {"A": "VDD"}, {"X": ("A", "VDDH")}),
+    Cell("avr_c2_x1",        {"A": "VDD", "B": "VDD"}, {"Y": ("IQ", "VDD")}, {"IQ": "A&B|IQ&(A|B)"}),
 )}
 
 
@@ -71,6 +90,11 @@ def _tokens(text):
         found.append(name and ("name", name) or constant and ("constant", int(constant)) or ("symbol", symbol))
         at = match.end()
     return found
+
+
+def names(text):
+    """The pin and node names that a function reads."""
+    return [value for kind, value in _tokens(text) if kind == "name"]
 
 
 def evaluate(text, levels):
@@ -152,6 +176,8 @@ def literal(pin, level):
 
 def arcs(cell):
     """Every arc of the cell; a pin that is unate one way in some side states and the other in others gets one arc per side state."""
+    if cell.nodes:
+        return stored_arcs(cell)
     found = []
     for pin, (function, _) in cell.outputs.items():
         for related in cell.inputs:
@@ -171,10 +197,100 @@ def arcs(cell):
 
 
 def states(cell):
-    """[(input levels, output levels, Liberty when)] of every input vector."""
+    """[State] of every input vector and every internal state that holds at it."""
     found = []
     for levels in vectors(list(cell.inputs)):
-        outputs = {pin: evaluate(function, levels) for pin, (function, _) in cell.outputs.items()}
-        when = "&".join(literal(pin, level) for pin, level in (levels | outputs).items()) if cell.inputs else ""
-        found.append((levels, outputs, when))
+        for stored in stable(cell, levels):
+            outputs = {pin: evaluate(function, levels | stored) for pin, (function, _) in cell.outputs.items()}
+            when = "&".join(literal(pin, level) for pin, level in (levels | outputs).items()) if cell.inputs else ""
+            found.append(State(levels, outputs, when, stored, writer(cell, levels, stored)))
+    whens = [state.when for state in found]
+    if len(set(whens)) < len(whens):
+        raise CellError(f"{cell.name}: two stable states have the same inputs and outputs, so no when tells them apart")
     return found
+
+
+# ------------------------------------------------------------------------------
+# Stored state
+# ------------------------------------------------------------------------------
+
+def following(cell, levels, stored):
+    """The internal state one step after stored at the input levels."""
+    return {node: evaluate(function, levels | stored) for node, function in cell.nodes.items()}
+
+
+def settled(cell, levels, stored):
+    """The internal state that the nodes reach from stored at the input levels."""
+    for _ in range(2 ** len(cell.nodes)):
+        after = following(cell, levels, stored)
+        if after == stored:
+            return stored
+        stored = after
+    raise CellError(f"{cell.name}: its nodes never settle at {levels}")
+
+
+def stable(cell, levels):
+    """Every internal state that holds at the input levels; [{}] for a cell without nodes."""
+    found = [stored for stored in vectors(list(cell.nodes)) if following(cell, levels, stored) == stored]
+    if not found:
+        raise CellError(f"{cell.name}: no internal state holds at {levels}")
+    return found
+
+
+def forced(cell, levels):
+    """The internal state that the input levels set from any state before, or None where it depends on that state."""
+    found = [settled(cell, levels, stored) for stored in vectors(list(cell.nodes))]
+    return found[0] if all(state == found[0] for state in found) else None
+
+
+def writer(cell, levels, stored):
+    """The input vector nearest to levels that sets stored from any state; None where levels set it themselves."""
+    if forced(cell, levels) == stored:
+        return None
+    writers = [vector for vector in vectors(list(cell.inputs)) if forced(cell, vector) == stored]
+    if not writers:
+        raise CellError(f"{cell.name}: no input vector sets {stored}")
+    return min(writers, key=lambda vector: sum(vector[pin] != levels[pin] for pin in vector))
+
+
+def stored_arcs(cell):
+    """The arcs of a cell with internal nodes, one for each output edge and side state, from every stable state before it."""
+    found = []
+    for pin, (function, _) in cell.outputs.items():
+        for related in cell.inputs:
+            others = [other for other in cell.inputs if other != related]
+            edges = {}
+            for side in vectors(others):
+                for level in (0, 1):
+                    before, after = side | {related: level}, side | {related: 1 - level}
+                    for stored in stable(cell, before):
+                        old = evaluate(function, before | stored)
+                        new = evaluate(function, after | settled(cell, after, stored))
+                        if old != new:
+                            sense = "positive_unate" if new == 1 - level else "negative_unate"
+                            edges.setdefault((sense, new), {}).setdefault(tuple(side.items()), []).append(stored)
+            for sense in ("positive_unate", "negative_unate"):
+                for edge in (1, 0):
+                    for side, stored in edges.get((sense, edge), {}).items():
+                        when = "&".join(literal(other, level) for other, level in side)
+                        found.append(Arc(cell.name, related, pin, sense, edge, (dict(side),) * len(stored), when, tuple(stored)))
+    return found
+
+
+def statetable(cell):
+    """The rows of the Liberty statetable of the nodes, one or more for each input vector."""
+    rows, blank = [], " ".join("-" for _ in cell.nodes)
+
+    def word(state):
+        return " ".join("LH"[level] for level in state.values())
+
+    for levels in vectors(list(cell.inputs)):
+        inputs = word(levels)
+        nexts = [(stored, following(cell, levels, stored)) for stored in vectors(list(cell.nodes))]
+        if all(after == nexts[0][1] for _, after in nexts):
+            rows.append(f"{inputs} : {blank} : {word(nexts[0][1])}")
+        elif all(after == stored for stored, after in nexts):
+            rows.append(f"{inputs} : {blank} : {' '.join('N' for _ in cell.nodes)}")
+        else:
+            rows += [f"{inputs} : {word(stored)} : {word(after)}" for stored, after in nexts]
+    return rows

@@ -52,7 +52,9 @@ def rails(corner, cell):
 
 def point_text(trial, side):
     levels = " ".join(f"{pin}={level}" for pin, level in side.items())
-    return f"slew {trial.slew * 1e9:.4g} ns, load {trial.load * 1e12:.4g} pF" + (f", {levels}" if levels else "")
+    written = " ".join(f"{pin}={level}" for pin, level in (trial.written or {}).items())
+    return (f"slew {trial.slew * 1e9:.4g} ns, load {trial.load * 1e12:.4g} pF" + (f", {levels}" if levels else "")
+            + (f", state written at {written}" if written else ""))
 
 
 # ------------------------------------------------------------------------------
@@ -76,7 +78,13 @@ def transient(job):
         text, columns = spice.deck(job.title, job.corner, job.netlist, job.cell, job.trials,
                                    supplies(job.corner, job.cell, job.netlist), rails(job.corner, job.cell), job.settle, fallback)
         spice.run(job.folder, text)
-        return [spice.waves(job.folder / f"trial{at}.txt", columns, trial.end) for at, trial in enumerate(job.trials)]
+        found = []
+        for at, trial in enumerate(job.trials):
+            try:
+                found.append(spice.waves(job.folder / f"trial{at}.txt", columns, trial.end))
+            except spice.SpiceError as error:
+                raise spice.SpiceError(f"{point_text(trial, job.labels[at][1])}: {error}") from None
+        return found
     return retried(job, once)
 
 
@@ -111,6 +119,12 @@ def levels_before(arc, side):
     return side | {arc.related: 1 - arc.moved}
 
 
+def side_trial(cell, arc, side, stored, slew, load, step):
+    """The trial of one side state, which first writes the stored state where its levels leave that open."""
+    levels = levels_before(arc, side)
+    return spice.Trial(levels, arc.related, slew, load, step, cells.writer(cell, levels, stored))
+
+
 def read_edges(job):
     """[{delay, slew, energy}] for each trial of an arc job, in the order of its labels."""
     arc, found = job.labels[0][0], []
@@ -133,12 +147,12 @@ def arc_job(corner, cell, arc, netlist, work, slews, steps, quick=None):
     job.settle = steps(spice.LOAD)
     for slew in slews:
         for load in LOADS:
-            for side in arc.sides:
-                job.trials.append(spice.Trial(levels_before(arc, side), arc.related, slew, load, steps(load)))
+            for side, stored in arc.starts:
+                job.trials.append(side_trial(cell, arc, side, stored, slew, load, steps(load)))
                 job.labels.append((arc, side, "edge"))
     if quick:
-        for side in arc.sides:
-            job.trials.append(spice.Trial(levels_before(arc, side), arc.related, quick, LOADS[0], steps(LOADS[0])))
+        for side, stored in arc.starts:
+            job.trials.append(side_trial(cell, arc, side, stored, quick, LOADS[0], steps(LOADS[0])))
             job.labels.append((arc, side, "capacitance"))
     return job
 
@@ -164,12 +178,12 @@ def leakage_job(corner, cell, netlist, work):
             return spice.run(job.folder, text)
         log = retried(job, once)
         found = []
-        for at, (levels, outputs, when) in enumerate(states):
+        for at, state in enumerate(states):
             try:
-                found.append((when, measure.leakage(log, at, outputs, rails(corner, cell))))
+                found.append((state.when, measure.leakage(log, at, state.outputs, rails(corner, cell))))
             except measure.MeasureError as error:
-                state = " ".join(f"{pin}={level}" for pin, level in levels.items()) or "its only state"
-                raise CharacteriseError(f"{job.title}, {state}: {error}") from None
+                levels = " ".join(f"{pin}={level}" for pin, level in (state.levels | state.outputs).items()) or "its only state"
+                raise CharacteriseError(f"{job.title}, {levels}: {error}") from None
         return found
 
     job.read = read

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import re
 
 import numpy as np
 
@@ -21,6 +22,14 @@ class LibertyError(Exception):
 
 def number(value):
     return f"{value:.6g}"
+
+
+def sdf_condition(when):
+    """The SDF condition of a when that joins literals with &, in the form of the kit's Liberty."""
+    terms = [literal.strip() for literal in when.split("&")]
+    if not all(re.fullmatch(r"!?[A-Za-z_]\w*", term) for term in terms):
+        raise LibertyError(f"when {when!r} is no conjunction of pins")
+    return " && ".join(f"{term.lstrip('!')} == 1'b{0 if term.startswith('!') else 1}" for term in terms)
 
 
 def row(values, scale):
@@ -110,28 +119,45 @@ def cell_group(cell, corner, found, size, run):
     lines += [f"    pg_pin ({supply}) {{ voltage_name : {supply}; pg_type : {PG_TYPES[supply]}; }}" for supply in used]
     lines += [f'    leakage_power () {{ value : {number(watts / PW)}; when : "{when}"; }}' for when, watts in leakage if when]
 
+    # stored state
+    if cell.nodes:
+        rows = (", \\\n" + " " * 15).join(cells.statetable(cell))
+        lines += [f'    statetable ("{" ".join(cell.inputs)}", "{" ".join(cell.nodes)}") {{', f'      table : "{rows}";', "    }"]
+        for node in cell.nodes:
+            lines += [f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
+
     for pin, (function, supply) in cell.outputs.items():
-        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+        kind = "state_function" if set(cells.names(function)) & set(cell.nodes) else "function"
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      {kind} : "{function}";',
                   f"      related_power_pin : {supply};", "      related_ground_pin : VSS;"]
         arcs = [(arc, tables) for arc, tables in found["arcs"] if arc.pin == pin]
         if arcs:
             lines.append(f"      max_capacitance : {number(jobs.LOADS[-1] / PF)};")
-        groups = {}
+        groups, covered = {}, {}
         for arc, tables in arcs:
             groups.setdefault((arc.related, arc.sense, arc.when), {})[arc.edge] = tables
-        for (related, sense, when), edges in groups.items():
-            if set(edges) != {0, 1}:
+            covered.setdefault(arc.related, set()).add(arc.edge)
+
+        # A cell that stores state makes each output edge under its own when,
+        # so a group may hold one edge, and each pin must make both somewhere.
+        for related, edges in covered.items():
+            if edges != {0, 1}:
                 raise LibertyError(f"{cell.name} {related} to {pin}: only one output edge was characterised")
-            condition = [f'        when : "{when}";', f'        sdf_cond : "{when}";'] if when else []
+        for (related, sense, when), edges in groups.items():
+            if set(edges) != {0, 1} and not cell.nodes:
+                raise LibertyError(f"{cell.name} {related} to {pin}: only one output edge was characterised under when {when!r}")
+            condition = [f'        when : "{when}";', f'        sdf_cond : "{sdf_condition(when)}";'] if when else []
             lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
                       "        timing_type : combinational;", *condition]
             for edge, word in ((1, "rise"), (0, "fall")):
-                lines += table(f"cell_{word}", "delay_7x7", edges[edge]["delay"], NS, 8)
-                lines += table(f"{word}_transition", "delay_7x7", edges[edge]["slew"], NS, 8)
+                if edge in edges:
+                    lines += table(f"cell_{word}", "delay_7x7", edges[edge]["delay"], NS, 8)
+                    lines += table(f"{word}_transition", "delay_7x7", edges[edge]["slew"], NS, 8)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{related}";',
                       *([f'        when : "{when}";'] if when else [])]
             for edge, word in ((1, "rise"), (0, "fall")):
-                lines += table(f"{word}_power", "energy_7x7", edges[edge]["energy"], PJ, 8)
+                if edge in edges:
+                    lines += table(f"{word}_power", "energy_7x7", edges[edge]["energy"], PJ, 8)
             lines.append("      }")
         lines.append("    }")
 

@@ -28,6 +28,7 @@ RETRIES  = 2
 # that no gmin current to ground is counted as the cell's.
 LEAKAGE          = "klu abstol=1e-12 vntol=1e-6 itl1=1000"
 LEAKAGE_FALLBACK = "abstol=1e-8 vntol=1e-3 reltol=4e-3 itl1=500"
+SWEEP            = 10   # steps from the writing inputs to a hold state's own
 
 # the load and least settling time by which signoff times its edges
 LOAD      = 2e-15
@@ -134,21 +135,27 @@ def node(port):
 
 @dataclasses.dataclass(frozen=True)
 class Trial:
-    """One input edge from the operating point of the levels before it, timed as signoff times it."""
+    """One input edge timed as signoff times it, from the operating point of its levels or of the vector that writes its state."""
 
-    levels: dict   # input: level before the edge
-    moved:  str
-    slew:   float  # 20 % to 80 %
-    load:   float
-    step:   float  # settling time after the edge
+    levels:  dict   # input: level before the edge
+    moved:   str
+    slew:    float  # 20 % to 80 %
+    load:    float
+    step:    float  # settling time after the edge
+    written: dict = None   # input levels whose operating point writes the stored state
 
     @property
     def ramp(self):
         return self.slew / 0.6
 
     @property
+    def start(self):
+        """The time at which the part that signoff times begins."""
+        return self.ramp + self.step if self.written else 0.0
+
+    @property
     def watch(self):
-        return 0.02 * self.step
+        return self.start + 0.02 * self.step
 
     @property
     def edge(self):
@@ -163,10 +170,16 @@ class Trial:
 def pwl(trial, pin, volts):
     """The points of an input source."""
     level = trial.levels[pin]
+    points = [(0.0, level * volts)]
+
+    # A stored state is written at the operating point, and the inputs then
+    # ramp to their levels one settling time before the timed part.
+    if trial.written and trial.written[pin] != level:
+        points = [(0.0, trial.written[pin] * volts), (trial.ramp, level * volts)]
     if pin != trial.moved:
-        return [(0.0, level * volts), (1e3, level * volts)]
+        return points + [(1e3, level * volts)]
     low, high = trial.edge - trial.ramp / 2, trial.edge + trial.ramp / 2
-    return [(0.0, level * volts), (low, level * volts), (high, (1 - level) * volts), (1e3, (1 - level) * volts)]
+    return points + [(low, level * volts), (high, (1 - level) * volts), (1e3, (1 - level) * volts)]
 
 
 def deck(title, corner, netlist, cell, trials, supplies, rails, settle, fallback=False):
@@ -205,17 +218,38 @@ def leakage_deck(title, corner, netlist, cell, states, supplies, rails, fallback
     """A deck with one copy of the cell for each state, whose operating point prints its supplies' power and outputs."""
     order = ports(netlist, cell.name)
     fixed = [port for port in order if port in supplies]
+
+    # A plain operating point may settle a cell that stores state in either
+    # state. The deck therefore sweeps the inputs of each hold state from the
+    # vector that writes it to its own levels, and each point of the sweep
+    # starts from the solution before it, so the written state is carried to
+    # the last point. Only the cell's ports are driven, so no internal net is
+    # named.
+    swept = any(state.written for state in states)
     lines = [f"* {title}", header(corner), f'.include "{pathlib.Path(netlist).resolve()}"']
-    prints = []
-    for at, (levels, outputs, _) in enumerate(states):
-        lines += [f".subckt state{at}", f"xdut {' '.join(map(node, order))} {cell.name}"]
+    lines += ["vsweep sweep 0 0"] * swept
+    prints = ["let last = length(v(sweep)) - 1"] * swept
+    for at, state in enumerate(states):
+        lines += [f".subckt state{at}" + " sweep" * swept, f"xdut {' '.join(map(node, order))} {cell.name}"]
         lines += [f"v{node(port)} {node(port)} 0 {supplies[port]:.9g}" for port in fixed]
-        lines += [f"v{node(pin)} {node(pin)} 0 {level * rails[pin]:.9g}" for pin, level in levels.items()]
-        lines += [".ends", f"x{at} state{at}"]
+        for pin, level in state.levels.items():
+            start = (state.written or state.levels)[pin]
+            if start == level:
+                lines.append(f"v{node(pin)} {node(pin)} 0 {level * rails[pin]:.9g}")
+            else:
+                lines.append(f"b{node(pin)} {node(pin)} 0 v = {start * rails[pin]:.9g} + ({(level - start) * rails[pin]:.9g}) * v(sweep)")
+        lines += [".ends", f"x{at}" + " sweep" * swept + f" state{at}"]
         power = " ".join(f"- ({supplies[port]:.9g}) * i(v.x{at}.v{node(port)})" for port in fixed)
-        prints += [f"let power{at} = {power}", f"print power{at}"]
-        prints += [line for pin in outputs for line in (f"let out{at}_{node(pin)} = v(x{at}.{node(pin)})", f"print out{at}_{node(pin)}")]
-    lines += [f".option {LEAKAGE_FALLBACK if fallback else LEAKAGE} gmin=1e-15", ".control", "op", *prints, "quit", ".endc", ".end"]
+        if swept:
+            prints += [f"let supply{at} = {power}", f"let power{at} = supply{at}[last]", f"print power{at}"]
+            prints += [line for pin in state.outputs
+                       for line in (f"let out{at}_{node(pin)} = v(x{at}.{node(pin)})[last]", f"print out{at}_{node(pin)}")]
+        else:
+            prints += [f"let power{at} = {power}", f"print power{at}"]
+            prints += [line for pin in state.outputs
+                       for line in (f"let out{at}_{node(pin)} = v(x{at}.{node(pin)})", f"print out{at}_{node(pin)}")]
+    analysis = f"dc vsweep 0 1 {1 / SWEEP:g}" if swept else "op"
+    lines += [f".option {LEAKAGE_FALLBACK if fallback else LEAKAGE} gmin=1e-15", ".control", analysis, *prints, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -90,7 +90,7 @@ def cell_timing(library, lib):
 
     timings = {}
     for cell in library.children("cell"):
-        name, paths, points = cell.args[0] if cell.args else "", {}, set()
+        name, paths, points, first = cell.args[0] if cell.args else "", {}, set(), {}
         for pin in cell.children("pin"):
             output = pin.args[0] if pin.args else ""
             for timing in pin.children("timing"):
@@ -101,20 +101,34 @@ def cell_timing(library, lib):
                 kind = timing.attributes.get("timing_type", "combinational")
                 if kind != "combinational":
                     raise SpecifyError(f"{where} has timing_type {kind}, and only combinational arcs become paths")
-                edges = []
+
+                # A when group of a cell that stores state may hold one edge
+                # alone, and the pair then takes its other edge from another group.
+                edges = {}
                 for table_kind in ("cell_rise", "cell_fall"):
                     tables = timing.children(table_kind)
-                    if len(tables) != 1:
+                    if len(tables) > 1:
                         raise SpecifyError(f"{where} holds {len(tables)} {table_kind} tables, not one")
-                    place = f"{lib}: line {tables[0].line}: {table_kind} of {name} ({related} => {output})"
-                    delay, slew, load = entry(library, tables[0], place)
-                    edges.append(delay)
-                    points.add((slew, load))
+                    if tables:
+                        place = f"{lib}: line {tables[0].line}: {table_kind} of {name} ({related} => {output})"
+                        delay, slew, load = entry(library, tables[0], place)
+                        edges[table_kind] = delay
+                        points.add((slew, load))
+                if not edges:
+                    raise SpecifyError(f"{where} holds no cell_rise and no cell_fall table")
 
-                # several when-groups of one pair: the largest of each edge stays inside every table's range
+                # several when groups of one pair: the largest of each edge stays inside every table's range
                 for source in related.split():
-                    old = paths.get((source, output), edges)
-                    paths[source, output] = tuple(max(pair) for pair in zip(old, edges))
+                    first.setdefault((source, output), where)
+                    found = paths.setdefault((source, output), {})
+                    for table_kind, delay in edges.items():
+                        found[table_kind] = max(found.get(table_kind, delay), delay)
+        for pair, found in paths.items():
+            for table_kind in ("cell_rise", "cell_fall"):
+                if table_kind not in found:
+                    raise SpecifyError(f"{first[pair]} holds 0 {table_kind} tables, and no other group of "
+                                       f"{pair[0]} => {pair[1]} holds one")
+        paths = {pair: (found["cell_rise"], found["cell_fall"]) for pair, found in paths.items()}
         if len(points) > 1:
             raise SpecifyError(f"{lib}: cell {name}: its delay tables differ at index_1, index_2 entry {POINT}: "
                                + ", ".join(f"{slew:g} ns and {load:g} {load_name}" for slew, load in sorted(points)))
