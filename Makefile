@@ -36,7 +36,7 @@ PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all setup gds lef extract lib verilog block signoff test views lsup-compare clean
+.PHONY: all setup gds lef extract lib verilog block signoff test views lsup-compare c2-study clean
 
 # ------------------------------------------------------------------------------
 # Pipeline
@@ -104,6 +104,12 @@ views: lef lib verilog
 # call it.
 lsup-compare: extract
 	$(IN_SCRATCH) $(PY) benches/lsup_compare.py
+
+# c2-study runs the topology study of avr_c2_x1 on its schematic beside the
+# plain C-element and writes doc/c2_study.rst with its plot, so neither all,
+# test nor CI may call it.
+c2-study: $(PY)
+	$(IN_SCRATCH) $(PY) benches/c2_study.py
 
 clean:
 	rm -rf build

@@ -179,6 +179,18 @@ def test_lsup_compare_is_no_prerequisite(goal, last):
     assert "lsup_compare.py" not in trace
 
 
+@pytest.mark.parametrize("goal, last", [("all", "signoff"), ("test", "test")])
+def test_c2_study_is_no_prerequisite(goal, last):
+    trace = make(ROOT, "-n", "--trace", goal).stdout
+    assert f"update target '{last}'" in trace
+    assert "target 'c2-study'" not in trace
+    assert "c2_study.py" not in trace
+
+
+def test_c2_study_runs_the_driver():
+    assert "benches/c2_study.py" in make(ROOT, "-n", "c2-study").stdout
+
+
 # ------------------------------------------------------------------------------
 # Developer target, which must be told apart
 # ------------------------------------------------------------------------------

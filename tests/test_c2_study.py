@@ -1,0 +1,479 @@
+# ==============================================================================
+# test_c2_study.py  Decisions, search and readers of the c2 study
+# ==============================================================================
+
+import importlib.util
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from avrel.characterise import spice
+
+ROOT    = pathlib.Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases"
+STANDIN = CASES / "c2_study_standin.sp"
+
+module = importlib.util.spec_from_file_location("c2_study", ROOT / "benches" / "c2_study.py")
+C = importlib.util.module_from_spec(module)
+module.loader.exec_module(C)
+
+TYP  = spice.Corner("typ_1p2V_3p3V_25C", "tt", 1.2, 25.0, 3.3)
+VDD  = TYP.vdd
+EDGE = 0.1 * VDD
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def test_schematic_reads_as_calls_of_the_kit_models():
+    cells = C.load_cells()
+    text = C.subckt(cells[C.INTERLOCKED], C.STATE_NODES[C.INTERLOCKED])
+    lines = text.splitlines()
+    assert lines[0] == ".subckt avr_c2_x1 A B Y VDD VSS N1 N2 N3 N4"
+    assert len(lines) == 26 and all(line.startswith("XM") for line in lines[1:-1])
+    assert "XMK1N N1 N2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1" in lines
+    assert "PININFO" not in text.upper()
+    assert len(cells[C.REFERENCE].devices) == 8
+
+
+def test_netlist_changes_and_exposed_nets():
+    cell = C.load_cells()[C.INTERLOCKED]
+    text = C.subckt(cell, (), C.keeper_lengths(0.13) | {"MFN": {"m": "{keeper}"}})
+    assert "XMK3N N3 N4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1" in text
+    assert "XMFN Y YB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m={keeper}" in text
+    with pytest.raises(C.StudyError):
+        C.subckt(cell, ("N5",))
+    with pytest.raises(C.StudyError):
+        C.subckt(cell, (), {"MK5N": {"l": "0.2u"}})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("MK1N N1 N2 VSS VSS", "MK1N N1 N2 VSS"),
+    ("w=0.15u l=0.3u", "w=0.15u"),
+    ("sg13_lv_pmos w=1.5u", "sg13_lv_pfet w=1.5u"),
+    ("MGN3 GN", "MGN1 GN"),
+    (".ENDS", ""),
+    ("A B Y VDD VSS", "A B Y VDD"),
+])
+def test_odd_schematic_fails(old, new):
+    text = C.CELL.read_text()
+    assert old in text
+    with pytest.raises(C.StudyError):
+        C.parse(text.replace(old, new, 1), C.INTERLOCKED)
+
+
+def test_drawn_keeper_length():
+    text = C.CELL.read_text()
+    assert C.drawn_length(C.parse(text, C.INTERLOCKED)) == pytest.approx(0.30)
+    shorter = C.parse(text.replace("l=0.3u", "l=0.2u"), C.INTERLOCKED)
+    assert C.drawn_length(shorter) == pytest.approx(0.20)
+    assert [w.length for w in C.length_writes(0.30)] == [0.13, 0.20]
+
+
+@pytest.mark.parametrize("old, new", [("MK2N N2 N3 VSS VSS sg13_lv_nmos w=0.15u l=0.3u",
+                                       "MK2N N2 N3 VSS VSS sg13_lv_nmos w=0.15u l=0.2u"),
+                                      ("l=0.3u", "l=0.25u"), ("l=0.3u", "l=300n")])
+def test_odd_keeper_length_fails(old, new):
+    with pytest.raises(C.StudyError):
+        C.drawn_length(C.parse(C.CELL.read_text().replace(old, new), C.INTERLOCKED))
+
+
+def test_fixture_device_must_conduct():
+    cell = C.load_cells()[C.INTERLOCKED]
+    lines = C.fixture(cell, ("MNA1", "MNB1"), "N1", 1, 0, VDD)
+    assert lines[0].startswith("XMNA1_0 f0 vdd f0_ns1 0 sg13_lv_nmos") and lines[-1] == "vf0 f0 0 0.6"
+    with pytest.raises(C.StudyError, match="off"):
+        C.fixture(cell, ("MNA1", "MNB1"), "N1", 0, 0, VDD)
+    with pytest.raises(C.StudyError, match="reaches"):
+        C.fixture(cell, ("MNB1",), "N1", 1, 0, VDD)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(C.StudyError, match="missing.cdl"):
+        C.load_cells(tmp_path / "missing.cdl")
+
+
+# ------------------------------------------------------------------------------
+# Levels and the vector sequence
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_level_limit(level):
+    rail = level * VDD
+    away = -1 if level else 1
+    assert not C.off_level(rail + away * EDGE, level, VDD)
+    assert C.off_level(rail + away * EDGE * 1.001, level, VDD)
+    assert C.off_level(rail + away * 0.5 * VDD, level, VDD)
+
+
+def test_vectors_take_every_transition():
+    assert C.transitions() == C.every_transition()
+    assert len(C.every_transition()) == 12
+    assert [(arc.pin, arc.rising) for arc in C.arcs()] == [("B", True), ("B", False), ("A", True), ("A", False)]
+
+
+def test_short_sequence_misses_a_transition():
+    assert C.transitions(C.VECTORS[:-2]) != C.every_transition()
+    with pytest.raises(C.StudyError):
+        C.transitions(((0, 0), (1, 1)))
+
+
+def test_stored_levels():
+    assert [C.stored(node, 1) for node in ("N1", "N2", "N3", "N4", "Z", "Y")] == [0, 1, 0, 1, 0, 1]
+    assert C.c_element(1, 0, 1) == 1 and C.c_element(1, 0, 0) == 0 and C.c_element(1, 1, 0) == 1
+
+
+# ------------------------------------------------------------------------------
+# Search rule
+# ------------------------------------------------------------------------------
+
+def simulate(search, threshold):
+    """The history of a search on a figure that fails from threshold on."""
+    history = []
+    while (value := C.following(search, history)) is not None:
+        history.append((value, value >= threshold))
+        assert len(history) < 20
+    return history
+
+
+def test_search_brackets_the_threshold():
+    search = C.Search(1e-16, 1e-12, 5e-15)
+    history = simulate(search, 8.3e-15)
+    found = C.outcome(search, history)
+    assert found.kind == "bracket" and found.converged
+    assert found.low < 8.3e-15 <= found.high
+    assert [value for value, _ in history[:4]] == [1e-16, 1e-12, 5e-15, 1e-14]
+    assert "8." in C.charge_text(found) and "Qm" not in C.charge_text(found)
+
+
+def test_search_halves_from_the_start():
+    search = C.Search(1e-16, 1e-12, 5e-15)
+    history = simulate(search, 1e-15)
+    assert [value for value, _ in history[2:5]] == [5e-15, 2.5e-15, 1.25e-15]
+
+
+def test_search_ends():
+    search = C.Search(1e-16, 1e-12, 5e-15)
+    low = C.outcome(search, simulate(search, 0.5e-16))
+    high = C.outcome(search, simulate(search, 2e-12))
+    assert (low.kind, len(simulate(search, 0.5e-16))) == ("low fails", 1)
+    assert (high.kind, len(simulate(search, 2e-12))) == ("high holds", 2)
+    assert C.charge_text(low) == "upset at Qmin (0.1 fC)"
+    assert C.charge_text(high) == "no upset up to Qmax (1 pC)"
+    assert C.middle(low) is None and C.middle(high) is None
+
+
+# bracket 10 to 9.51 is 4.9 % of its top, 10 to 9.49 is 5.1 %
+@pytest.mark.parametrize("lo, stops", [(9.51, True), (9.49, False)])
+def test_search_stops_at_the_tolerance(lo, stops):
+    search = C.Search(1.0, 100.0, 10.0)
+    history = [(1.0, False), (100.0, True), (10.0, True), (lo, False)]
+    assert (C.following(search, history) is None) == stops
+    if not stops:
+        assert C.following(search, history) == pytest.approx((lo + 10.0) / 2)
+
+
+def test_search_stops_after_eight_steps():
+    search = C.Search(1e-16, 1e-12, 1e-15)
+    history = simulate(search, 0.7e-12)
+    found = C.outcome(search, history)
+    assert len(history) == 2 + C.STEPS
+    assert found.steps == 8 and not found.converged
+    assert "wider than 5 % after 8 steps" in C.charge_text(found)
+
+
+def test_ends_within_the_tolerance_stop_the_search():
+    search = C.Search(0.98, 1.02, 10.0)
+    history = simulate(search, 1.0)
+    assert len(history) == 2 and C.outcome(search, history).kind == "bracket"
+
+
+@pytest.mark.parametrize("history", [
+    [(1e-16, False), (1e-12, True), (6e-15, True)],
+    [(1e-16, False), (1e-12, True)],
+    [(1e-16, True), (1e-12, True)],
+    [(1e-12, True)],
+    [],
+])
+def test_history_off_the_rule_fails(history):
+    with pytest.raises(C.StudyError):
+        C.outcome(C.Search(1e-16, 1e-12, 5e-15), history)
+
+
+def test_start_outside_the_ends_is_the_middle():
+    assert C.Search(1.0, 3.0, 5.0).first == 2.0
+    with pytest.raises(C.StudyError):
+        C.Search(2.0, 1.0, 1.5)
+
+
+# ------------------------------------------------------------------------------
+# Picks and agreement
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ascending", [True, False])
+def test_least_and_greatest(ascending):
+    rows = [{"name": "guard", "ratio": 1.79, "peak": 0.235}, {"name": "pmos", "ratio": 1.95, "peak": 0.222}]
+    rows = rows if ascending else rows[::-1]
+    assert C.least(rows, "ratio")["name"] == "guard"
+    assert C.greatest(rows, "ratio")["name"] == "pmos"
+    assert C.greatest(rows, "peak")["name"] == "guard"
+    with pytest.raises(C.StudyError):
+        C.least([], "ratio")
+
+
+@pytest.mark.parametrize("first, second, within", [(1.0, 2.0, True), (1.0, 2.01, False), (2.0, 1.0, True),
+                                                   (2.01, 1.0, False), (1.0, None, False)])
+def test_agreement_within_a_factor_of_two(first, second, within):
+    assert C.agrees(first, second) == within
+
+
+def test_overhead_is_the_sum_of_both_edges():
+    delays = {(C.INTERLOCKED, "Arise"): 150.0, (C.INTERLOCKED, "Afall"): 200.0, (C.INTERLOCKED, "Brise"): 160.0,
+              (C.INTERLOCKED, "Bfall"): 180.0, (C.REFERENCE, "Arise"): 85.0, (C.REFERENCE, "Afall"): 235.0,
+              (C.REFERENCE, "Brise"): 90.0, (C.REFERENCE, "Bfall"): 230.0}
+    assert C.overhead(delays, ("A",)) == pytest.approx(350 / 320)
+    assert C.overhead(delays) == pytest.approx(690 / 640)
+
+
+# ------------------------------------------------------------------------------
+# Y's glitch
+# ------------------------------------------------------------------------------
+
+def dip(depth):
+    """Y at 1.2 V dipping linearly by depth from 3 ns to a point at 3.1 ns and back by 3.2 ns."""
+    time = np.array([0, 3e-9, 3.1e-9, 3.2e-9, 8e-9])
+    return time, np.array([VDD, VDD, VDD - depth, VDD, VDD])
+
+
+@pytest.mark.parametrize("depth, off", [(0.24, 100e-12), (EDGE, 0.0), (EDGE * 1.01, 200e-12 * 0.01 / 1.01)])
+def test_glitch(depth, off):
+    found = C.glitch(*dip(depth), 1, VDD, 2.9e-9, 8e-9)
+    assert found.peak == pytest.approx(depth)
+    assert found.off == pytest.approx(off, abs=1e-18)
+
+
+def test_glitch_of_a_low_y():
+    time, volts = dip(0.24)
+    found = C.glitch(time, VDD - volts, 0, VDD, 0, 8e-9)
+    assert (found.peak, found.off) == (pytest.approx(0.24), pytest.approx(100e-12))
+
+
+def test_glitch_needs_points():
+    with pytest.raises(C.StudyError):
+        C.glitch(*dip(0.24), 1, VDD, 9e-9, 10e-9)
+
+
+def test_no_crossing_fails():
+    time, volts = dip(0.24)
+    with pytest.raises(C.StudyError):
+        C.crossing(time, volts, 0.6, 0, False)
+    assert C.crossing(time, volts, 1.08, 0, False) == pytest.approx(3.05e-9)
+
+
+# ------------------------------------------------------------------------------
+# Readers of ngspice logs
+# ------------------------------------------------------------------------------
+
+def margin_log(parts, flip=None):
+    lines = []
+    for index, (write, part, model) in parts.items():
+        amps = 5e-5 if part == "keeper" else 1e-4
+        amps = amps if model.endswith("pmos") else -amps
+        lines.append(f"point fixture = {index} amps = {-amps if index == flip else amps:.6g}")
+    return "\n".join(lines + [C.END]) + "\n"
+
+
+def test_margins_read_every_write():
+    parts, _ = C.margin_deck(TYP, C.load_cells(), C.WRITES)
+    found = C.margins(margin_log(parts), parts)
+    assert set(found) == set(C.WRITES)
+    assert all(values["ratio"] == pytest.approx(2.0) for values in found.values())
+
+
+@pytest.mark.parametrize("edit", ["flip", "drop", "garble", "cut", "error"])
+def test_margins_fail_on_a_bad_log(edit):
+    parts, _ = C.margin_deck(TYP, C.load_cells(), C.WRITES)
+    text = margin_log(parts, flip=0 if edit == "flip" else None)
+    text = {"drop": re.sub(r"(?m)^point fixture = 3 .*\n", "", text),
+            "garble": text.replace("amps = ", "amps = x", 1),
+            "cut": text.replace(C.END, ""),
+            "error": "Error: no such vector vf3#branch\n" + text}.get(edit, text)
+    with pytest.raises(C.StudyError):
+        C.margins(text, parts)
+
+
+def capacitance_log(copies, level=None):
+    lines = []
+    for k, (name, state, node) in copies.items():
+        nets = C.STATE_NODES[name] + ("Y",)
+        values = " ".join(f"{n.lower()} = {C.stored(n, state[2]) * VDD:.6g}" for n in nets)
+        lines += [f"point copy = {k} {values}", f"point copy = {k} farads = 5e-15"]
+    text = "\n".join(lines + [C.END]) + "\n"
+    return text if level is None else text.replace("point copy = 0 n1 = 1.2", f"point copy = 0 n1 = {level}", 1)
+
+
+@pytest.mark.parametrize("level, good", [(1.08, True), (1.079, False)])
+def test_capacitance_copy_must_hold_its_state(level, good):
+    copies, _ = C.capacitance_deck(TYP, C.load_cells())
+    assert copies[0] == (C.INTERLOCKED, (0, 1, 0), "N1")
+    text = capacitance_log(copies, level)
+    if good:
+        assert C.capacitances(text, copies, VDD)[copies[0]] == pytest.approx(5e-15)
+    else:
+        with pytest.raises(C.StudyError, match="hold state"):
+            C.capacitances(text, copies, VDD)
+
+
+@pytest.mark.parametrize("old, new", [("farads = 5e-15", "farads = -5e-15"), ("farads = 5e-15", "farads = 5e-15f"),
+                                      (C.END, "")])
+def test_capacitance_fails_on_a_bad_log(old, new):
+    copies, _ = C.capacitance_deck(TYP, C.load_cells())
+    with pytest.raises(C.StudyError):
+        C.capacitances(capacitance_log(copies).replace(old, new, 1), copies, VDD)
+
+
+def search_log(block, threshold, fails_of=None):
+    """The log of a block's search on a figure that fails from threshold on, its levels written to match."""
+    lines = []
+    for run, (value, fails) in enumerate(simulate(block.search, threshold)):
+        flag = fails if fails_of is None else fails_of(run, fails)
+        levels = " ".join(f"m_{n.lower()} = {(1 - level if fails else level) * VDD:.6g}" for n, level in block.checks)
+        lines.append(f"point block = 0 run = {run} value = {value:.6g} fails = {int(flag)} {levels}")
+    return "\n".join(lines + [C.END]) + "\n"
+
+
+def z_block():
+    return C.strike_blocks(C.REFERENCE, "Z", {state: 6e-15 for state in C.HOLD_STATES})[:1]
+
+
+def test_search_log_reads():
+    [block] = z_block()
+    [(found, runs)] = C.search_results(search_log(block, 8.3e-15), [block], VDD).values()
+    assert found.kind == "bracket" and found.low < 8.3e-15 <= found.high
+    assert len(runs) == 2 + found.steps
+
+
+@pytest.mark.parametrize("edit", ["decision", "step", "short", "garble", "cut", "order"])
+def test_search_log_fails(edit):
+    [block] = z_block()
+    text = search_log(block, 8.3e-15, (lambda run, fails: not fails if run == 3 else fails)
+                      if edit == "decision" else None)
+    lines = text.splitlines()
+    if edit == "step":
+        lines[3] = re.sub(r"value = \S+", "value = 9e-15", lines[3])
+    if edit == "short":
+        del lines[-2]
+    if edit == "garble":
+        lines[2] = lines[2].replace("fails = ", "fails = 1x")
+    if edit == "cut":
+        lines = lines[:-1]
+    if edit == "order":
+        lines[2], lines[3] = lines[3], lines[2]
+    with pytest.raises(C.StudyError):
+        C.search_results("\n".join(lines) + "\n", [block], VDD)
+
+
+# ------------------------------------------------------------------------------
+# ngspice: stand-in search, pulse charge and the function run
+# ------------------------------------------------------------------------------
+
+# node capacitance of the stand-in and its upset charge 0.1 cz VDD
+CZ = 10e-15
+QC = 0.1 * CZ * VDD
+
+
+@pytest.fixture(scope="module")
+def standin(tmp_path_factory):
+    """One stand-in deck with the full search, both end cases and the 10 % limit just inside and outside.
+    The search starts at twice the upset charge, about where the plain cell's start lies."""
+    cases = {"search": (CZ, C.searched(C.QMIN, C.QMAX, 2 * QC)),
+             "low": (0.5e-15, C.searched(C.QMIN, C.QMAX, 0.5e-15 * VDD)),
+             "high": (20e-12, C.searched(C.QMIN, C.QMAX, 20e-12 * VDD)),
+             "limit": (CZ, C.searched(0.98 * QC, 1.02 * QC, QC))}
+    blocks = []
+    for case, (cz, search) in cases.items():
+        checks = (("Z", 1), ("Y", 0))
+        blocks.append(C.Block((0, 0), (0, 1), checks, search, 1, (("cz", cz),)))
+    call = "xdut a b y vdd vss z c2_standin"
+    text = C.search_deck("c2 study stand-in", TYP, [STANDIN.read_text()], [call], "charge", blocks,
+                         C.STRIKE_AT + C.SETTLE, ("z", "y"), [C.pulse("z")], {"cz": CZ})
+    folder = tmp_path_factory.mktemp("standin")
+    log = C.run_one(folder, text)
+    found = C.search_results(log, blocks, VDD)
+    return {case: found[k] for k, case in enumerate(cases)}
+
+
+def test_standin_search_finds_the_upset_charge(standin):
+    found, runs = standin["search"]
+    assert found.kind == "bracket" and found.converged
+    assert found.low < QC * 1.001 and found.high > QC * 0.999
+    assert (found.high - found.low) / found.high <= C.TOLERANCE
+
+
+def test_standin_ends(standin):
+    assert standin["low"][0].kind == "low fails" and len(standin["low"][1]) == 1
+    assert standin["high"][0].kind == "high holds" and len(standin["high"][1]) == 2
+
+
+def test_standin_ten_percent_limit(standin):
+    found, runs = standin["limit"]
+    assert [(line["value"], line["fails"]) for line in runs] == [(pytest.approx(0.98 * QC, rel=1e-5), 0),
+                                                                 (pytest.approx(1.02 * QC, rel=1e-5), 1)]
+    assert runs[0]["m_z"] == pytest.approx(VDD - 0.098 * VDD, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign, volts", [(1, -1.0), (-1, 1.0)])
+def test_pulse_charge_and_direction(tmp_path, sign, volts):
+    text = "\n".join(["* c2 study pulse into 1 pF", f".param charge={C.QMAX:g} sign={sign}", C.pulse("m"),
+                      "cm m 0 1p", ".control", "tran 1p 4n", "meas tran vm find v(m) at=4n",
+                      'echo "point vm = $&vm"', f'echo "{C.END}"', ".endc", ".end"])
+    [found] = C.study.points(C.run_one(tmp_path, text), ("vm",), set())
+    assert found["vm"] == pytest.approx(volts, rel=0.01)
+
+
+@pytest.fixture(scope="module")
+def function_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("function")
+    log = C.run_one(folder, C.function_deck(TYP, C.load_cells()))
+    return log, folder
+
+
+def first_rise(time, volts, after):
+    """The time at which volts first rises through VDD/2 after after, between its two points."""
+    k = int(np.argmax((time > after) & (volts >= VDD / 2)))
+    return float(np.interp(VDD / 2, volts[k - 1:k + 1], time[k - 1:k + 1]))
+
+
+def test_function_and_one_delay(function_run):
+    log, folder = function_run
+    found = C.function_results(log, folder, VDD)
+    assert found["failures"] == {C.INTERLOCKED: [], C.REFERENCE: []}
+
+    # A rise of avr_c2_x1 against the waves: time, a, b, y
+    waves = np.loadtxt(folder / "waves.txt")
+    after = C.edge(14) - C.RAMP
+    delay = first_rise(waves[:, 0], waves[:, 3], after) - first_rise(waves[:, 0], waves[:, 1], after)
+    assert 50e-12 < delay < 500e-12
+    assert found["delays"][(C.INTERLOCKED, "Arise")] == pytest.approx(delay, abs=1e-12)
+
+
+@pytest.mark.parametrize("value, failing", [(0.9 * VDD, False), (0.9 * VDD - 0.001, True)])
+def test_function_limit_on_the_run(function_run, value, failing):
+    log, folder = function_run
+    line = next(line for line in log.splitlines() if line.startswith("point vector = 6 "))
+    changed = re.sub(r" y = \S+", f" y = {value:.6g}", line, count=1)
+    found = C.function_results(log.replace(line, changed), folder, VDD)
+    assert bool(found["failures"][C.INTERLOCKED]) == failing
+
+
+@pytest.mark.parametrize("edit", ["cut", "garble", "waves"])
+def test_function_fails_on_a_bad_log(function_run, tmp_path, edit):
+    log, folder = function_run
+    if edit == "waves":
+        (tmp_path / "waves.txt").write_text((folder / "waves.txt").read_text()[:5000])
+        folder = tmp_path
+    log = {"cut": log.replace(C.END, ""), "garble": log.replace(" c2_ps = ", " c2_ps = ps", 1)}.get(edit, log)
+    with pytest.raises(C.StudyError):
+        C.function_results(log, folder, VDD)
