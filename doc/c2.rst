@@ -323,9 +323,8 @@ keeper inverter from Y to Z of 0.15/0.13 um devices. Both cells were simulated
 at the two corners of the locked limits (tt, 1.20 V, 25 C and ss, 1.08 V,
 125 C) with 5 fF on Y and input edges of 50 ps from 20 % to 80 %. Every figure
 of this section comes from one run of ``make c2-study``, which ran
-``.venv/bin/python benches/c2_study.py`` at commit 64d2fd3 with the study's
-driver and plain netlist not yet committed (64d2fd3-dirty), on 2026-12-20, in
-0.7 min with two workers. Its generated report, "avr_c2_x1 topology study on
+``.venv/bin/python benches/c2_study.py`` at commit 4fde6c7 on 2026-12-20, in
+0.8 min with two workers. Its generated report, "avr_c2_x1 topology study on
 the hand netlist", gives every table and the method in full, and each
 subsection below names the section of that report that it draws on.
 
