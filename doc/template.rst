@@ -288,10 +288,15 @@ device Activ, so that its Metal1 keeps M1.b to that Metal1, and Cnt.e from the
 ring Activ on its other side. This sets the gate contact gap of section 2 in
 both bands.
 
-An NMOS narrower than one contact's Activ (Cnt.a + 2 Cnt.c = 0.30 um) is drawn
-by the PCell with widened source and drain regions. avrel/draw/devices.py
-refuses such a device with an error, because the template places every
-device as one Activ box.
+A device narrower than one contact's Activ (Cnt.a + 2 Cnt.c = 0.30 um) is
+drawn by the PCell as a dogbone. A square pad of that size at each end holds
+one contact, a channel W wide joins the pads on their centre line, and the
+gate lies Gat.d from each pad. avrel/draw/devices.py places this geometry and
+refuses a PCell that differs from it, such as the PCell's drawing of a width
+that leaves an odd margin in the pad (0.295 um or 0.155 um), which has no
+contacts. A dogbone placed on the bottom edge of a wider device can share a
+contact column with it, because its contact lies where the wider device's
+lowest contact does.
 
 The sg13_hv_pmos in the 3.3 V island is drawn with klayout.db in place of the
 PCell. The PCell's ThickGateOx reaches 0.62 um (NW.c1) past its Activ on

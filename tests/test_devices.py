@@ -2,12 +2,14 @@
 # test_devices.py  Built cells hold ihp-gdsfactory's MOS PCells
 # ==============================================================================
 
+import gdsfactory as gf
 import klayout.db as db
 import pytest
 
 from avrel import template as T
 from avrel.build import generator
 from avrel.draw import Canvas, devices, view
+from avrel.tech import RULES as R
 
 # cell, device kind, W and L in nm, as the cell's schematic gives them
 CASES = [
@@ -85,14 +87,66 @@ def test_unknown_kind_fails():
 
 
 # the narrowest NMOS that the PCell draws as one Activ box holds one contact
-@pytest.mark.parametrize("width, refused", [(295, True), (300, False)])
-def test_nmos_narrower_than_one_contact_is_refused(width, refused):
-    canvas = Canvas("narrow_nmos")
-    if refused:
-        with pytest.raises(ValueError, match="has Activ"):
-            devices.mos(canvas, "sg13_lv_nmos", 0, 0, width, 130)
-    else:
-        assert devices.mos(canvas, "sg13_lv_nmos", 0, 0, width, 130).metal == (0, width)
+def test_nmos_of_one_contact_is_one_box():
+    device = devices.mos(Canvas("narrow_nmos"), "sg13_lv_nmos", 0, 0, 300, 130)
+    assert not device.dogbone and device.metal == (0, 300)
+
+
+# Narrower devices are the PCell's dogbone: a contact pad at each end and a
+# channel W wide, centred on the pads, with the gate Gat.d from each pad.
+@pytest.mark.parametrize("kind, width, length", [("sg13_lv_nmos", 150, 300), ("sg13_lv_pmos", 150, 130),
+                                                 ("sg13_lv_nmos", 290, 130)])
+def test_dogbone_matches_the_pcell(kind, width, length):
+    canvas = Canvas("dogbone")
+    device = devices.mos(canvas, kind, 1000, 2000, width, length)
+    activ, gate = canvas.shapes("Activ").merged(), canvas.shapes("GatPoly") & canvas.shapes("Activ")
+    assert device.dogbone
+    assert activ.bbox() == db.Box(1000, 2000, device.right, device.top)
+    assert device.right - device.left == 2 * (devices.PAD + R["Gat.d"]) + length
+    assert gate.bbox() == db.Box(device.gate_left, device.channel[0], device.gate_left + length, device.channel[1])
+    assert device.channel[1] - device.channel[0] == width
+    cuts = sorted(polygon.bbox().center().x for polygon in canvas.shapes("Cont").each())
+    assert cuts == [device.source_x, device.drain_x]
+
+
+# The PCell draws no contacts in a finger under 0.3 um that is no multiple of
+# 10 nm, and an off-centre channel where the pad margin is odd.
+@pytest.mark.parametrize("width", [295, 155])
+def test_dogbone_without_its_geometry_is_refused(width):
+    with pytest.raises(ValueError, match="has Activ"):
+        devices.mos(Canvas("odd_dogbone"), "sg13_lv_nmos", 0, 0, width, 130)
+
+
+def test_dogbone_without_its_contacts_is_refused(monkeypatch):
+    # a copy of the PCell without its drain contact
+    real = devices.PCELLS["sg13_lv_nmos"]
+
+    def broken(width, length):
+        device, copy = real(width=width, length=length), gf.Component()
+        layout = device.kcl.layout
+        drain = max(device.kdb_cell.shapes(layout.layer(*devices.LAYERS["Cont"])).each(), key=lambda shape: shape.bbox().left)
+        for index in layout.layer_indexes():
+            for shape in device.kdb_cell.shapes(index).each():
+                if shape.bbox() != drain.bbox() or layout.get_info(index).layer != devices.LAYERS["Cont"][0]:
+                    copy.kdb_cell.shapes(index).insert(shape)
+        return copy
+
+    monkeypatch.setitem(devices.PCELLS, "sg13_lv_nmos", broken)
+    with pytest.raises(ValueError, match="1 contacts, not one in each pad"):
+        devices.mos(Canvas("lost_contact"), "sg13_lv_nmos", 0, 0, 150, 170)
+
+
+def test_own_dogbone_is_refused():
+    with pytest.raises(ValueError, match="narrower than one contact"):
+        devices.mos(Canvas("own_dogbone"), "sg13_hv_pmos", 0, 0, 150, 400)
+
+
+def test_shared_column_coincides():
+    canvas = Canvas("shared")
+    first = devices.mos(canvas, "sg13_lv_pmos", 0, 0, 150, 130)
+    second = devices.mos(canvas, "sg13_lv_pmos", devices.shared(first), 0, 1000, 130, flipped=True)
+    third = devices.mos(canvas, "sg13_lv_nmos", devices.ending(second.source_x, 900, 130), 5000, 900, 130)
+    assert first.drain_x == second.drain_x and third.drain_x == second.source_x
 
 
 def test_chain_spaces_3v3_gates_by_gat_b1():

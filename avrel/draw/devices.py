@@ -13,6 +13,12 @@ from avrel.tech import LAYERS, RULES as R
 # Activ enclosure of a contact, contact, contact to gate
 SD = R["Cnt.c"] + R["Cnt.a"] + R["Cnt.f"]
 
+# A device narrower than one contact's Activ is drawn by the PCell as a
+# dogbone: a square contact pad at each end, joined by a channel W wide,
+# with the gate Gat.d from each pad.
+PAD      = R["Cnt.a"] + 2 * R["Cnt.c"]
+PAD_GATE = PAD + R["Gat.d"]
+
 KINDS = {
     "sg13_lv_nmos": {"p": False, "hv": False},
     "sg13_lv_pmos": {"p": True,  "hv": False},
@@ -39,7 +45,7 @@ PIN_DATATYPE = 2
 
 @dataclasses.dataclass
 class Mos:
-    """A placed device: its Activ box, the x centres of its terminals and their Metal1."""
+    """A placed device: its Activ extent, the x centres of its terminals and their Metal1."""
     kind: str
     left: int
     bottom: int
@@ -49,12 +55,31 @@ class Mos:
     metal: tuple | None = None  # y extent of the source and drain Metal1 that the PCell draws
 
     @property
+    def dogbone(self):
+        return self.width < PAD
+
+    @property
+    def reach(self):
+        """Activ from its left end to the gate."""
+        return PAD_GATE if self.dogbone else SD
+
+    @property
+    def gate_left(self):
+        return self.left + self.reach
+
+    @property
     def right(self):
-        return self.left + 2 * SD + self.length
+        return self.left + 2 * self.reach + self.length
 
     @property
     def top(self):
-        return self.bottom + self.width
+        return self.bottom + (PAD if self.dogbone else self.width)
+
+    @property
+    def channel(self):
+        """y extent of the Activ under the gate, centred on a dogbone's pads."""
+        low = self.bottom + (PAD - self.width) // 2 if self.dogbone else self.bottom
+        return low, low + self.width
 
     @property
     def source_x(self):
@@ -69,6 +94,21 @@ class Mos:
         return near if self.flipped else far
 
 
+def span(width, length):
+    """Activ length of a one-finger PCell, from one end to the other."""
+    return 2 * (PAD_GATE if width < PAD else SD) + length
+
+
+def shared(device):
+    """Left end of a PCell whose near contact column is the far column of device."""
+    return device.right - PAD
+
+
+def ending(x, width, length):
+    """Left end of a PCell whose far contact column lies at x."""
+    return x + PAD // 2 - span(width, length)
+
+
 def mos(canvas, kind, left, bottom, width, length, flipped=False):
     """One finger with its Activ's lower left corner at (left, bottom)."""
     if kind not in KINDS:
@@ -76,6 +116,28 @@ def mos(canvas, kind, left, bottom, width, length, flipped=False):
     if kind in OWN:
         return own(canvas, kind, left, bottom, width, length, flipped)
     return pcell(canvas, kind, left, bottom, width, length, flipped)
+
+
+def expected(width, length):
+    """Activ and Cont of the one-finger PCell that Mos assumes, or None where it assumes none.
+
+    A box device holds its contacts in columns that the PCell spaces itself,
+    so only its Activ is given. A dogbone holds one contact in each pad, and
+    its channel is centred on the pads, which needs an even margin.
+    """
+    if width >= PAD:
+        return db.Region(db.Box(0, 0, 2 * SD + length, width)), None
+    margin = PAD - width
+    if margin % 2:
+        return None, None
+    right = 2 * PAD_GATE + length
+    pads = db.Region(db.Box(0, 0, PAD, PAD)) + db.Region(db.Box(right - PAD, 0, right, PAD))
+    activ = (pads + db.Region(db.Box(0, margin // 2, right, margin // 2 + width))).merged()
+    half, centre = R["Cnt.a"] // 2, PAD // 2
+    cuts = db.Region()
+    for x in (centre, right - centre):
+        cuts.insert(db.Box(x - half, centre - half, x + half, centre + half))
+    return activ, cuts
 
 
 def pcell(canvas, kind, left, bottom, width, length, flipped=False):
@@ -87,8 +149,13 @@ def pcell(canvas, kind, left, bottom, width, length, flipped=False):
 
     # The terminal positions of Mos assume the PCell's one-finger geometry.
     activ = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
-    if activ.count() != 1 or activ.bbox() != db.Box(0, 0, 2 * SD + length, width):
+    cuts = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Cont"]))).merged()
+    want_activ, want_cuts = expected(width, length)
+    if want_activ is None or not (activ ^ want_activ).is_empty():
         raise ValueError(f"{canvas.name}: the {kind} PCell of W {width} nm, L {length} nm has Activ {activ.bbox()}")
+    if want_cuts is not None and not (cuts ^ want_cuts).is_empty():
+        raise ValueError(f"{canvas.name}: the {kind} PCell of W {width} nm, L {length} nm has "
+                         f"{cuts.count()} contacts, not one in each pad")
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).bbox()
 
     shift = db.ICplxTrans(db.Trans(left, bottom))
@@ -139,6 +206,8 @@ def chain(canvas, kind, left, bottom, width, lengths, contacted, flipped=None):
 def draw(canvas, kind, left, bottom, width, gate_lefts, lengths):
     """One Activ from left to SD past the last gate, its gates, and the implant and oxide of its kind."""
     spec = KINDS[kind]
+    if width < PAD:
+        raise ValueError(f"{canvas.name}: an own {kind} of W {width} nm is narrower than one contact's Activ")
     right = gate_lefts[-1] + lengths[-1] + SD
     top = bottom + width
     canvas.rect("Activ", left, bottom, right, top)
@@ -171,7 +240,7 @@ def terminal(canvas, device, x, low, high):
 def gate_contact(canvas, device, x, y):
     """A poly pad with one contact at (x, y), joined to the device's gate by a poly bar."""
     pad = R["Cnt.a"] // 2 + R["Cnt.d"]
-    gate_left = device.left + SD
+    gate_left = device.gate_left
     canvas.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
     low, high = min(x - pad, gate_left), max(x + pad, gate_left + device.length)
     canvas.rect("GatPoly", low, y - pad, high, y + pad)

@@ -42,7 +42,8 @@ Each cell generator in avrel/cells returns a gdsfactory Component, and avrel/bui
 - klayout.db on the project's layer map (avrel/tech.py, the kit's layer names and GDS numbers) draws into the component's cell where ihp-gdsfactory falls short, each place for the reason given here.
   - Rings and taps, with their contacts on the template grid: the package's ptap1 and ntap1 refuse Activ below 0.78 um, and its ntap1 draws nSD, which the kit's LVS does not take as an ntap1. The rings are 0.30 um of Activ.
   - Gate contacts: the package's via_stack from GatPoly to Metal1 draws a square Metal1 pad with 0.07 um around the contact. Its Metal1 would need 0.02 um more of the band to keep M1.b to the PCell's source and drain Metal1, which the own contact keeps with M1.c1 end caps along the wire only.
-  - Via1 and Via2, in the island test layout and in the up-converters (their Metal2 tracks and VDDH stacks, avrel/draw/tracks.py): via_stack draws 0.26 um vias, and V1.a and Vn.a allow 0.19 um only.
+  - Via1 and Via2, in the island test layout, in the up-converters (their Metal2 tracks and VDDH stacks, avrel/draw/tracks.py) and in the Metal2 channel of avr_c2_x1 (avrel/draw/channel.py): via_stack draws 0.26 um vias, and V1.a and Vn.a allow 0.19 um only.
+  - pSD over the PMOS row of avr_c2_x1: the PCells' pSD regions end 0.09 um and 0.16 um apart across two breaks of the row, under pSD.b (0.31 um), so one box covers the row.
   - The sg13_hv_pmos of the 3.3 V island, alone or as series devices on one Activ: the PCell's ThickGateOx puts the island's VDDH ring tap under rule NW.e1 (doc/template.rst, section 7).
   - Rails, wires, pins and the P-band NWell are plain rectangles of the cell.
 - gdsfactory holds each cell as a component and writes the GDS.
