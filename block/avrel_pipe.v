@@ -4,12 +4,17 @@
 
 // The 1.2 V request passes two inverters into the up-converter, whose X
 // leaves as the 3.3 V switch drive. The DCVS up-converter drives the same
-// level onto the 3.3 V monitor output. The tie cell holds two 1.2 V outputs.
-module avrel_pipe (req, ack, sw, mon, one, ready);
+// level onto the 3.3 V monitor output. The C-element joins the buffered
+// request with the acknowledge that returns from outside, so done rises only
+// when both have risen and falls only when both have fallen. The tie cell
+// holds two 1.2 V outputs.
+module avrel_pipe (req, ack_in, ack, sw, mon, done, one, ready);
   input  req;
+  input  ack_in;
   output ack;
   output sw;
   output mon;
+  output done;
   output one;
   output ready;
 
@@ -23,6 +28,9 @@ module avrel_pipe (req, ack, sw, mon, one, ready);
 
   // monitor output
   avr_lsup_dcvs_x1 u_mon (.A(req_b), .X(mon));
+
+  // request joined with the returning acknowledge
+  avr_c2_x1   u_join (.A(req_b), .B(ack_in), .Y(done));
 
   // constant outputs
   avr_tie     u_tie (.HI(one),   .LO(tie_lo));

@@ -17,8 +17,8 @@ read_liberty [file join $root build lib avrel_typ_1p2V_3p3V_25C.lib]
 read_verilog [file join $root block avrel_pipe.v]
 link_design avrel_pipe
 
-# floorplan: two rows of 80 sites; rows start at whole row heights from the die origin
-initialize_floorplan -site avrel_site -die_area {0 0 48.0 36.96} -core_area {4.8 9.24 43.2 27.72}
+# floorplan: three rows of 80 sites; rows start at whole row heights from the die origin
+initialize_floorplan -site avrel_site -die_area {0 0 48.0 46.2} -core_area {4.8 9.24 43.2 36.96}
 make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42

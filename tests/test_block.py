@@ -41,7 +41,7 @@ def test_block_follows_the_request_in_icarus(tmp_path):
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "pipe.vvp"), str(BENCH), str(BLOCK / "avrel_pipe.v"), *map(str, models)],
                    check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", "-n", str(tmp_path / "pipe.vvp")], check=True, capture_output=True, text=True).stdout
-    assert re.findall(r"(?m)^(PASS|FAIL)", out) == ["PASS"] * 3, out
+    assert re.findall(r"(?m)^(PASS|FAIL)", out) == ["PASS"] * 7, out
 
 # ------------------------------------------------------------------------------
 # GDS merge
