@@ -41,10 +41,20 @@ A_X = B_X + T.SITE
 Y_X = A_X + T.SITE
 PIN_CONTACT = stack.STRIP // 2 - HALF
 
-# Each net has one Metal2 track. N1 and N3 share one, because their lanes do
-# not overlap along x.
-TRACKS = dict(zip(["B", "A", "N1", "N2", "YB", "Y", "N4"], channel.heights(7)))
+# Each net has one Metal2 track, and YB has two: YB_P joins its P row
+# terminals at the top and YB_N its N row terminals at the bottom, so that no
+# YB lane runs the height of the channel beside a Y lane. Neighbouring tracks
+# hold nets that move together while A switches, with B between the two
+# groups. N1 and N3 share one track, because their lanes do not overlap along
+# x. The second track from the bottom stays empty, which keeps YB_N away from N4.
+HEIGHTS = channel.heights(9)
+TRACKS  = dict(zip(["YB_N", "N4", "N2", "Y", "A", "B", "N1", "YB_P"], HEIGHTS[:1] + HEIGHTS[2:]))
 TRACKS["N3"] = TRACKS["N1"]
+
+# YB_N lies 35 nm under the lowest height. There the Via1 pad of the Y pin's
+# access point under it comes within M2.b of the track's end also across the
+# corner, so the router and avrel.pinaccess both count that point as blocked.
+TRACKS["YB_N"] -= 35
 
 # Gate contact levels over the N row. A gate under a lane of its net takes L1.
 # The poly bars of B, A, MGN1 and MGN3 take one level each, in that order,
@@ -192,7 +202,8 @@ def avr_c2_x1():
     lanes.lane("N3", mk3p.drain_x, mk2n_low, mpb3.metal[0])
     lanes.lane("N3", n3_x, mna3.metal[0], top)
     lanes.lane("Y", mgp3.drain_x, myn_low, mgp3.metal[0])
-    lanes.lane("YB", yb_lane, myn.metal[0], top)
+    lanes.lane("YB_N", yb_lane, myn.metal[0], myn.metal[0])
+    lanes.lane("YB_P", yb_lane, top, top)
     lanes.lane("A", a_lane, top, top)
     lanes.lane("A", a_n, a_low, a_low)
     lanes.lane("B", b_lane, top, top)
@@ -203,7 +214,14 @@ def avr_c2_x1():
 
     # YB leaves MYP's pad sideways, to keep STRIP_GAP from the Y strip
     canvas.rect("Metal1", myp.drain_x - HALF, myp.metal[0], yb_x + HALF, myp.metal[1])
-    lanes.lane("YB", yb_x, mfn_low, myp.metal[1])
+    lanes.lane("YB_P", yb_x, myp.metal[1], myp.metal[1])
+    lanes.lane("YB_N", yb_x, mfn_low, mfn_low)
+
+    # The only YB lane between its two tracks lies right of MFP's gate lane,
+    # clear of the Y lanes, with its vias V1.b from those of the gate lane.
+    yb_link = yb_lane + 2 * tracks.VIA + R["V1.b"]
+    lanes.lane("YB_N", yb_link, TRACKS["YB_P"], TRACKS["YB_P"])
+    router.via("YB_P", yb_link)
 
     router.finish()
 
