@@ -402,4 +402,252 @@ library (avrel_slow_1p08V_3p0V_125C) {
       fall_capacitance : 0.00771038;
     }
   }
+  /* avr_c2_x1: decks and logs of this corner under build/char/slow_1p08V_3p0V_125C/avr_c2_x1 */
+  cell (avr_c2_x1) {
+    area : 97.5744;
+    cell_leakage_power : 1178.48;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    leakage_power () { value : 890.605; when : "!A&!B&!Y"; }
+    leakage_power () { value : 1131.12; when : "!A&B&!Y"; }
+    leakage_power () { value : 1370.81; when : "!A&B&Y"; }
+    leakage_power () { value : 1097.95; when : "A&!B&!Y"; }
+    leakage_power () { value : 1631.08; when : "A&!B&Y"; }
+    leakage_power () { value : 949.293; when : "A&B&Y"; }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               L H : - : N, \
+               H L : - : N, \
+               H H : - : H";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (Y) {
+      direction : output;
+      state_function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B";
+        sdf_cond : "B == 1'b1";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.361952, 0.65038, 0.818708, 1.08752, 1.54303, 2.31013, 3.5868", \
+            "0.393873, 0.682703, 0.851426, 1.12065, 1.57641, 2.34346, 3.61953", \
+            "0.427053, 0.715615, 0.884578, 1.15429, 1.61057, 2.37789, 3.65401", \
+            "0.497339, 0.784917, 0.953994, 1.22436, 1.68157, 2.44956, 3.7261", \
+            "0.637759, 0.921311, 1.08985, 1.36035, 1.81829, 2.58712, 3.86412", \
+            "0.890595, 1.16382, 1.33055, 1.59998, 2.05741, 2.82625, 4.10452", \
+            "1.31475, 1.57851, 1.74141, 2.00738, 2.46266, 3.2304, 4.50757" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.3614, 0.654684, 0.837508, 1.14412, 1.65815, 2.50972, 3.90582", \
+            "0.360897, 0.654153, 0.83701, 1.14374, 1.65798, 2.5097, 3.90497", \
+            "0.359596, 0.653605, 0.836424, 1.14335, 1.65772, 2.50969, 3.90516", \
+            "0.356236, 0.65219, 0.835467, 1.14266, 1.65738, 2.50953, 3.90549", \
+            "0.351015, 0.649297, 0.833893, 1.14175, 1.65721, 2.50943, 3.90481", \
+            "0.351149, 0.645635, 0.831248, 1.1405, 1.6569, 2.50918, 3.90556", \
+            "0.359819, 0.644383, 0.82934, 1.13882, 1.6549, 2.50882, 3.90621" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0657413, 0.0755911, 0.0803489, 0.0885013, 0.102971, 0.127218, 0.16657", \
+            "0.0655925, 0.0754659, 0.0802645, 0.0884657, 0.102958, 0.127195, 0.166488", \
+            "0.0656946, 0.075542, 0.0803664, 0.088619, 0.103151, 0.127422, 0.166723", \
+            "0.0667309, 0.0765042, 0.0813549, 0.0896755, 0.104291, 0.128632, 0.167977", \
+            "0.0704993, 0.080064, 0.0849134, 0.0932592, 0.107956, 0.13236, 0.171729", \
+            "0.0789486, 0.0880101, 0.0927788, 0.101057, 0.115727, 0.14013, 0.179625", \
+            "0.0948253, 0.103164, 0.107801, 0.115952, 0.130376, 0.154704, 0.194133" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        sdf_cond : "B == 1'b0";
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.515713, 0.694131, 0.788278, 0.930983, 1.16449, 1.55595, 2.21139", \
+            "0.545155, 0.723901, 0.818261, 0.961086, 1.19463, 1.58606, 2.24136", \
+            "0.572925, 0.751504, 0.845953, 0.988877, 1.22251, 1.61393, 2.26915", \
+            "0.633153, 0.811117, 0.905639, 1.04881, 1.28267, 1.67416, 2.32934", \
+            "0.765986, 0.942236, 1.03673, 1.18013, 1.4145, 1.80639, 2.46172", \
+            "1.03954, 1.21134, 1.30495, 1.4481, 1.68283, 2.07533, 2.73107", \
+            "1.5345, 1.70477, 1.79714, 1.93915, 2.17353, 2.56617, 3.2222" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.207634, 0.346164, 0.441418, 0.608477, 0.90378, 1.40631, 2.22449", \
+            "0.207655, 0.345771, 0.441078, 0.608271, 0.903643, 1.40611, 2.22433", \
+            "0.207126, 0.34563, 0.440811, 0.60807, 0.903489, 1.40625, 2.22434", \
+            "0.205946, 0.345394, 0.440427, 0.607757, 0.903334, 1.40618, 2.22428", \
+            "0.202674, 0.343803, 0.439621, 0.607162, 0.903121, 1.40598, 2.22426", \
+            "0.20283, 0.341027, 0.436764, 0.605651, 0.902422, 1.40599, 2.22421", \
+            "0.214401, 0.34456, 0.438217, 0.60612, 0.902215, 1.40592, 2.22431" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0752854, 0.0782426, 0.0793889, 0.081442, 0.0854815, 0.0925497, 0.104149", \
+            "0.0751104, 0.078068, 0.0792287, 0.0812912, 0.0853208, 0.0923646, 0.103929", \
+            "0.0751105, 0.078054, 0.079224, 0.0812989, 0.0853351, 0.0923749, 0.103926", \
+            "0.0757314, 0.0786301, 0.0798123, 0.081922, 0.0859873, 0.0930304, 0.104566", \
+            "0.0785291, 0.081345, 0.0825398, 0.0846977, 0.0888312, 0.0959229, 0.107475", \
+            "0.0859838, 0.0886113, 0.0897998, 0.0919952, 0.0961924, 0.103367, 0.114963", \
+            "0.100923, 0.103221, 0.104361, 0.106551, 0.110748, 0.117937, 0.129593" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A";
+        sdf_cond : "A == 1'b1";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.383238, 0.674144, 0.844192, 1.11544, 1.57374, 2.34332, 3.62137", \
+            "0.413696, 0.704414, 0.874568, 1.14591, 1.60439, 2.37401, 3.65184", \
+            "0.443297, 0.733549, 0.903674, 1.17519, 1.63392, 2.40379, 3.68174", \
+            "0.505722, 0.794782, 0.96471, 1.23645, 1.69564, 2.46589, 3.7444", \
+            "0.63378, 0.917648, 1.08665, 1.35803, 1.81733, 2.5879, 3.86728", \
+            "0.864695, 1.14162, 1.30792, 1.57767, 2.03569, 2.80561, 4.08451", \
+            "1.25119, 1.5199, 1.68473, 1.95381, 2.41078, 3.17858, 4.45713" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.363065, 0.654334, 0.836356, 1.14307, 1.65771, 2.5098, 3.90566", \
+            "0.362791, 0.654236, 0.836352, 1.14276, 1.65758, 2.50968, 3.90497", \
+            "0.361615, 0.653676, 0.836034, 1.14267, 1.6575, 2.50963, 3.90541", \
+            "0.358389, 0.652294, 0.835041, 1.14214, 1.65717, 2.50943, 3.90538", \
+            "0.354382, 0.649045, 0.833497, 1.14134, 1.65687, 2.50942, 3.90548", \
+            "0.36322, 0.650444, 0.833953, 1.1413, 1.65659, 2.50935, 3.90521", \
+            "0.370447, 0.653501, 0.838105, 1.14639, 1.6609, 2.51207, 3.9073" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0672983, 0.0773354, 0.0822452, 0.0906351, 0.105356, 0.129828, 0.16931", \
+            "0.0667524, 0.0767598, 0.0816741, 0.0900639, 0.10481, 0.129266, 0.168712", \
+            "0.0664084, 0.0763638, 0.0812831, 0.0896957, 0.104455, 0.12893, 0.168394", \
+            "0.0666385, 0.0764869, 0.0814031, 0.0898412, 0.104626, 0.12915, 0.16865", \
+            "0.0692076, 0.0787492, 0.0836256, 0.0920442, 0.106832, 0.131387, 0.170963", \
+            "0.0759934, 0.084917, 0.0896825, 0.098001, 0.112693, 0.137171, 0.176713", \
+            "0.0889268, 0.0973733, 0.102078, 0.110315, 0.124794, 0.149101, 0.188612" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        sdf_cond : "A == 1'b0";
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.517101, 0.696751, 0.792032, 0.936233, 1.17154, 1.56464, 2.22128", \
+            "0.544893, 0.72443, 0.819726, 0.963941, 1.19926, 1.59234, 2.24892", \
+            "0.576387, 0.755731, 0.851011, 0.995213, 1.23059, 1.62372, 2.28033", \
+            "0.647473, 0.826155, 0.92133, 1.06557, 1.301, 1.69425, 2.35096", \
+            "0.806386, 0.983513, 1.07843, 1.22258, 1.45816, 1.85167, 2.50869", \
+            "1.13788, 1.30895, 1.40286, 1.54643, 1.78206, 2.17581, 2.83315", \
+            "1.74242, 1.90968, 2.00217, 2.14501, 2.37966, 2.77291, 3.43002" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.207803, 0.344659, 0.439541, 0.606918, 0.902975, 1.40606, 2.22435", \
+            "0.207497, 0.344738, 0.439525, 0.606898, 0.902933, 1.40609, 2.22426", \
+            "0.207201, 0.344612, 0.43945, 0.606874, 0.902883, 1.40608, 2.22425", \
+            "0.20581, 0.344176, 0.439258, 0.60654, 0.902876, 1.40599, 2.22431", \
+            "0.202321, 0.342786, 0.438524, 0.606073, 0.902754, 1.40591, 2.22426", \
+            "0.196274, 0.338569, 0.435632, 0.605002, 0.902167, 1.40596, 2.22421", \
+            "0.208601, 0.341662, 0.437156, 0.605807, 0.902785, 1.4059, 2.22425" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0727664, 0.0758036, 0.0770858, 0.0793649, 0.0836334, 0.0908987, 0.102643", \
+            "0.0724656, 0.0755003, 0.0767803, 0.0790436, 0.0833095, 0.0905605, 0.102276", \
+            "0.0725757, 0.0755959, 0.0768764, 0.0791399, 0.083412, 0.0906626, 0.102384", \
+            "0.0736451, 0.0766292, 0.0779001, 0.0801722, 0.0844525, 0.091721, 0.103457", \
+            "0.07764, 0.0805524, 0.0818118, 0.0840857, 0.0883912, 0.0956964, 0.107465", \
+            "0.0876075, 0.0903082, 0.091533, 0.0937974, 0.0981181, 0.105455, 0.117263", \
+            "0.106834, 0.109133, 0.110295, 0.112509, 0.116759, 0.12405, 0.13585" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.0105207;
+      rise_capacitance : 0.0103303;
+      fall_capacitance : 0.0107111;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.0142805;
+      rise_capacitance : 0.0145606;
+      fall_capacitance : 0.0140004;
+    }
+  }
 }

@@ -402,4 +402,252 @@ library (avrel_typ_1p2V_3p3V_25C) {
       fall_capacitance : 0.00817434;
     }
   }
+  /* avr_c2_x1: decks and logs of this corner under build/char/typ_1p2V_3p3V_25C/avr_c2_x1 */
+  cell (avr_c2_x1) {
+    area : 97.5744;
+    cell_leakage_power : 270.728;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    leakage_power () { value : 283.239; when : "!A&!B&!Y"; }
+    leakage_power () { value : 288.96; when : "!A&B&!Y"; }
+    leakage_power () { value : 307.516; when : "!A&B&Y"; }
+    leakage_power () { value : 283.257; when : "A&!B&!Y"; }
+    leakage_power () { value : 259.288; when : "A&!B&Y"; }
+    leakage_power () { value : 202.109; when : "A&B&Y"; }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               L H : - : N, \
+               H L : - : N, \
+               H H : - : H";
+    }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
+    pin (Y) {
+      direction : output;
+      state_function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B";
+        sdf_cond : "B == 1'b1";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.224944, 0.401774, 0.509685, 0.686499, 0.985624, 1.48545, 2.31428", \
+            "0.257311, 0.434112, 0.542406, 0.719677, 1.01916, 1.51899, 2.34799", \
+            "0.291609, 0.467954, 0.576377, 0.754024, 1.05399, 1.55423, 2.38324", \
+            "0.36032, 0.534943, 0.643211, 0.821055, 1.12148, 1.62214, 2.45165", \
+            "0.485313, 0.655158, 0.762643, 0.940048, 1.24029, 1.74119, 2.57103", \
+            "0.696972, 0.860457, 0.965882, 1.14172, 1.44093, 1.94145, 2.77057", \
+            "1.05003, 1.20893, 1.31288, 1.48674, 1.78321, 2.28107, 3.11113" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.210046, 0.388473, 0.506613, 0.702774, 1.02977, 1.57108, 2.4582", \
+            "0.209266, 0.388056, 0.506326, 0.702578, 1.02969, 1.57103, 2.45961", \
+            "0.207872, 0.387591, 0.506007, 0.702376, 1.02963, 1.57108, 2.45838", \
+            "0.205693, 0.386504, 0.505426, 0.702171, 1.02955, 1.5709, 2.45975", \
+            "0.203947, 0.384646, 0.504485, 0.701809, 1.02943, 1.57092, 2.45985", \
+            "0.206584, 0.382954, 0.503007, 0.700254, 1.02844, 1.57101, 2.45888", \
+            "0.210193, 0.383958, 0.503464, 0.700179, 1.02749, 1.56895, 2.45902" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0763147, 0.0872853, 0.0937355, 0.104819, 0.123894, 0.155411, 0.2066", \
+            "0.076481, 0.0874371, 0.0939618, 0.105136, 0.124281, 0.155792, 0.207014", \
+            "0.0776346, 0.0885284, 0.0950851, 0.106325, 0.125545, 0.157133, 0.208354", \
+            "0.0815125, 0.0922096, 0.0987583, 0.110058, 0.129354, 0.160992, 0.212312", \
+            "0.0903798, 0.100614, 0.107086, 0.118316, 0.13758, 0.169279, 0.220653", \
+            "0.107405, 0.116949, 0.123257, 0.134239, 0.153323, 0.184968, 0.236216", \
+            "0.137909, 0.146866, 0.152972, 0.163715, 0.182414, 0.213679, 0.265044" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!B";
+        sdf_cond : "B == 1'b0";
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.335922, 0.441012, 0.497066, 0.583552, 0.726593, 0.966409, 1.36769", \
+            "0.362364, 0.467498, 0.523662, 0.610249, 0.753326, 0.993119, 1.39433", \
+            "0.390733, 0.495675, 0.55187, 0.638537, 0.781717, 1.02152, 1.4227", \
+            "0.453848, 0.558189, 0.614392, 0.701208, 0.844601, 1.08456, 1.48578", \
+            "0.587402, 0.689545, 0.745477, 0.832323, 0.975999, 1.21627, 1.61771", \
+            "0.836505, 0.93663, 0.991831, 1.07824, 1.22183, 1.46224, 1.8639", \
+            "1.27407, 1.37266, 1.42732, 1.51318, 1.65629, 1.89644, 2.29814" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.127858, 0.206958, 0.264841, 0.368125, 0.548699, 0.848366, 1.32946", \
+            "0.127785, 0.206807, 0.264616, 0.367958, 0.54878, 0.848314, 1.32943", \
+            "0.127402, 0.206614, 0.264578, 0.367921, 0.548602, 0.848311, 1.32943", \
+            "0.126088, 0.206443, 0.264345, 0.367699, 0.548534, 0.848299, 1.32945", \
+            "0.124844, 0.204935, 0.263339, 0.367209, 0.54834, 0.848279, 1.32939", \
+            "0.128603, 0.205169, 0.263188, 0.367094, 0.548293, 0.848327, 1.32942", \
+            "0.133367, 0.207089, 0.264388, 0.3677, 0.54836, 0.848286, 1.32938" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!B";
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0928407, 0.0958759, 0.0974202, 0.100309, 0.105657, 0.114815, 0.129966", \
+            "0.0927849, 0.0958062, 0.0973703, 0.100277, 0.105622, 0.114752, 0.12986", \
+            "0.0935731, 0.0965621, 0.098136, 0.101064, 0.106429, 0.115575, 0.130664", \
+            "0.0966743, 0.0995867, 0.101171, 0.104142, 0.109569, 0.118748, 0.133853", \
+            "0.104971, 0.10773, 0.109301, 0.112315, 0.117821, 0.127084, 0.142244", \
+            "0.122005, 0.124449, 0.125975, 0.128959, 0.134466, 0.143771, 0.158999", \
+            "0.153539, 0.155656, 0.157127, 0.16003, 0.165464, 0.174741, 0.189979" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "A";
+        sdf_cond : "A == 1'b1";
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.237574, 0.415764, 0.524871, 0.703299, 1.00429, 1.5056, 2.33552", \
+            "0.265965, 0.44383, 0.552965, 0.731574, 1.03268, 1.53418, 2.36407", \
+            "0.295371, 0.472698, 0.581771, 0.760491, 1.0618, 1.56353, 2.39401", \
+            "0.355678, 0.530642, 0.639338, 0.817936, 1.1194, 1.62137, 2.45202", \
+            "0.466607, 0.63733, 0.744815, 0.922502, 1.22333, 1.72476, 2.5557", \
+            "0.651066, 0.817512, 0.924396, 1.10185, 1.40114, 1.90185, 2.73223", \
+            "0.960976, 1.12222, 1.22718, 1.40269, 1.70161, 2.20217, 3.03167" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.210767, 0.38817, 0.506147, 0.702446, 1.0297, 1.57106, 2.45917", \
+            "0.210097, 0.387915, 0.50601, 0.702353, 1.02958, 1.57099, 2.45834", \
+            "0.208687, 0.387481, 0.505751, 0.702181, 1.02956, 1.57107, 2.45949", \
+            "0.206183, 0.386255, 0.505177, 0.701958, 1.02953, 1.57111, 2.45967", \
+            "0.20986, 0.386555, 0.505215, 0.701633, 1.02935, 1.57069, 2.45909", \
+            "0.212663, 0.388434, 0.507721, 0.704445, 1.03107, 1.57178, 2.45979", \
+            "0.21565, 0.388326, 0.507334, 0.704431, 1.03283, 1.57437, 2.46215" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0780527, 0.0892306, 0.0958992, 0.107289, 0.126667, 0.158416, 0.209817", \
+            "0.0773033, 0.088401, 0.0950728, 0.106486, 0.125892, 0.157667, 0.209038", \
+            "0.0775875, 0.0886098, 0.0952697, 0.1067, 0.126133, 0.157969, 0.209428", \
+            "0.0801126, 0.0908418, 0.0974577, 0.108872, 0.128318, 0.160149, 0.21166", \
+            "0.0870544, 0.0971889, 0.103666, 0.11495, 0.13429, 0.166066, 0.217564", \
+            "0.100732, 0.110443, 0.116827, 0.127952, 0.147008, 0.178649, 0.2301", \
+            "0.125932, 0.135058, 0.141228, 0.152124, 0.171038, 0.202515, 0.253791" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!A";
+        sdf_cond : "A == 1'b0";
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.33573, 0.441321, 0.497964, 0.585352, 0.729507, 0.970342, 1.37242", \
+            "0.364851, 0.470363, 0.527015, 0.614402, 0.758561, 0.99942, 1.40151", \
+            "0.399461, 0.504822, 0.561443, 0.648837, 0.793026, 1.03393, 1.43603", \
+            "0.477453, 0.582347, 0.638849, 0.726223, 0.870478, 1.11149, 1.51371", \
+            "0.643682, 0.746681, 0.802875, 0.890093, 1.03433, 1.27553, 1.67794", \
+            "0.961798, 1.06122, 1.11641, 1.20284, 1.34667, 1.58764, 1.99007", \
+            "1.52236, 1.61877, 1.67327, 1.75925, 1.90308, 2.14446, 2.54669" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.12786, 0.206229, 0.263855, 0.36738, 0.548349, 0.84826, 1.32941", \
+            "0.12778, 0.206216, 0.263921, 0.367388, 0.54833, 0.848267, 1.32942", \
+            "0.127364, 0.20623, 0.263889, 0.367395, 0.548341, 0.84825, 1.32943", \
+            "0.126276, 0.205765, 0.263801, 0.367376, 0.548309, 0.84824, 1.32942", \
+            "0.12224, 0.204256, 0.262958, 0.366947, 0.548249, 0.848222, 1.32943", \
+            "0.125151, 0.203828, 0.262356, 0.366608, 0.547989, 0.848173, 1.3294", \
+            "0.129366, 0.204799, 0.263363, 0.368138, 0.549994, 0.85, 1.33056" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0894061, 0.0925189, 0.0942246, 0.0973646, 0.102995, 0.112412, 0.127744", \
+            "0.0894423, 0.0925453, 0.0942512, 0.0973859, 0.103019, 0.112437, 0.127767", \
+            "0.0907142, 0.0937995, 0.0954916, 0.0986326, 0.104272, 0.1137, 0.129036", \
+            "0.0951251, 0.0981594, 0.0998297, 0.102966, 0.108623, 0.118077, 0.133445", \
+            "0.106392, 0.109276, 0.110913, 0.11403, 0.119696, 0.12919, 0.14461", \
+            "0.129007, 0.131482, 0.133019, 0.136051, 0.141667, 0.151089, 0.16652", \
+            "0.170077, 0.172147, 0.173735, 0.176562, 0.18207, 0.191391, 0.206796" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.0107622;
+      rise_capacitance : 0.0105709;
+      fall_capacitance : 0.0109535;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.0145219;
+      rise_capacitance : 0.0148026;
+      fall_capacitance : 0.0142412;
+    }
+  }
 }
