@@ -13,8 +13,11 @@ cells that exist: a 1.2 V request passes two avr_inv_x1 into avr_lsup_x1, whose
 X leaves the block as a 3.3 V output. The DCVS up-converter avr_lsup_dcvs_x1
 takes the same buffered request to a second 3.3 V output, the monitor output
 of Avrel architecture, section 7. A third inverter returns the buffered
-request as a 1.2 V acknowledge, and avr_tie holds one output high directly and
-another through an inverter. avr_fill fills every gap of the rows. The full
+request as a 1.2 V acknowledge. The C-element avr_c2_x1 joins the buffered
+request with an acknowledge that returns from outside, so its output done
+rises only after both have risen and falls only after both have fallen, as in
+one four-phase cycle. avr_tie holds one output high directly and another
+through an inverter. avr_fill fills every gap of the rows. The full
 request and acknowledge pipeline replaces this netlist once the C-elements, the
 mutex and the handshake controller exist.
 
@@ -30,9 +33,11 @@ Table 1 lists the ports of block/avrel_pipe.v.
    Port    Direction Supply Function
    ======= ========= ====== ===============================================
    req     input     VDD    request
+   ack_in  input     VDD    acknowledge returning from outside
    ack     output    VDD    request after two inverters  
    sw      output    VDDH   request through avr_lsup_x1, the switch drive
    mon     output    VDDH   request through avr_lsup_dcvs_x1, the monitor
+   done    output    VDD    C-element of the buffered request and ack_in
    one     output    VDD    HI of avr_tie
    ready   output    VDD    LO of avr_tie through an inverter, high
    VDD     supply           1.2 V, on TopMetal1
@@ -41,8 +46,10 @@ Table 1 lists the ports of block/avrel_pipe.v.
    ======= ========= ====== ===============================================
 
 tests/test_block.py runs tests/cases/avrel_pipe_tb.v in Icarus with the cells'
-Verilog models, and checks that ack, sw and mon follow req and that one and
-ready stay high.
+Verilog models through one four-phase cycle of req and ack_in and the start of
+the next. It checks that ack, sw and mon follow req, that done follows req and
+ack_in when they agree and holds while they differ, and that one and ready stay
+high.
 
 
 2. Flow
@@ -58,9 +65,9 @@ floorplan and the steps.
    ================= ==============================================================
    Item              Setting
    ================= ==============================================================
-   Die               48.0 um by 36.96 um
-   Core              two rows of 80 sites (38.4 um by 18.48 um), the lower one N,
-                     the upper FS, so that they share the VDD rail
+   Die               48.0 um by 46.2 um
+   Core              three rows of 80 sites (38.4 um by 27.72 um), N, FS and N
+                     from the bottom, so that neighbouring rows share a rail
    Tracks            Metal1, Metal3 and Metal5 at 0.42 um from 0; Metal2 and
                      Metal4 at 0.48 um from 0.24 um; TopMetal1 at 3.28 um
    Routing layers    Metal1 to Metal4
@@ -91,7 +98,7 @@ is cut off or places no component, or a missing file stops it.
 3. Results
 ==========
 
-Table 3 gives the figures of the run of `make block` on commit fdd3d09
+Table 3 gives the figures of the run of `make block` on commit 09446c5
 (2026-12-20), from build/block/openroad.log and signoff's routed check.
 
 .. table:: Table 3. Block figures
@@ -99,14 +106,14 @@ Table 3 gives the figures of the run of `make block` on commit fdd3d09
    ============================ =====================================
    Figure                       Value
    ============================ =====================================
-   Instances                    7 cells and 39 avr_fill
-   Utilisation                  75.6 % of the core
-   Signal wire                  191 um (45 um Metal1, 111 um Metal2,
-                                15 um Metal3, 18 um Metal4)
-   Signal vias                  36
+   Instances                    8 cells and 97 avr_fill
+   Utilisation                  59.6 % of the core (143 of 240 sites)
+   Signal wire                  281 um (53 um Metal1, 206 um Metal2,
+                                21 um Metal3)
+   Signal vias                  37
    Detailed-route violations    0
    signoff routed, DRC          no violation in the kit's KLayout deck
-   signoff routed, LVS          40 devices match
+   signoff routed, LVS          64 devices match
    ============================ =====================================
 
 signoff's routed check leaves out the block's timing, antennas and metal
@@ -143,6 +150,9 @@ the same cell alone (block/pinaccess_check.tcl).
    avr_lsup_x1      X   3     3                     3
    avr_lsup_dcvs_x1 A   2     2                     5
    avr_lsup_dcvs_x1 X   3     3                     3
+   avr_c2_x1        A   4     4                     4
+   avr_c2_x1        B   4     4                     4
+   avr_c2_x1        Y   5     5                     5
    ================ === ===== ===================== ===============
 
 Every point of the count is one that OpenROAD also finds. OpenROAD takes one

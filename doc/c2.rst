@@ -551,3 +551,425 @@ against MK1N (report, section 6).
 At 0.30 um the overhead at ss is 0.16 below the goal, and the PMOS write
 margin is 2.20. From 0.20 um to 0.30 um the overhead changes little, and the
 margin grows by 26 % at tt and 29 % at ss.
+
+
+5. Layout
+=========
+
+avr_c2_x1 is drawn on the Avrel row template in 22 sites. It is 10.56 um wide
+and 9.24 um high, 97.57 um2. Every MOS device is one finger of an
+ihp-gdsfactory PCell. The keepers, MYP, MYN, MFP and MFN are 0.15 um wide, and
+the PCell draws them as dogbones with a 0.30 um contact pad at each end (Avrel
+row template, section 7). The layout passed drc, lvs (24 devices and 5 ports
+match), pex (29.49 fF of wiring), lef, abutment (no violation on 78
+side-by-side junctions in 13 rows) and original in
+``signoff run signoff/avrel.toml --only drc,lvs,pex,lef,abutment,original -v``
+on 2026-12-20 at commit 09446c5.
+
+
+5.1 Placement of the nodes
+--------------------------
+
+The twelve PMOS form one row in the P band, with their Activ from y = 7.25 um
+and their gate contacts between the row and the VDD ring. The twelve NMOS form
+one row at the bottom of the N region, with their Activ from y = 0.48 um, where
+the pSD of the VSS ring keeps pSD.j from the gates. The rows hold the state
+nodes in different orders, so that the two nodes that hold the same value are
+never neighbours:
+
+* The P row holds N1, N2, N3 and N4 from left to right.
+* The N row holds N4, N1, N2 and N3 from left to right, so that the end pair
+  of the P row, N1 and N4, are neighbours there.
+
+In both rows the neighbours are opposite pairs, one gap of at least 2.0 um
+apart, and the same-value pairs (N1 with N3, N2 with N4) lie two gaps apart.
+The node diffusions of the two rows lie more than 5.8 um apart along y, so no
+pair comes closer across the rows than within one. The gaps hold the devices
+whose diffusions carry no state node: the input stacks with their inner nodes,
+the guard gate and the keeper of Y. A keeper whose drain is a state node holds
+that node's diffusion on one pad, and a node with an input stack shares that
+diffusion with the stack's drain.
+
+Table 9 lists the devices of each row from left to right, with the net of each
+diffusion. A bar stands for a gate, and a net between two bars is a diffusion
+that the two devices share.
+
+.. list-table:: Table 9. Device order in the rows
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Row
+     - Devices and diffusions from left to right
+   * - P row
+     - VDD | MK1P | **N1** | MPB1 | PS1 | MPA1 | VDD | MYP | YB, then
+       **N2** | MK2P | VDD | MGP1 | GP | MGP3 | Y | MFP | VDD, then VDD |
+       MK3P | **N3** | MPB3 | PS3 | MPA3 | VDD, then VDD | MK4P | **N4**
+   * - N row
+     - **N4** | MK4N | VSS | MGN3 | GN | MGN1 | Y | MFN | VSS | MK1N | **N1** |
+       MNA1 | NS1 | MNB1 | VSS | MYN | YB, then **N2** | MK2N | VSS, then
+       VSS | MNB3 | NS3 | MNA3 | **N3** | MK3N | VSS
+
+The P row sets the cell's left part. The pins B, A and Y lie on the Metal2
+tracks at x = 1.68, 2.16 and 2.64 um, over the gates of MPB1, MPA1 and MYP,
+and B takes the first track that leaves room for MK1P and the N1 lane beside
+the ring leg. The N row's first chain, from MK4N to MYN, shares one contact
+column between each pair of neighbours. Its N4 pad lies under MK1P's gate
+lane, and this fixes where N1 lies in the N row. MK2P's gate lane lies on that
+N1 column, which leaves exactly 2.0 um between N1 and N2 in the P row. MK4P
+lies as near to N3 as HR.1 allows in the P row, and the N3 column, under
+MK4P's gate lane, as near to N2 as it allows in the N row. The N row's end at
+MK3N sets the width.
+
+
+5.2 Wiring
+----------
+
+Every connection between the rows runs on a straight Metal1 lane of one
+contact width along y. A lane carries a Via1 where it meets its net's Metal2
+track, and the lanes lie at least 0.365 um apart, so that a Via1 landing keeps
+M1.b to the next lane. The Metal2 tracks lie one pitch (0.41 um) apart up to
+y = 5.315 um, the highest one M1.b below the VSS ring. Each net has one track,
+N1 and N3 share one, and YB has two. Neighbouring tracks hold nets that move
+in the same direction while A switches (Y, N2, N4 and A on one side, N1, N3
+and YB on the other), and B lies between the two groups. Table 10 gives the
+track of each net.
+
+.. list-table:: Table 10. Metal2 tracks
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Track y (um)
+     - Net
+   * - 2.000
+     - YB, N row terminals (YB_N)
+   * - 2.445
+     - none
+   * - 2.855
+     - N4
+   * - 3.265
+     - N2
+   * - 3.675
+     - Y
+   * - 4.085
+     - A
+   * - 4.495
+     - B
+   * - 4.905
+     - N1 and N3
+   * - 5.315
+     - YB, P row terminals (YB_P)
+
+Each lane joins terminals of one net at one x. The drain of a state node in
+one row and a gate of the same node in the other row lie on one lane where the
+placement allows. N1's diffusion in the P row and MK4N's gate, for example,
+share the lane at x = 1.245 um. A gate contact in the P row lies 0.365 um
+from the drain lane beside it, and the poly pad of a shifted contact still
+keeps Gat.b from the next gate. In the N region, a gate that lies under a lane
+of its own net is contacted there at the first level over the row. The other
+gates reach their lanes on poly bars at four more levels, one per net, 0.48 um
+apart, so that each bar passes over the gates whose bars lie below it. B and A
+join the gates of both input stacks on one bar each and take their own lanes
+beside MNA3.
+
+The keeper of Y forms two columns, MYP over MFN and MFP over MYN, and in each
+column a Y lane runs beside a YB lane. Only Y crosses the channel in both
+columns. The YB terminals of the P row (MYP's drain and MFP's gate) join on
+the highest track, and those of the N row (MFN's gate and MYN's drain) on the
+lowest, so the YB lanes of the columns are stubs of 0.3 um to 2.2 um. One
+YB lane at x = 5.950 um joins the two tracks, 0.41 um right of MFP's gate
+lane, so that its vias keep V1.b from those of the gate lane, and no Y lane
+runs beside it. The track between YB_N and N4 stays empty, which keeps YB_N
+two pitches from N4. YB_N lies 35 nm under the pitch, at y = 2.000 um,
+because there the Via1 pad of the Y pin's access point at y = 1.68 um comes
+within M2.b of the track's end across the corner as well, so that the
+detailed router and ``avrel.pinaccess`` both count that point as blocked.
+
+The pins A, B and Y are Metal1 strips 0.30 um wide on their tracks, from the
+P row's gate contacts down to their Metal2 tracks. The strip of Y goes on to
+the drains of MGN1 and MFN. ``avrel.pinaccess`` counted 4 on-grid Metal2
+access points on A, 4 on B and 5 on Y in lef/avr_c2_x1.lef on 2026-12-20, and
+the detailed router of OpenROAD found the same points
+(tests/test_pinaccess.py, passed on 2026-12-20).
+
+Seventeen lanes and strips cross the inner runs of both rings. The rings are
+those of the template, closed in Activ, and each crossing removes the inner
+runs' contacts only where their Metal1 would come within M1.b of the crossing
+wire. Each inner run keeps contacts at the grid sites x = 0.22, 6.00, 8.38,
+9.74 and 10.08 um, and the runs under the rails keep one on every site centre.
+
+The state nodes carry their names on Metal1 labels (Metal1.text, 8/25)
+without pin shapes: N1 on the lane at x = 1.245 um, N2 at x = 3.585 um, N3 at
+x = 6.825 um and N4 at x = 0.880 um, each at y = 6.18 um. The extraction of
+``make extract`` names these nets after the schematic, and lvs matched the
+cell with the labels in place.
+
+
+5.3 Node spacing
+----------------
+
+avrel/qa/nodes.py finds the source and drain diffusion of each labelled node
+as the kit's LVS derives it. It takes Activ outside GatPoly and leaves out the
+ring taps, joins the diffusion through Cont to Metal1 and on through the vias
+and metals as LVS does, and measures the smallest edge-to-edge distance
+between the diffusions of every pair of nodes. Table 11 gives the six pairs as
+``python -m avrel.qa.nodes build/gds/avr_c2_x1.gds --nodes N1 N2 N3 N4``
+printed them on 2026-12-20, on the GDS that ``make gds`` wrote at commit
+09446c5.
+
+.. list-table:: Table 11. Spacing of the node diffusions
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Pair
+     - Value
+     - Spacing (um)
+   * - N1, N2
+     - opposite
+     - 2.000
+   * - N1, N3
+     - same
+     - 4.540
+   * - N1, N4
+     - opposite
+     - 2.630
+   * - N2, N3
+     - opposite
+     - 2.000
+   * - N2, N4
+     - same
+     - 5.210
+   * - N3, N4
+     - opposite
+     - 2.000
+
+The command printed these lines:
+
+.. code-block:: text
+
+   pair     spacing (um)
+   N1 N2       2.000
+   N1 N3       4.540  same value
+   N1 N4       2.630
+   N2 N3       2.000
+   N2 N4       5.210  same value
+   N3 N4       2.000
+   closest: N1 N2 2.000 um
+   nearest same-value pair: N1 N3 4.540 um; farthest other pair: N1 N4 2.630 um
+
+Every pair keeps 2.0 um (HR.1). The pairs N1, N2 and N3, N4 come closest in
+the P row, and N2, N3 and N1, N4 in the N row. The nearer same-value pair, N1
+and N3 at 4.540 um, lies 1.910 um farther apart than the farthest opposite
+pair, N1 and N4 at 2.630 um.
+
+
+5.4 Drawing outside the PCells
+------------------------------
+
+Beyond the PCells, the cell is drawn with klayout.db on the project's layer
+map in the places that Table 12 lists, each for the rule that forces it.
+
+.. list-table:: Table 12. Drawing with klayout.db
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Rule that forces it
+   * - Gate contacts and their poly bars
+     - M1.b: the via_stack of ihp-gdsfactory draws a square Metal1 pad that
+       would not keep M1.b to the PCell's source and drain Metal1 under the
+       P row (Avrel row template, section 7)
+   * - Via1 on the lanes and the Metal2 tracks
+     - V1.a: via_stack draws 0.26 um vias, where V1.a allows 0.19 um only
+   * - pSD box over the P row
+     - pSD.b: the PCells' pSD regions end 0.09 um and 0.16 um apart across
+       two breaks of the row, under pSD.b (0.31 um)
+   * - Rings and taps
+     - The template's rings (Avrel row template, section 3)
+   * - Lanes, tracks, pins and rails
+     - Plain rectangles of the cell
+
+5.5 Wiring capacitance
+----------------------
+
+signoff's pex item gives 29.49 fF of wiring for the cell at commit 09446c5.
+Table 13 gives the wiring of the signal nets, each the sum of its capacitors
+in the netlist of ``make extract`` at that commit. The routing before it, at
+commit 7164722, gave 30.59 fF, with 2.65 fF between Y and YB, where YB ran as
+two full-height lanes beside Y. YB now joins its terminals of each row on a
+track of its own, which left 1.16 fF.
+
+.. list-table:: Table 13. Wiring capacitance of the signal nets
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Net or pair
+     - Capacitance (fF)
+   * - N1, N2, N3, N4
+     - 5.76, 5.23, 7.65, 4.98
+   * - Y, YB
+     - 5.37, 4.09
+   * - A, B
+     - 6.74, 6.99
+   * - Y to YB
+     - 1.16
+   * - N1 to N2, N2 to N3, N3 to N4, N1 to N4 (opposite values)
+     - 1.10, 1.09, 1.11, 1.10
+   * - N1 to N3, N2 to N4 (same values)
+     - 0.46, 0.75
+
+The couplings between opposite state nodes come from the keepers. Each
+keeper's drain lane lies 0.365 um from the gate lane of the keeper next to it,
+and both lanes cross the channel: N4 and N1 at x = 0.880 um and 1.245 um, N2
+and N1 at 3.585 um and 3.950 um, N2 and N3 at 6.460 um and 6.825 um, N3 and
+N4 at 8.870 um and 9.235 um. Splitting these lanes as the YB lanes are split
+needs a second track for each node, and the channel holds no more than nine
+tracks above the gate contacts of the N row.
+
+
+6. Characterisation
+===================
+
+The Liberty files hold the cell as a statetable with the internal node IQ, and
+Y takes state_function IQ (doc/characterise.rst, section 7). Each delay arc
+holds one output edge, and its when condition names the side input: A to Y
+rises when B is high and falls when B is low, and B to Y the same with A.
+Leakage is given for each of the six stable states. The Verilog model
+verilog/avr_c2_x1.v holds the state in a sequential UDP, and its specify block
+is written from the typical Liberty.
+
+Table 14 gives the figures of the committed Liberty at the specify point
+(input slew 96.6 ps, load 23.4 fF) beside those of the same characteriser run
+on the schematic. The Liberty comes from ``make views`` at commit 09446c5 on
+2026-12-20, which characterised build/extracted/avr_c2_x1.spice from
+``signoff extract``. The schematic figures come from
+``python -m avrel.characterise --cells avr_c2_x1 --extracted build/c2_schematic
+--out build/c2_schematic/lib`` on the same commit and date, with
+build/c2_schematic/avr_c2_x1.spice made from cells/avr_c2_x1.cdl by
+``sed -E 's/^M/XM/'``.
+
+.. list-table:: Table 14. Delays and slews at the specify point
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Arc
+     - Extracted, tt (ps)
+     - Schematic, tt (ps)
+     - Extracted, ss (ps)
+     - Schematic, ss (ps)
+   * - A to Y rise, when B
+     - 434.1
+     - 307.0
+     - 682.7
+     - 455.5
+   * - A to Y fall, when !B
+     - 467.5
+     - 282.6
+     - 723.9
+     - 424.6
+   * - B to Y rise, when A
+     - 443.8
+     - 311.7
+     - 704.4
+     - 468.0
+   * - B to Y fall, when !A
+     - 470.4
+     - 274.6
+     - 724.4
+     - 405.3
+   * - Y rise slew, from A
+     - 388.1
+     - 231.5
+     - 654.2
+     - 370.1
+   * - Y fall slew, from A
+     - 206.8
+     - 127.1
+     - 345.8
+     - 209.6
+
+The extracted cell is 1.41 to 1.79 times as slow as its schematic at this
+point, because of the wiring of section 5.5 (5.0 fF to 7.7 fF on each state
+node), which the schematic leaves out. The overhead of section 4.5 was
+taken on the schematics of both cells, and no layout of the plain cell exists
+to compare the extracted cell with. The extracted delays therefore stand in
+signoff/pending as ``case:c2_extracted_delay``.
+
+Table 15 gives the pin capacitance and the leakage of the committed Liberty.
+
+.. list-table:: Table 15. Capacitance and leakage
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt, 1.20 V, 25 C
+     - ss, 1.08 V, 125 C
+   * - Capacitance of A, B (fF)
+     - 10.76, 14.52
+     - 10.52, 14.28
+   * - Leakage, !A&!B&!Y (pW)
+     - 283.2
+     - 890.6
+   * - Leakage, !A&B&!Y (pW)
+     - 289.0
+     - 1131.1
+   * - Leakage, !A&B&Y (pW)
+     - 307.5
+     - 1370.8
+   * - Leakage, A&!B&!Y (pW)
+     - 283.3
+     - 1098.0
+   * - Leakage, A&!B&Y (pW)
+     - 259.3
+     - 1631.1
+   * - Leakage, A&B&Y (pW)
+     - 202.1
+     - 949.3
+   * - cell_leakage_power, the mean (pW)
+     - 270.7
+     - 1178.5
+
+The leakage of each state is the power drawn from VDD. signoff's arcs check
+prints the power of all sources beside it, which adds the gate current that
+the input drivers supply: 324.9 pW against 202.1 pW in the state A&B&Y at tt.
+The check passed, and the difference stands in signoff/pending as
+``case:c2_leakage_input_current``.
+
+
+7. Sign-off
+===========
+
+``signoff run signoff/avrel.toml -v`` at commit 09446c5 on 2026-12-20 ended
+SIGNOFF OPEN, with the two open spec rows of other parts. Table 16 gives what
+it printed for avr_c2_x1.
+
+.. list-table:: Table 16. Sign-off of avr_c2_x1
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Check
+     - Result
+   * - drc
+     - no violation
+   * - lvs
+     - 24 devices and 5 ports match, port order as the LEF's pins
+   * - pex
+     - 29.49 fF and no resistors of wiring
+   * - lef
+     - 5 pins, 10.56 by 9.24 um, no metal outside a PIN or OBS
+   * - original
+     - it differs from all 168 kit cells
+   * - abutment
+     - no violation on 78 side-by-side junctions in 13 rows, every cell in
+       every pair and flip
+   * - logic
+     - 19 steps agree with the Liberty and with the Verilog model at both
+       corners
+   * - liberty
+     - pins, area (97.574 um2), senses and arcs agree at both corners, and
+       every specify delay comes from Liberty
+   * - arcs
+     - every delay and slew table, capacitance, leakage state and energy
+       that the check simulated agrees with ngspice at both corners
+   * - routed
+     - avrel_pipe uses the cell as now drawn, and the routed block passes DRC
+       and LVS (64 devices match)

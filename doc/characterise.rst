@@ -117,8 +117,8 @@ named. An output must start within 10 % of its old rail and end within 10 % of
 its new one, each threshold must be crossed, and the waves must reach the end
 of the run.
 
-On this machine (8 cores) `make lib` takes about 12 s for the three cells at
-both corners, and 26 s with -j 2.
+On this machine (8 cores) `make lib` took 62 s for the four timed cells at
+both corners in the run of ``make views`` at 09446c5.
 
 
 4. Verilog specify blocks
@@ -140,7 +140,10 @@ comment, and the generator replaces an earlier block of its own.
 
 Table 3 gives the main figures of the committed Liberty files at the grid point
 of the specify blocks (slew 0.0966 ns, load 0.0234 pF). The files were written
-by ``make lib verilog`` on 2026-12-20 and committed in fdd3d09.
+by ``make views`` on 2026-12-20 and committed in 09446c5. For avr_c2_x1 the
+rise is that of A to Y when B is high and the fall that of A to Y when B is
+low, and the input capacitance is that of A (B has 14.5 fF at tt and 14.3 fF
+at ss); its leakage is the mean of its six states.
 
 .. table:: Table 3. Main figures at slew 0.0966 ns and load 0.0234 pF
 
@@ -155,6 +158,8 @@ by ``make lib verilog`` on 2026-12-20 and committed in fdd3d09.
    avr_lsup_dcvs_x1 slow_1p08V_3p0V_125C    1.645     2.670     0.655     0.478     8.30       383
    avr_tie          typ_1p2V_3p3V_25C       -         -         -         -         -          21.1
    avr_tie          slow_1p08V_3p0V_125C    -         -         -         -         -          4.42
+   avr_c2_x1        typ_1p2V_3p3V_25C       0.434     0.467     0.388     0.207     10.8       271
+   avr_c2_x1        slow_1p08V_3p0V_125C    0.683     0.724     0.654     0.346     10.5       1178
    ================ ======================= ========= ========= ========= ========= ========== ============
 
 The leakage of avr_tie is gate current through its two conducting devices, so

@@ -308,8 +308,9 @@ and 114 nA (ff) from VDDH at VDD 1.08 V. Table 4 gives the case with its fix.
 ================================
 
 The Design review of the plan, section 3, adds five findings for the step-2
-work. Table 5 lists them with the run that covers each one. Findings 14, 16
-and 18 concern parts that are not built yet.
+work. Table 5 lists them with the run that covers each one. Finding 14
+concerns a part that is not built yet, and findings 16 and 18 are covered in
+part by avr_c2_x1 and its study.
 
 .. list-table:: Table 5. Findings of the step-2 review
    :header-rows: 1
@@ -346,7 +347,14 @@ and 18 concern parts that are not built yet.
        net.
      - serious
      - HR.1 traces source and drain diffusion, Cont and Metal1.
-     - Not built yet (``plan:avr_c2_x1``, ``plan:hardening_qa``).
+     - avrel/qa/nodes.py takes Activ outside GatPoly, leaves the ring taps
+       out and joins the diffusion through Cont, Metal1 and the layers above
+       to the Metal1 label of each node. tests/test_qa_nodes.py holds a drain
+       that meets its source only through Activ under a gate as two nets.
+       On the built avr_c2_x1 every pair of N1 to N4 measures at least
+       2.000 um, and the same-value pairs are the farthest (doc/c2.rst,
+       section 5). The rule HR.1 itself, with the spacing fault, is not
+       built yet (``plan:hardening_qa``, ``plan:fault_hr1_spacing``).
    * - 17
      - A per-cycle energy reported per transition lies within a factor of
        two of C*VDDH^2 and would pass a per-cycle comparison.
@@ -366,4 +374,11 @@ and 18 concern parts that are not built yet.
      - serious
      - The single-node target is 1 pC, and the same-value pairs are placed
        farthest apart.
-     - Not built yet (``plan:avr_c2_x1``, ``plan:study_hardening``).
+     - On the hand netlist of avr_c2_x1, 1 pC on each of N1 to N4 in each of
+       the four hold states left the state unchanged at tt and ss, 32 runs
+       of ``make c2-study`` at 4fde6c7, while the plain C-element upset at
+       6.0 fC (ss) and 8.2 fC (tt) on its inner node (doc/c2.rst, section 4).
+       The layout places N1 with N3 and N2 with N4 farthest apart (doc/c2.rst,
+       section 5). The critical-charge bench on the extracted cell with its
+       1 pC row and the two-node table is not built yet
+       (``plan:study_hardening``).
