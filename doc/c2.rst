@@ -560,11 +560,8 @@ avr_c2_x1 is drawn on the Avrel row template in 22 sites. It is 10.56 um wide
 and 9.24 um high, 97.57 um2. Every MOS device is one finger of an
 ihp-gdsfactory PCell. The keepers, MYP, MYN, MFP and MFN are 0.15 um wide, and
 the PCell draws them as dogbones with a 0.30 um contact pad at each end (Avrel
-row template, section 7). The layout passed drc, lvs (24 devices and 5 ports
-match), pex (29.49 fF of wiring), lef, abutment (no violation on 78
-side-by-side junctions in 13 rows) and original in
-``signoff run signoff/avrel.toml --only drc,lvs,pex,lef,abutment,original -v``
-on 2026-12-20 at commit 09446c5.
+row template, section 7). The layout passed drc, lvs, pex, lef, abutment and
+original in the sign-off run of section 7.
 
 
 5.1 Placement of the nodes

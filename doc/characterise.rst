@@ -118,7 +118,9 @@ its new one, each threshold must be crossed, and the waves must reach the end
 of the run.
 
 On this machine (8 cores) `make lib` took 62 s for the four timed cells at
-both corners in the run of ``make views`` at 09446c5.
+both corners in the run of ``make views`` at 09446c5. CI's characterise stage,
+which runs the extraction, `make lib` and `make verilog`, took 139 s on two
+cores (taskset -c 0,1) at 73b5d3a.
 
 
 4. Verilog specify blocks
