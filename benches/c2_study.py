@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import concurrent.futures
 import dataclasses
 import datetime
 import math
@@ -1020,20 +1019,7 @@ def run_one(folder, text, limit=ngspice.POINTS):
 
 def run_all(jobs, workers=WORKERS, limit=ngspice.POINTS):
     """Runs {key: (folder, deck)} with at most workers ngspice processes at once; returns {key: log}."""
-    if not jobs:
-        return {}
-    count = max(1, min(workers, len(jobs)))
-    with concurrent.futures.ThreadPoolExecutor(count) as pool:
-        futures = {key: pool.submit(run_one, folder, text, limit) for key, (folder, text) in jobs.items()}
-    logs, failed = {}, []
-    for key, future in futures.items():
-        try:
-            logs[key] = future.result()
-        except StudyError as error:
-            failed.append(f"{key}: {error}")
-    if failed:
-        raise StudyError("\n".join(failed))
-    return logs
+    return study.run_all(jobs, workers, limit, runner=run_one)
 
 
 def parsed(key, reader, *args):

@@ -317,11 +317,15 @@ def run(folder, text, cell, limit=ngspice.POINTS):
     return output
 
 
-def run_all(jobs, workers=None, limit=ngspice.POINTS):
-    """Runs {key: (folder, deck, cell)} in a pool, by default of one worker per core, and returns {key: output}."""
+def run_all(jobs, workers=None, limit=ngspice.POINTS, runner=None):
+    """Runs {key: job} in a pool, by default of one worker per core, and returns {key: output}.
+
+    Each job is the arguments of runner before the limit, by default (folder, deck, cell) of run.
+    """
+    runner = runner or run
     count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
     with concurrent.futures.ThreadPoolExecutor(count) as pool:
-        futures = {key: pool.submit(run, *job, limit) for key, job in jobs.items()}
+        futures = {key: pool.submit(runner, *job, limit) for key, job in jobs.items()}
     outputs, failed = {}, []
     for key, future in futures.items():
         try:
