@@ -50,7 +50,7 @@ def read(path):
     scale = db.ICplxTrans(layout.dbu / 0.001)
 
     regions = {}
-    for name in ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"):
+    for name in ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "prBoundary"):
         index = layout.find_layer(*LAYERS[name])
         found = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         regions[name] = found.merged().transformed(scale)
@@ -61,15 +61,16 @@ def read(path):
     return regions, texts, top.name
 
 
-def diffusion(regions):
-    """Source and drain diffusion: Activ not under GatPoly, with the ring taps left out.
-
-    A ptap is Activ in pSD outside NWell, an ntap is Activ in NWell outside pSD.
-    """
+def taps(regions):
+    """{'ptap': Region, 'ntap': Region}: Activ in pSD outside NWell, and Activ in NWell outside pSD."""
     activ, psd, nwell = regions["Activ"], regions["pSD"], regions["NWell"]
-    ptap = (activ & psd) - nwell
-    ntap = (activ & nwell) - psd
-    return (activ - regions["GatPoly"] - ptap - ntap).merged()
+    return {"ptap": ((activ & psd) - nwell).merged(), "ntap": ((activ & nwell) - psd).merged()}
+
+
+def diffusion(regions):
+    """Source and drain diffusion: Activ not under GatPoly, with the ring taps left out."""
+    found = taps(regions)
+    return (regions["Activ"] - regions["GatPoly"] - found["ptap"] - found["ntap"]).merged()
 
 # ------------------------------------------------------------------------------
 # Tracing
@@ -142,25 +143,48 @@ def trace(path, names):
 # Spacing
 # ------------------------------------------------------------------------------
 
-def point_to_edge(point, edge):
+def foot(point, edge):
+    """The point of the edge nearest to the point, as (x, y) floats."""
     dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
     length = dx * dx + dy * dy
     t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
-    return math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
+    return edge.p1.x + t * dx, edge.p1.y + t * dy
+
+
+def point_to_edge(point, edge):
+    x, y = foot(point, edge)
+    return math.hypot(point.x - x, point.y - y)
+
+
+def nearest(first, second):
+    """(nm, point of first, point of second): the smallest edge-to-edge distance and where it lies.
+
+    Where the regions touch, the distance is 0 and both points are the centre
+    of the touching part of the first region.
+    """
+    met = first.interacting(second)
+    if not met.is_empty():
+        middle = met.bbox().center()
+        return 0.0, middle, middle
+    best = (math.inf, None, None)
+    for one in first.edges().each():
+        for other in second.edges().each():
+            if one.intersects(other):
+                point = one.p1
+                return 0.0, point, point
+            for point, edge, on_first in ((one.p1, other, True), (one.p2, other, True),
+                                          (other.p1, one, False), (other.p2, one, False)):
+                distance = point_to_edge(point, edge)
+                if distance < best[0]:
+                    x, y = foot(point, edge)
+                    there = db.Point(round(x), round(y))
+                    best = (distance, point, there) if on_first else (distance, there, point)
+    return best
 
 
 def spacing(first, second):
     """Smallest edge-to-edge distance between two regions in nm, 0 where they touch."""
-    if not first.interacting(second).is_empty():
-        return 0.0
-    best = math.inf
-    for one in first.edges().each():
-        for other in second.edges().each():
-            if one.intersects(other):
-                return 0.0
-            best = min(best, point_to_edge(one.p1, other), point_to_edge(one.p2, other),
-                       point_to_edge(other.p1, one), point_to_edge(other.p2, one))
-    return best
+    return nearest(first, second)[0]
 
 
 def same_value(names):
