@@ -23,9 +23,14 @@ from avrel.qa import hardening, nodes  # noqa: E402
 
 def main():
     # Violations are the sign-off row's to judge, so only a check that cannot
-    # run ends the bench with an error.
+    # run ends the bench with an error. Under signoff, the labelled nodes must
+    # be nets on a loop of the extracted cell, so that the report belongs to
+    # the circuit that signoff names.
     try:
         lines = hardening.report(hardening.check_library(CELLS, GDS_DIR, CDL_DIR, LISTING))
+        if "SIGNOFF_NETLIST" in os.environ:
+            groups = hardening.extracted_groups(os.environ["SIGNOFF_NETLIST"], hardening.read_list(LISTING))
+            lines[-1:-1] = [f"extracted {cell}: {' '.join(names)} on a loop" for cell, names in groups.items()]
     except (hardening.HardeningError, nodes.NodeError) as error:
         print(f"hardening: {error}", file=sys.stderr)
         return 1

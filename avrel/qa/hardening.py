@@ -176,6 +176,52 @@ def loop_nets(devices):
     looped = {stage for stage in edges if reaches(stage)}
     return sorted(net for net in parent if root(net) in looped)
 
+def extracted_groups(path, listing):
+    """{cell: nodes} of the listed groups found on loops of an extracted netlist's subcircuits.
+
+    An extracted device is an X or M line whose model name starts with sg13_,
+    and net names are compared in upper case, as SPICE reads them.
+    HardeningError where the netlist holds no listed group, or a group's node
+    is not a net on a loop of its cell.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise HardeningError(f"{path}: no such file")
+    try:
+        text = re.sub(r"\n\+", " ", path.read_text())
+    except UnicodeDecodeError as error:
+        raise HardeningError(f"{path}: not readable ({error})") from None
+
+    circuits, cell = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            cell = words[1]
+            circuits[cell] = []
+        elif keyword == ".ends":
+            cell = None
+        elif cell is not None and keyword[0] in "xm":
+            model = next((word for word in words[1:] if word.lower().startswith("sg13_")), None)
+            if model is not None:
+                drain, gate, source = (word.upper() for word in words[1:4])
+                circuits[cell].append((words[0], drain, gate, source))
+
+    found = {}
+    for cell, devices in circuits.items():
+        names = listing.get(cell, {}).get("nodes")
+        if not names:
+            continue
+        loops = loop_nets(devices)
+        if missing := [name for name in names if name.upper() not in loops]:
+            raise HardeningError(f"{path}: the extracted {cell} has no net {' '.join(missing)} on a loop")
+        found[cell] = names
+    if not found:
+        raise HardeningError(f"{path}: no subcircuit of a cell with an interlocked group in the storage list")
+    return found
+
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------

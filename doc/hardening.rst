@@ -1,0 +1,272 @@
+..
+   ==============================================================================
+   hardening.rst  Hardening rules of the Avrel library and their check
+   ==============================================================================
+
+================
+Hardening rules
+================
+
+Avrel's storage cells hold their state on interlocked redundant nodes, and
+every cell ties its substrate and wells through the guard rings of the row
+template. Four layout rules, HR.1 to HR.4, keep both intact. They cannot be
+seen in DRC or LVS: a ring with one contact fewer and two state nodes drawn
+side by side are both clean there. avrel/qa/hardening.py checks the rules on
+the GDS of every cell, and the bench ``hardening`` of signoff/avrel.toml
+prints the number of violations for the row ``hardening_rules``, whose limit
+is 0.
+
+
+1. Rules
+========
+
+Table 1 states the rules with their fixed values. Lengths are edge to edge in
+the cell's own coordinates.
+
+.. list-table:: Table 1. Hardening rules
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Rule
+     - Requirement
+     - Reason
+   * - HR.1
+     - The source and drain diffusions of any two state nodes of one
+       interlocked group lie at least 2.00 um apart. Each pair of nodes that
+       hold the same value lies at least as far apart as the farthest pair of
+       nodes that hold opposite values.
+     - One struck node is restored by the other three, so only a strike
+       whose charge is collected on two nodes can upset the cell. A hand
+       netlist of the four-node C-element upset at 2.9 to 8.2 fC per node
+       when two nodes that hold the same value were struck together (Avrel
+       architecture, section 5.3), so those pairs are placed farthest apart.
+       The value of 2.00 um is the planning value of that section. It is not
+       derived from a measurement of charge collection on this process. The
+       critical-charge study of the extracted cells will report the two-node
+       charge beside each pair's spacing.
+   * - HR.2
+     - A ring run under a rail holds one contact on each site centre
+       (x = 0.24 + 0.48 k um from the cell's left side). A ring run inside the
+       cell holds a contact at every site of its 0.34 um grid, whose first
+       site lies 0.22 um from the run's left end and whose last lies at least
+       0.22 um from its right end. A site is exempt where that contact's
+       Metal1 (0.26 um along the run) would come within M1.b (0.18 um) of a
+       Metal1 wire that crosses the run. Side legs carry no contacts and are
+       not checked.
+     - The rings are the only substrate and well ties of the library, because
+       no tap cell is used in a block. A missing contact raises the
+       resistance from the run to its rail, and with it the well and
+       substrate potential that the current of a strike builds up, which
+       widens the region where charge is collected and makes latch-up more
+       likely. A single gap limit does not work: one contact removed from the
+       0.34 um grid leaves 0.68 um, while a clean cut under crossing pins can
+       be 1.31 um wide (Design review of the plan, finding 8). So each site
+       either holds a contact or lies under a named crossing.
+   * - HR.3
+     - In a cell with devices, every ring is one closed Activ shape, every
+       NMOS gate lies inside a closed ptap ring and every PMOS gate inside a
+       closed ntap ring.
+     - The inner runs reach their rails only through the ring's Activ and its
+       side legs (Avrel row template, section 3), so a gap lengthens that path
+       or cuts it. avr_fill carries the runs without legs and closes the rings
+       of its neighbours, so a cell without devices is not checked.
+   * - HR.4
+     - Every storage cell labels the state nodes of its interlocked group on
+       Metal1 with their schematic names and is listed with that group in the
+       storage list, or it is listed there as unhardened with a reason.
+     - HR.1 measures only the nodes it can find. A storage cell that is
+       neither labelled nor listed would pass HR.1 with nothing measured, as
+       a mutex with a plain latch did in the Design review of the plan,
+       finding 10.
+
+A storage cell, for HR.4, is a cell whose schematic holds a feedback loop.
+The check groups the schematic's nets into stages, each a set of nets joined
+by transistor channels with VDD, VSS and VDDH left out. A device leads from
+the stage of its gate to the stage of its channel, and a stage that leads back
+to itself is a loop. A diode, whose gate is one of its own channel terminals,
+leads nowhere. The definition is wider than the cells that store a logic
+state, so avr_tie and both up-converters count as storage cells and are
+listed with their reasons (section 3).
+
+
+2. Check
+========
+
+``python -m avrel.qa.hardening [CELL ...]`` checks the named cells, or every
+cell of the library, from build/gds/CELL.gds, cells/CELL.cdl and the storage
+list avrel/qa/storage.toml (options --gds, --cdl and --list change them). It
+needs the klayout Python module only, so the system's python3 runs it as well
+as the venv. The layers are those of the kit's layer map, and the values of
+Table 1 come from the kit's rules and the row template (avrel/tech.py and
+avrel/template.py).
+
+The check finds the rings, runs and nodes from the layout itself:
+
+* A ptap is Activ in pSD outside NWell, and an ntap is Activ in NWell outside
+  pSD. Each tap shape is one ring, or one run where it is a single 0.30 um
+  band. A ring's runs are its lower and upper 0.30 um bands.
+* A run lies under a rail where a Metal1 shape labelled VDD or VSS covers it.
+* A contact is present at a site where a Cont shape is centred exactly on the
+  site and the run's centre line.
+* A crossing wire is a Metal1 shape inside a run's band that does not touch a
+  contact on that ring.
+* The nodes of HR.1 are traced by avrel/qa/nodes.py from each Metal1 label
+  through Metal1, the vias and Metal2 to Metal3, down through Cont to source
+  and drain diffusion (Activ outside GatPoly, ring taps left out), as the
+  kit's LVS deck derives it. Tracing through all of Activ would join every
+  drain to its source and put all four nodes of avr_c2_x1 on one net.
+
+The report gives, for each cell, one line per rule with what was counted or
+measured, then one line per violation with its rule, cell, position and
+reason. The position is the missing contact, the centre of a ring's gap, the
+gate outside its ring, or the middle of the nearest points of two node
+diffusions. A violation that concerns the whole cell is marked "cell". The
+last line is ``violations = N``, which is the figure that signoff judges. The
+command exits with 0 without violations, 1 with violations, and 2 when a
+check cannot run. A missing or unreadable GDS, schematic or list, a GDS
+without prBoundary or with another top cell, a schematic line that is not a
+MOS device, a list entry with an unknown key or both keys, and a node that
+cannot be traced are errors. The bench ``hardening`` (benches/hardening.py)
+runs the check on every cell of the library and fails in the same cases. Its
+report also goes to hardening.txt in the bench's run folder.
+
+
+3. Storage list
+===============
+
+avrel/qa/storage.toml lists each storage cell with its interlocked group in
+ring order, or as unhardened with a reason. Table 2 gives its entries. Nodes
+that lie an even number of places apart in the ring order hold the same value.
+
+.. list-table:: Table 2. Storage list
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Cell
+     - Loop nets of the schematic
+     - Entry
+   * - avr_c2_x1
+     - GN, GP, N1 to N4, NS1, NS3, PS1, PS3, Y, YB
+     - interlocked group N1, N2, N3, N4 (N1 with N3 and N2 with N4 hold the
+       same value)
+   * - avr_tie
+     - HI, LO
+     - unhardened. Its loop has one driven state. MP holds HI at VDD while MN
+       holds LO at VSS, and each restores the other after a strike.
+   * - avr_lsup_x1
+     - N1, N2, Q, QB
+     - unhardened. The latch of Q and QB is written by A and its inverse in
+       every state while VDD is up, and the VDD-loss detector clears it when
+       VDD is lost.
+   * - avr_lsup_dcvs_x1
+     - Q, QB
+     - unhardened, for the same reason as avr_lsup_x1
+
+avr_inv_x1 and avr_fill hold no loop and are not listed.
+
+
+4. Results
+==========
+
+Table 3 gives the report of ``python3 -m avrel.qa.hardening`` on
+2026-12-20, at commit cbf97d7, on the GDS that ``make gds`` wrote at that
+commit. Every cell passes every rule, with 0 violations in all.
+
+.. list-table:: Table 3. Hardening report of the library
+   :header-rows: 1
+   :widths: 18 36 22 24
+
+   * - Cell
+     - HR.2 ring contacts
+     - HR.3 rings
+     - HR.4 and HR.1
+   * - avr_inv_x1
+     - 2 runs under rails, 2 inside; 18 sites, 10 contacts, 8 sites cut by
+       4 crossing wires
+     - 2 closed, 2 gates inside
+     - no loop
+   * - avr_tie
+     - 2 under rails, 2 inside; 18 sites, 10 contacts, 8 cut by 4 wires
+     - 2 closed, 2 gates inside
+     - listed as unhardened
+   * - avr_fill
+     - 2 under rails, 2 inside; 4 sites, 4 contacts
+     - no devices, not checked
+     - no loop
+   * - avr_lsup_x1
+     - 2 under rails, 4 inside; 308 sites, 300 contacts, 8 cut by 4 wires
+     - 3 closed (with the VDDH ring of the island), 16 gates inside
+     - listed as unhardened
+   * - avr_lsup_dcvs_x1
+     - 2 under rails, 4 inside; 284 sites, 276 contacts, 8 cut by 4 wires
+     - 3 closed, 14 gates inside
+     - listed as unhardened
+   * - avr_c2_x1
+     - 2 under rails, 2 inside; 104 sites, 54 contacts, 50 cut by 34 wires
+     - 2 closed, 24 gates inside
+     - labels N1 to N4 present; 6 pairs measured (Table 4)
+
+In avr_inv_x1 the grid site at x = 1.58 um of each inner run holds no
+contact, because its Metal1 would lie 0.10 um from the Y strip, and the check
+counts it as cut. The seventeen lanes and strips that cross each inner run of
+avr_c2_x1 leave contacts at five sites of each run (doc/c2.rst, section 5.2).
+
+Table 4 gives the pairs of avr_c2_x1 from the same run.
+
+.. list-table:: Table 4. HR.1 pairs of avr_c2_x1
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Pair
+     - Spacing (um)
+     - Values
+   * - N1, N2
+     - 2.000
+     - opposite
+   * - N2, N3
+     - 2.000
+     - opposite
+   * - N3, N4
+     - 2.000
+     - opposite
+   * - N1, N4
+     - 2.630
+     - opposite
+   * - N1, N3
+     - 4.540
+     - same
+   * - N2, N4
+     - 5.210
+     - same
+
+Three pairs lie exactly at the limit, because the layout places each node as
+near to the last as HR.1 allows. The nearest same-value pair (4.540 um) lies
+farther than the farthest opposite pair (2.630 um).
+
+
+5. Faults and tests
+===================
+
+Two faults of signoff/avrel.toml plant a layout bug in a copy of the project,
+build the GDS and run the row ``hardening_rules``, which must fail. Table 5
+lists them.
+
+.. list-table:: Table 5. Faults of the hardening rules
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Fault
+     - Bug
+     - Rule that fails
+   * - ring_contact
+     - The ring generator leaves out the contact on the middle site centre of
+       every ring run under a rail. The rings stay closed.
+     - HR.2, two contacts in each cell
+   * - hr1_spacing
+     - MK4P of avr_c2_x1 lies one grid step (5 nm) left of its place. N3 and
+       N4 then lie 1.995 um apart in the P row, and N2 and N3 1.995 um in the
+       N row. The patched cell passed the kit's DRC deck (main and extra
+       rules) with no violation on 2026-12-20.
+     - HR.1, two pairs
+
+tests/test_qa_hardening.py holds the unit tests of the check.
