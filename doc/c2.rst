@@ -756,7 +756,9 @@ The command printed these lines:
 Every pair keeps 2.0 um (HR.1). The pairs N1, N2 and N3, N4 come closest in
 the P row, and N2, N3 and N1, N4 in the N row. The nearer same-value pair, N1
 and N3 at 4.540 um, lies 1.910 um farther apart than the farthest opposite
-pair, N1 and N4 at 2.630 um.
+pair, N1 and N4 at 2.630 um. The hardening check of the library measures the
+same pairs and holds them to HR.1 in every sign-off run (Avrel hardening
+rules, section 4).
 
 
 5.4 Drawing outside the PCells

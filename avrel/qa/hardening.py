@@ -18,7 +18,7 @@ from avrel.qa import nodes
 from avrel.tech import RULES as R
 
 # ------------------------------------------------------------------------------
-# Rule values, as stated in doc/hardening.rst
+# Rule values
 # ------------------------------------------------------------------------------
 
 NODE_SPACE    = 2000                        # HR.1, between state-node diffusions of one group
@@ -108,23 +108,31 @@ def read_cdl(path, cell):
     except UnicodeDecodeError as error:
         raise HardeningError(f"{path}: not readable ({error})") from None
 
-    devices, inside, found = [], False, False
-    for number, line in enumerate(re.sub(r"\n\+", " ", text).split("\n"), 1):
+    lines = []
+    for number, line in enumerate(text.split("\n"), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+
+    # Every line is read, also those of other subcircuits, so that a garbled
+    # file fails wherever it is garbled.
+    devices, inside, found = [], None, False
+    for number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif not inside:
-            continue
-        elif keyword.startswith("m") and len(words) >= 6:
-            devices.append((words[0], words[1], words[2], words[3]))
+        if keyword == ".subckt" and len(words) > 1 and inside is None:
+            inside = words[1]
+            found = found or inside == cell
+        elif keyword == ".ends" and inside is not None:
+            inside = None
+        elif inside is not None and keyword.startswith("m") and len(words) >= 6:
+            if inside == cell:
+                devices.append((words[0], words[1], words[2], words[3]))
         else:
-            raise HardeningError(f"{path}, line {number}: not read as a MOS device of {cell}: {line.strip()}")
+            raise HardeningError(f"{path}, line {number}: not read as a subcircuit line or a MOS device: {line.strip()}")
     if not found:
         raise HardeningError(f"{path}: no subcircuit {cell}")
     return devices
@@ -254,6 +262,17 @@ def run_bands(polygon):
             db.Box(box.left, box.top - RUN, box.right, box.top)]
 
 
+def crossings(foreign, band):
+    """(left, right) of each Metal1 piece that crosses the band from below it to above it.
+
+    Metal1 that ends inside the band, such as the pad of a contact whose
+    neighbours were left out, crosses nothing and exempts no site.
+    """
+    tall = db.Box(band.left, band.bottom - 1, band.right, band.top + 1)
+    pieces = [piece.bbox() for piece in (foreign & db.Region(tall)).each()]
+    return sorted((box.left, box.right) for box in pieces if box.bottom == tall.bottom and box.top == tall.top)
+
+
 def near_wire(x, wires):
     """True where a contact's Metal1 centred on x comes within M1.b of a wire (left, right)."""
     return any(max(left - (x + CONTACT_METAL), (x - CONTACT_METAL) - right) < WIRE_SPACE for left, right in wires)
@@ -266,7 +285,8 @@ def check_contacts(cell):
     regions = cell.regions
     taps = nodes.taps(regions)
     cuts = regions["Cont"]
-    held = {centre(polygon.bbox()) for polygon in cuts.each()}
+    held = {centre(polygon.bbox()) for polygon in cuts.each()
+            if polygon.is_box() and polygon.bbox().width() == polygon.bbox().height() == R["Cnt.a"]}
     metal = regions["Metal1"]
     rails = db.Region([polygon for polygon in metal.each()
                        if any(text in RAILS and polygon.inside(point) for text, point in cell.texts)])
@@ -288,8 +308,7 @@ def check_contacts(cell):
                 else:
                     counts["inner_runs"] += 1
                     sites = range(band.left + GRID_FIRST, band.right - GRID_FIRST + 1, GRID_PITCH)
-                    pieces = (foreign & db.Region(band)).each()
-                    wires = sorted((piece.bbox().left, piece.bbox().right) for piece in pieces)
+                    wires = crossings(foreign, band)
                     counts["crossings"] += len(wires)
                 for x in sites:
                     counts["sites"] += 1
