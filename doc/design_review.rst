@@ -9,8 +9,9 @@ Design review table
 
 This table holds every finding of the Design review of the plan, sections 1
 and 3, with the fix made for it and the test or run that covers it. The library
-now contains the row template and five cells (avr_inv_x1, avr_tie, avr_fill
-and the up-converters avr_lsup_x1 and avr_lsup_dcvs_x1).
+now contains the row template and six cells (avr_inv_x1, avr_tie, avr_fill,
+the up-converters avr_lsup_x1 and avr_lsup_dcvs_x1, and the C-element
+avr_c2_x1).
 Where a finding concerns a part that is not built yet, the table names the
 issue step that will cover it and the key in ``signoff/pending`` that holds it
 open until then. Severity is given as the design review marks it.
@@ -110,9 +111,12 @@ Table 1 lists the thirteen findings.
      - serious
      - HR.2 checks every site of the contact grid and allows a cut only under
        a crossing Metal1 wire, no wider than the wire plus its Metal1 spacing.
-     - The ring-contact fault must fail the QA, a clean avr_inv_x1 with
-       adjacent crossings must pass, and a cut 0.01 um too wide must fail
-       (``plan:hardening_qa``).
+     - HR.2 of avrel/qa/hardening.py (Avrel hardening rules, section 1).
+       The fault ring_contact fails the row hardening_rules in every
+       sign-off run. tests/test_qa_hardening.py passes the clean avr_inv_x1
+       with its cut site at 1.58 um, fails a cut one grid step wider than the
+       wire needs and a contact missing 0.18 um from a wire, and passes the
+       cut at 0.175 um.
    * - 9
      - Two C-element copies that only drive each other's keeper form one
        latch loop. In the hold state 24 fC on one node flipped its partner
@@ -131,9 +135,12 @@ Table 1 lists the thirteen findings.
      - The mutex is listed as unhardened with its critical charge. HR.4 fails
        a storage cell that neither labels its interlocked nodes nor is
        listed.
-     - A QA case with an unlabelled latch must fail. Critical charge on both
-       latch nodes while one grant is held and the other request waits
-       (``plan:avr_mutex_x1``).
+     - HR.4 of avrel/qa/hardening.py takes every cell whose schematic holds
+       a feedback loop as a storage cell. In tests/test_qa_hardening.py,
+       avr_c2_x1 without its labels (c2_unlabelled) and avr_tie left off the
+       storage list (tie_unlisted) fail. The mutex's listing and the critical
+       charge on both latch nodes while one grant is held and the other
+       request waits come with the mutex (``plan:avr_mutex_x1``).
    * - 11
      - A bisection that never sees an upset, or sees one at its lowest
        charge, would report its end value as the critical charge.
@@ -193,9 +200,9 @@ same form.
      - signoff abutment on avr_inv_x1, avr_tie and avr_fill, which passes
        after the fix.
 
-Note that HR.2 (finding 8) must therefore take the site centres as the contact
-grid of the runs under the rails, and must leave out the side legs of each
-ring, which carry no contacts (doc/template.rst, section 3).
+HR.2 (finding 8) therefore takes the site centres as the contact grid of the
+runs under the rails and leaves out the side legs of each ring, which carry no
+contacts (Avrel hardening rules, section 1).
 
 3. Cases from the second review
 ===============================
@@ -308,9 +315,8 @@ and 114 nA (ff) from VDDH at VDD 1.08 V. Table 4 gives the case with its fix.
 ================================
 
 The Design review of the plan, section 3, adds five findings for the step-2
-work. Table 5 lists them with the run that covers each one. Finding 14
-concerns a part that is not built yet, and findings 16 and 18 are covered in
-part by avr_c2_x1 and its study.
+work. Table 5 lists them with the run that covers each one. Finding 18 is
+covered in part by avr_c2_x1 and its study.
 
 .. list-table:: Table 5. Findings of the step-2 review
    :header-rows: 1
@@ -327,7 +333,15 @@ part by avr_c2_x1 and its study.
      - serious
      - HR.2 is stated per kind of ring run, and HR.3 applies to cells with
        devices.
-     - Not built yet (``plan:hardening_qa``, ``avrel:spec:hardening_rules``).
+     - avrel/qa/hardening.py states HR.2 per kind of run and applies HR.3 to
+       cells with devices (Avrel hardening rules, section 1). The bench
+       hardening gives 0 violations on every built cell in each sign-off run,
+       row hardening_rules. In tests/test_qa_hardening.py the clean
+       avr_inv_x1 passes with its site at 1.58 um counted as cut
+       (test_edited_built_cell[inv_clean]), avr_fill passes without legs
+       (test_clean_built_cell_passes[avr_fill]), and a contact removed from a
+       rail run (fill_rail_contact, lsup_rail_contact) and from an inner run
+       (lsup_inner_contact, inv_lone_contact) fails.
    * - 15
      - The study counted a converter only with no static VDDH current above
        10 nA, and the shared detector alone drew 8.3 nA at VDD 1.20 V and
@@ -353,8 +367,11 @@ part by avr_c2_x1 and its study.
        that meets its source only through Activ under a gate as two nets.
        On the built avr_c2_x1 every pair of N1 to N4 measures at least
        2.000 um, and the same-value pairs are the farthest (doc/c2.rst,
-       section 5). The rule HR.1 itself, with the spacing fault, is not
-       built yet (``plan:hardening_qa``, ``plan:fault_hr1_spacing``).
+       section 5). HR.1 of avrel/qa/hardening.py measures the same pairs on
+       every built cell in each sign-off run, and the fault hr1_spacing,
+       which moves MK4P 5 nm, fails it with two pairs at 1.995 um.
+       tests/test_qa_hardening.py fails a latch at 1.995 um and passes it at
+       2.000 um (test_latch_nodes_just_below_and_at_the_limit).
    * - 17
      - A per-cycle energy reported per transition lies within a factor of
        two of C*VDDH^2 and would pass a per-cycle comparison.

@@ -106,10 +106,12 @@ The check finds the rings, runs and nodes from the layout itself:
   pSD. Each tap shape is one ring, or one run where it is a single 0.30 um
   band. A ring's runs are its lower and upper 0.30 um bands.
 * A run lies under a rail where a Metal1 shape labelled VDD or VSS covers it.
-* A contact is present at a site where a Cont shape is centred exactly on the
-  site and the run's centre line.
-* A crossing wire is a Metal1 shape inside a run's band that does not touch a
-  contact on that ring.
+* A contact is present at a site where a Cont square of 0.16 um (Cnt.a) is
+  centred exactly on the site and the run's centre line.
+* A crossing wire is a Metal1 shape that crosses a run's band from below it
+  to above it and does not touch a contact on that ring. Metal1 that ends
+  inside the band, such as the pad of a contact whose neighbours were left
+  out, exempts no site.
 * The nodes of HR.1 are traced by avrel/qa/nodes.py from each Metal1 label
   through Metal1, the vias and Metal2 to Metal3, down through Cont to source
   and drain diffusion (Activ outside GatPoly, ring taps left out), as the
@@ -126,9 +128,16 @@ command exits with 0 without violations, 1 with violations, and 2 when a
 check cannot run. A missing or unreadable GDS, schematic or list, a GDS
 without prBoundary or with another top cell, a schematic line that is not a
 MOS device, a list entry with an unknown key or both keys, and a node that
-cannot be traced are errors. The bench ``hardening`` (benches/hardening.py)
-runs the check on every cell of the library and fails in the same cases. Its
-report also goes to hardening.txt in the bench's run folder.
+cannot be traced are errors. Every line of a schematic must be a subcircuit line, a comment or a MOS
+device, in any of its subcircuits.
+
+The bench ``hardening`` (benches/hardening.py) runs the check on every cell of
+the library and fails in the same cases. Under signoff it also reads the
+extracted netlist of avr_c2_x1 that signoff hands it, and fails unless each
+node of the cell's interlocked group is a net on a loop of the extracted
+devices, so that the nodes that HR.1 measured belong to the circuit that
+signoff names. Its report also goes to hardening.txt in the bench's run
+folder.
 
 
 3. Storage list
@@ -269,4 +278,87 @@ lists them.
        rules) with no violation on 2026-12-20.
      - HR.1, two pairs
 
-tests/test_qa_hardening.py holds the unit tests of the check.
+The faults check of ``signoff run signoff/avrel.toml --only spec,faults`` on
+2026-12-20, at commit 3b8672e, caught ring_contact with 12 violations (two in
+each of the six cells) and hr1_spacing with 2, and the row hardening_rules
+passed on the unpatched cells.
+
+tests/test_qa_hardening.py holds the unit tests of the check. Table 6 lists
+the cases that edit a copy of a built cell, as tests/cases/hardening_cases.toml
+describes them. Each must give exactly the violations listed.
+
+.. list-table:: Table 6. Edited copies of the built cells
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Case
+     - Edit
+     - Violation
+   * - fill_rail_contact
+     - avr_fill, the ptap run's contact at (0.24, 0) um deleted
+     - HR.2 at (0.240, 0.000)
+   * - lsup_rail_contact
+     - avr_lsup_x1, the ptap ring's contact at (12.72, 0) um deleted
+     - HR.2 at (12.720, 0.000)
+   * - lsup_inner_contact
+     - avr_lsup_x1, the contact at (12.46, 5.79) um of the ptap ring's upper
+       run deleted
+     - HR.2 at (12.460, 5.790)
+   * - c2_vdd_rail_contact
+     - avr_c2_x1, the VDD ring's contact at (5.04, 9.24) um deleted
+     - HR.2 at (5.040, 9.240)
+   * - inv_lone_contact
+     - avr_inv_x1, the contact at (0.22, 5.79) um deleted, the only one on
+       its Metal1, beside the site cut by the A strip
+     - HR.2 at (0.220, 5.790)
+   * - c2_lone_contact
+     - avr_c2_x1, the contact at (6.00, 5.79) um deleted, the only one on its
+       Metal1, between two cuts
+     - HR.2 at (6.000, 5.790)
+   * - c2_contact_beside_cut
+     - avr_c2_x1, the contact at (9.74, 5.79) um deleted, beside the cut
+       site at 9.40 um
+     - HR.2 at (9.740, 5.790)
+   * - inv_open_ring
+     - avr_inv_x1, a gap of 0.34 um (one grid step) in the left leg of the
+       VSS ring, where no contact lies
+     - HR.3 ring open at (0.150, 2.170), and HR.3 for the NMOS gate that the
+       open ring leaves outside
+   * - c2_unlabelled
+     - avr_c2_x1, the labels N1 to N4 removed
+     - HR.4, no Metal1 label N1
+   * - tie_unlisted
+     - avr_tie, checked with a list that leaves it out
+     - HR.4, storage cell neither labelled nor listed
+   * - inv_clean
+     - avr_inv_x1 unchanged
+     - none; the sites at 1.58 um of both inner runs hold no contact and
+       are counted as cut
+
+The drawn cases hold each rule just past its limit. Two node diffusions of a
+latch at 1.995 um fail HR.1 and at 2.000 um pass. A same-value pair 5 nm
+nearer than the farthest opposite pair fails, and one exactly as far passes,
+with the pairs in both orders. A contact whose Metal1 would lie exactly
+0.18 um from a crossing wire must be present, while at 0.175 um its site is
+cut, and a cut one grid step wider than the wire needs fails at that site. A
+contact 5 nm off its site centre or 0.15 um wide fails under a rail. Gaps of
+5 nm and 0.34 um open both kinds of ring. Missing and garbled GDS files,
+schematics, lists and extracted netlists fail, and so do list entries with an
+unknown key, both keys or fewer than two different nodes. The tests passed
+(107 of 107) on 2026-12-20 at commit cae2bcc.
+
+
+6. Limits of the check
+======================
+
+The check reads each cell alone. Rings that close only with their neighbours,
+as those of avr_fill do, and contacts shared with the mirrored row are judged
+by signoff's abutment check, not here. Any Metal1 shape that crosses a run
+exempts the sites beside it, whether or not it is wired to a device. Sites
+that are cut for a crossing are therefore counted and reported for each cell,
+so that a cut without a wire's need shows as a change in that count. The loop
+search reads MOS devices only, and a schematic with a subcircuit instance or
+another device fails to be read. HR.1 gives the spacing of the diffusions and
+nothing about charge. The critical charge of each node beside these spacings
+is the hardening study's, which is not built yet (``plan:study_hardening`` in
+signoff/pending).
