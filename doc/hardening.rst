@@ -344,8 +344,15 @@ cut, and a cut one grid step wider than the wire needs fails at that site. A
 contact 5 nm off its site centre or 0.15 um wide fails under a rail. Gaps of
 5 nm and 0.34 um open both kinds of ring. Missing and garbled GDS files,
 schematics, lists and extracted netlists fail, and so do list entries with an
-unknown key, both keys or fewer than two different nodes. The tests passed
-(107 of 107) on 2026-12-20 at commit cae2bcc.
+unknown key, both keys or fewer than two different nodes.
+
+Two tests set the report against a second count. The HR.2 counts of avr_fill,
+avr_inv_x1 and avr_c2_x1 equal a count by hand from the cell widths (sites per
+rail run equal to the sites of the cell, inner sites from 0.22 um on the
+0.34 um grid, and the contacts of section 5.2 of the avr_c2_x1 datasheet).
+The six spacings of avr_c2_x1 in Table 4 equal the least distance that
+KLayout's own DRC engine (Region.separation_check with Euclidian metrics)
+finds between the same diffusions.
 
 
 6. Limits of the check

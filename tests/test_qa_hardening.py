@@ -616,3 +616,37 @@ def test_missing_or_garbled_netlist_fails(tmp_path, content):
         path.write_bytes(content)
     with pytest.raises(hardening.HardeningError, match=r"no such file|not readable"):
         hardening.extracted_groups(path, LATCH)
+
+# ------------------------------------------------------------------------------
+# Second counts and measurements
+# ------------------------------------------------------------------------------
+
+# Counted from the cell widths of the template. A rail run holds one site per
+# 0.48 um site, an inner run the sites from 0.22 um to its width less 0.22 um
+# on the 0.34 um grid, and doc/c2.rst gives the five inner-run contacts of
+# avr_c2_x1 (0.22, 6.00, 8.38, 9.74 and 10.08 um).
+HAND_COUNTS = {
+    # cell:       (width, inner contacts per run)
+    "avr_fill":   (480, 1),
+    "avr_inv_x1": (1920, 1),
+    "avr_c2_x1":  (10560, 5),
+}
+
+
+@pytest.mark.parametrize("name", HAND_COUNTS)
+def test_contact_counts_match_a_hand_count(built, name):
+    width, inner = HAND_COUNTS[name]
+    rail_sites = width // 480
+    inner_sites = (width - 2 * 220) // 340 + 1
+    sites, contacts = 2 * (rail_sites + inner_sites), 2 * (rail_sites + inner)
+    result = hardening.check(name, built / f"{name}.gds", ROOT / "cells" / f"{name}.cdl", hardening.read_list(LISTING))
+    assert f"{sites} sites, {contacts} contacts, {sites - contacts} sites cut" in result.summary["HR.2"]
+
+
+def test_c2_spacing_agrees_with_klayout_separation_check(built):
+    path = built / "avr_c2_x1.gds"
+    diffusions = nodes.trace(path, ["N1", "N2", "N3", "N4"])
+    result = hardening.check("avr_c2_x1", path, ROOT / "cells" / "avr_c2_x1.cdl", hardening.read_list(LISTING))
+    for first, second, nm, _ in result.pairs:
+        pairs = diffusions[first].separation_check(diffusions[second], round(nm) + 100, False, db.Metrics.Euclidian)
+        assert min(pair.distance() for pair in pairs.each()) == round(nm), (first, second)
