@@ -177,9 +177,10 @@ avr_inv_x1 and avr_fill hold no loop and are not listed.
 4. Results
 ==========
 
-Table 3 gives the report of ``python3 -m avrel.qa.hardening`` on
-2026-12-20, at commit cbf97d7, on the GDS that ``make gds`` wrote at that
-commit. Every cell passes every rule, with 0 violations in all.
+Table 3 gives the report that the bench ``hardening`` printed in the sign-off
+stage of ``.ci/run`` on a fresh clone at commit a39d165, on 2026-12-20, for
+the GDS that the run's views stage built. Every cell passes every rule, with
+0 violations in all, and the extracted avr_c2_x1 holds N1 to N4 on a loop.
 
 .. list-table:: Table 3. Hardening report of the library
    :header-rows: 1
@@ -278,10 +279,9 @@ lists them.
        rules) with no violation on 2026-12-20.
      - HR.1, two pairs
 
-The faults check of ``signoff run signoff/avrel.toml --only spec,faults`` on
-2026-12-20, at commit 3b8672e, caught ring_contact with 12 violations (two in
-each of the six cells) and hr1_spacing with 2, and the row hardening_rules
-passed on the unpatched cells.
+The faults check of the same sign-off run caught ring_contact with 12
+violations (two in each of the six cells) and hr1_spacing with 2, while the
+row hardening_rules passed on the unpatched cells.
 
 tests/test_qa_hardening.py holds the unit tests of the check. Table 6 lists
 the cases that edit a copy of a built cell, as tests/cases/hardening_cases.toml
