@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import itertools
 import pathlib
-import re
 import sys
 import tomllib
 
@@ -98,6 +97,17 @@ def read_list(path):
 # Schematic loops
 # ------------------------------------------------------------------------------
 
+def logical_lines(text):
+    """[(number, line)] of a SPICE text, each + continuation joined to the line it continues."""
+    lines = []
+    for number, line in enumerate(text.split("\n"), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
 def read_cdl(path, cell):
     """[(name, drain, gate, source)] of the MOS devices of the cell's subcircuit."""
     path = pathlib.Path(path)
@@ -108,12 +118,7 @@ def read_cdl(path, cell):
     except UnicodeDecodeError as error:
         raise HardeningError(f"{path}: not readable ({error})") from None
 
-    lines = []
-    for number, line in enumerate(text.split("\n"), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
+    lines = logical_lines(text)
 
     # Every line is read, also those of other subcircuits, so that a garbled
     # file fails wherever it is garbled.
@@ -196,12 +201,12 @@ def extracted_groups(path, listing):
     if not path.is_file():
         raise HardeningError(f"{path}: no such file")
     try:
-        text = re.sub(r"\n\+", " ", path.read_text())
+        text = path.read_text()
     except UnicodeDecodeError as error:
         raise HardeningError(f"{path}: not readable ({error})") from None
 
     circuits, cell = {}, None
-    for line in text.split("\n"):
+    for _, line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -391,7 +396,7 @@ def check_storage(cell, path, devices, listing):
     if stray := [name for name in names if name not in loops]:
         return {"HR.4": where}, [Violation("HR.4", cell.name, f"listed node {' '.join(stray)} lies on no loop of the schematic")], []
     try:
-        diffusions = nodes.trace(path, names)
+        diffusions = nodes.trace_read(cell.regions, cell.texts, names, path)
     except nodes.NodeError as error:
         return {"HR.4": where}, [Violation("HR.4", cell.name, str(error).removeprefix(f"{path}: "))], []
 

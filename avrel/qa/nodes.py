@@ -101,13 +101,18 @@ def nets(regions):
 
 
 def trace(path, names):
-    """{name: Region} of the source and drain diffusion on the net of each node's Metal1 label.
+    """{name: Region} of the source and drain diffusion on the net of each node's Metal1 label."""
+    regions, texts, _ = read(path)
+    return trace_read(regions, texts, names, path)
+
+
+def trace_read(regions, texts, names, path):
+    """trace() on a layout already read from path.
 
     NodeError where the answer is not clear: a node without a label, a label
     on no Metal1, a name on two nets, two labels on one net, or a node net
     without diffusion.
     """
-    regions, texts, _ = read(path)
     net, polygons = nets(regions)
 
     labels = {}
