@@ -2,6 +2,8 @@
 # ngspice.py  ngspice batch runs limited by a count of time points
 # ==============================================================================
 
+import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -24,6 +26,17 @@ ENDC     = re.compile(r"^\s*\.endc\b", re.I)
 # what ngspice prints when the breakpoint of the limit is reached; an error
 # interrupts a simulation too, so the breakpoint's own line is the mark
 STOPPED = re.compile(r"condition met: stop\s+after\s+\d+", re.I)
+
+
+# the last line of a deck's own output, so that a cut log is seen
+END = "end of run"
+
+# lines of a log that make its results worthless, and failed measures
+ERROR  = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"timestep too small|no such command|is not a valid .* line, ignored|undefined parameter|"
+                    r"unable to open|cannot open|could not find|unknown (subckt|model)|"
+                    r"too (few|many) parameters for subcircuit", re.I)
+FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!)", re.I)
 
 
 class RunError(Exception):
@@ -95,3 +108,80 @@ def run(folder, text, name, limit=POINTS, init=("set num_threads=1",)):
     if done.returncode:
         raise RunError(f"{name}: ngspice exit code {done.returncode} ({folder}/run.sp)")
     return log
+
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+def errors(text, may_fail=frozenset()):
+    """The lines of a log that make its results worthless; failed measures of may_fail aside."""
+    found = []
+    for line in text.splitlines():
+        failed = FAILED.match(line)
+        if failed and (failed[1] or failed[2]).lower() in may_fail:
+            continue
+        if failed or ERROR.search(line):
+            found.append(line.strip()[:200])
+    return found
+
+
+def points(text, keys, may_fail=frozenset()):
+    """The lines 'point name = value ...' of a log as dicts of floats.
+
+    RunError on an error line, a missing or garbled value, a log cut before
+    END, or a key of keys that no point line gives.
+    """
+    found = errors(text, may_fail)
+    if found:
+        raise RunError("ngspice reported: " + "; ".join(found[:3]))
+    lines = text.splitlines()
+    if END not in (line.strip() for line in lines):
+        raise RunError(f"the log does not reach '{END}'")
+    result = []
+    for line in lines:
+        if not line.startswith("point "):
+            continue
+        pairs = re.findall(r"(\w+) = (\S+)", line)
+        if " ".join(f"{name} = {value}" for name, value in pairs) != line[len("point "):].strip():
+            raise RunError(f"garbled point line: {line.strip()}")
+        values = {}
+        for name, value in pairs:
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise RunError(f"{name} = {value} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise RunError(f"{name} = {value} is not a finite number")
+        result.append(values)
+    if not result:
+        raise RunError("the log holds no point line")
+    merged = {name for values in result for name in values}
+    missing = [name for name in keys if name not in merged]
+    if missing:
+        raise RunError(f"the log gives no {', '.join(missing)}")
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Pool
+# ------------------------------------------------------------------------------
+
+def pool(jobs, runner, workers=None, limit=POINTS, catch=(RunError,)):
+    """Runs {key: job} in threads, by default one a core, as runner(*job, limit); returns {key: output}.
+
+    Every job runs to its end, and the exceptions of catch that some raised
+    are then raised together as one RunError, each with its key.
+    """
+    count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
+    with concurrent.futures.ThreadPoolExecutor(count) as threads:
+        futures = {key: threads.submit(runner, *job, limit) for key, job in jobs.items()}
+    outputs, failed = {}, []
+    for key, future in futures.items():
+        try:
+            outputs[key] = future.result()
+        except catch as error:
+            failed.append(f"{key}: {error}")
+    if failed:
+        raise RunError("\n".join(failed))
+    return outputs

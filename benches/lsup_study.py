@@ -3,10 +3,8 @@
 # ==============================================================================
 
 import argparse
-import concurrent.futures
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import sys
@@ -63,7 +61,7 @@ MAY_FAIL = {"tphl", "tplh", "t_x", "vdd_x"}
 CLEAR_LIMIT_NS  = 10000
 STATIC_LIMIT_NA = 100
 
-END = "end of run"
+END = ngspice.END
 
 
 class StudyError(Exception):
@@ -245,56 +243,21 @@ def deck(bench, point, widths=None, params=None):
 # Runs
 # ------------------------------------------------------------------------------
 
-ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"timestep too small|no such command|is not a valid .* line, ignored|undefined parameter|"
-                   r"unable to open|cannot open|could not find|unknown (subckt|model)|"
-                   r"too (few|many) parameters for subcircuit", re.I)
-FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!)", re.I)
+ERROR  = ngspice.ERROR
+FAILED = ngspice.FAILED
 
 
 def errors(text, may_fail=MAY_FAIL):
     """The lines of a log that make its results worthless; failed measures of may_fail aside."""
-    found = []
-    for line in text.splitlines():
-        failed = FAILED.match(line)
-        if failed and (failed[1] or failed[2]).lower() in may_fail:
-            continue
-        if failed or ERROR.search(line):
-            found.append(line.strip()[:200])
-    return found
+    return ngspice.errors(text, may_fail)
 
 
 def points(text, keys, may_fail=MAY_FAIL):
     """The point lines of a log as dicts of floats; StudyError on an error, a missing or garbled value or a cut log."""
-    found = errors(text, may_fail)
-    if found:
-        raise StudyError("ngspice reported: " + "; ".join(found[:3]))
-    lines = text.splitlines()
-    if END not in (line.strip() for line in lines):
-        raise StudyError(f"the log does not reach '{END}'")
-    result = []
-    for line in lines:
-        if not line.startswith("point "):
-            continue
-        pairs = re.findall(r"(\w+) = (\S+)", line)
-        if " ".join(f"{name} = {value}" for name, value in pairs) != line[len("point "):].strip():
-            raise StudyError(f"garbled point line: {line.strip()}")
-        values = {}
-        for name, value in pairs:
-            try:
-                values[name] = float(value)
-            except ValueError:
-                raise StudyError(f"{name} = {value} is not a number") from None
-            if not math.isfinite(values[name]):
-                raise StudyError(f"{name} = {value} is not a finite number")
-        result.append(values)
-    if not result:
-        raise StudyError("the log holds no point line")
-    merged = {name for values in result for name in values}
-    missing = [name for name in keys if name not in merged]
-    if missing:
-        raise StudyError(f"the log gives no {', '.join(missing)}")
-    return result
+    try:
+        return ngspice.points(text, keys, may_fail)
+    except ngspice.RunError as error:
+        raise StudyError(str(error)) from None
 
 
 def parsed(point, text, keys, may_fail=MAY_FAIL):
@@ -322,19 +285,10 @@ def run_all(jobs, workers=None, limit=ngspice.POINTS, runner=None):
 
     Each job is the arguments of runner before the limit, by default (folder, deck, cell) of run.
     """
-    runner = runner or run
-    count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
-    with concurrent.futures.ThreadPoolExecutor(count) as pool:
-        futures = {key: pool.submit(runner, *job, limit) for key, job in jobs.items()}
-    outputs, failed = {}, []
-    for key, future in futures.items():
-        try:
-            outputs[key] = future.result()
-        except StudyError as error:
-            failed.append(f"{key}: {error}")
-    if failed:
-        raise StudyError("\n".join(failed))
-    return outputs
+    try:
+        return ngspice.pool(jobs, runner or run, workers, limit, catch=(StudyError,))
+    except ngspice.RunError as error:
+        raise StudyError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
