@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lsup_compare as compare  # noqa: E402
 import lsup_study as study  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
-from avrel import ngspice  # noqa: E402
+from avrel import ngspice, qcrit  # noqa: E402
 from avrel.characterise import spice  # noqa: E402
 
 CELL      = ROOT / "cells" / "avr_c2_x1.cdl"
@@ -38,6 +38,7 @@ INPUTS = ("benches/c2_study.py", "benches/c2_plain.sp", "benches/lsup_study.py",
           "cells/avr_c2_x1.cdl", "avrel", "signoff/avrel.limits.toml")
 
 StudyError = study.StudyError
+QcritError = qcrit.QcritError
 END        = study.END
 
 # ------------------------------------------------------------------------------
@@ -53,15 +54,15 @@ STATE_NODES = {INTERLOCKED: ("N1", "N2", "N3", "N4"), REFERENCE: ("Z",)}
 INVERTED = frozenset({"N1", "N3", "Z"})
 
 # a node is at its level when it lies within this share of VDD of the rail
-SHARE = 0.1
+SHARE = qcrit.SHARE
 
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
 
-SLEW   = 50e-12         # 20 % to 80 % of the input edge
-RAMP   = SLEW / 0.6     # the straight ramp from rail to rail
-LOAD   = 5e-15          # on Y in every deck
+SLEW   = qcrit.SLEW     # 20 % to 80 % of the input edge
+RAMP   = qcrit.RAMP     # the straight ramp from rail to rail
+LOAD   = qcrit.LOAD     # on Y in every deck
 PERIOD = 2e-9           # of each function vector
 STEP   = 5e-12          # largest time step of the function run
 
@@ -78,17 +79,11 @@ HOLD_STATES = ((0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1))
 # Strikes and searches
 # ------------------------------------------------------------------------------
 
-RISE      = 5e-12       # time constants of the double-exponential pulse
-FALL      = 50e-12
-QMIN      = 0.1e-15
-QMAX      = 1e-12
-TOLERANCE = 0.05        # the search stops when its bracket is this share of its top
-STEPS     = 8           # or after this many runs between the ends
-
-SET_AT      = 1e-9      # the inputs move from (Y, Y) to the hold state
-STRIKE_AT   = 3e-9
-SETTLE      = 5e-9      # the levels are read this long after the pulse or write
-STRIKE_STEP = 10e-12
+# the pulse, the search and its timing are those of the critical-charge bench
+RISE, FALL, QMIN, QMAX  = qcrit.RISE, qcrit.FALL, qcrit.QMIN, qcrit.QMAX
+TOLERANCE, STEPS        = qcrit.TOLERANCE, qcrit.STEPS
+SET_AT, STRIKE_AT       = qcrit.SET_AT, qcrit.STRIKE_AT
+SETTLE, STRIKE_STEP     = qcrit.SETTLE, qcrit.STRIKE_STEP
 
 # nodes struck or searched per cell; Y only on the plain cell
 STRUCK = {INTERLOCKED: ("N1", "N2", "N3", "N4"), REFERENCE: ("Z", "Y")}
@@ -262,9 +257,7 @@ def stored(node, y):
     return 1 - y if node in INVERTED else y
 
 
-def off_level(volts, level, vdd):
-    """The node lies more than SHARE of VDD from the rail of its level."""
-    return abs(volts - level * vdd) > SHARE * vdd
+off_level = qcrit.off_level
 
 
 def transitions(vectors=VECTORS):
@@ -295,124 +288,8 @@ def every_transition():
 # Search
 # ------------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Search:
-    """A search between two ends from a start; written to the deck with six significant digits."""
-
-    low:       float
-    high:      float
-    start:     float
-    tolerance: float = TOLERANCE
-    steps:     int   = STEPS
-
-    def __post_init__(self):
-        if not 0 < self.low < self.high:
-            raise StudyError(f"no search between {self.low:g} and {self.high:g}")
-        if self.steps < 1 or not 0 < self.tolerance < 1:
-            raise StudyError("a search needs at least one step and a tolerance between 0 and 1")
-
-    @property
-    def first(self):
-        """The start, or the middle of the ends where the start lies outside them."""
-        return self.start if self.low < self.start < self.high else (self.low + self.high) / 2
-
-
-def rounded(value):
-    return float(f"{value:.6e}")
-
-
-def searched(low, high, start, tolerance=TOLERANCE, steps=STEPS):
-    """A search with its values as the deck writes them."""
-    return Search(rounded(low), rounded(high), rounded(start), tolerance, steps)
-
-
-def converged(low, high, tolerance=TOLERANCE):
-    return high - low <= tolerance * high
-
-
-def bracket(search, history):
-    """(lo, hi, below, above) after the ends and steps of history; below and above while lo and hi are still ends."""
-    lo, hi, below, above = search.low, search.high, True, True
-    for value, fails in history[2:]:
-        if fails:
-            hi, above = value, False
-        else:
-            lo, below = value, False
-    return lo, hi, below, above
-
-
-def following(search, history):
-    """The next value to run after history [(value, fails)], or None when the search is over.
-
-    Both ends run first. Between them the search starts at search.first,
-    halves while nothing has held, doubles while nothing has failed, and
-    then bisects.
-    """
-    if not history:
-        return search.low
-    if len(history) == 1:
-        return None if history[0][1] else search.high
-    if not history[1][1]:
-        return None
-    if len(history) == 2:
-        return None if converged(search.low, search.high, search.tolerance) else search.first
-    lo, hi, below, above = bracket(search, history)
-    if converged(lo, hi, search.tolerance) or len(history) - 2 >= search.steps:
-        return None
-    if below and hi / 2 > lo:
-        return hi / 2
-    if above and 2 * lo < hi:
-        return 2 * lo
-    return (lo + hi) / 2
-
-
-@dataclasses.dataclass(frozen=True)
-class Outcome:
-    kind:      str     # low fails, high holds, bracket
-    low:       float   # greatest value that held (the low end where none did)
-    high:      float   # least value that failed (the high end where none did)
-    steps:     int     # runs between the ends
-    converged: bool
-
-
-def outcome(search, history):
-    """The outcome of a finished search; StudyError where history does not follow the search's rule."""
-    for k, (value, _) in enumerate(history):
-        wanted = following(search, history[:k])
-        if wanted is None:
-            raise StudyError(f"the search ran {value:g} after it had ended")
-        if not math.isclose(value, wanted, rel_tol=1e-4):
-            raise StudyError(f"the search ran {value:g} where its rule gives {wanted:g}")
-    if not history or following(search, history) is not None:
-        raise StudyError("the search stopped before its end")
-    if history[0][1]:
-        return Outcome("low fails", search.low, search.low, 0, True)
-    if not history[1][1]:
-        return Outcome("high holds", search.high, search.high, 0, True)
-    lo, hi, _, _ = bracket(search, history)
-    if lo > hi:
-        raise StudyError(f"the search held at {lo:g} above a failure at {hi:g}, so its figure is not monotonic")
-    return Outcome("bracket", lo, hi, len(history) - 2, converged(lo, hi, search.tolerance))
-
-
-def coulombs(value):
-    """A charge in pC from 1 pC up, else in fC."""
-    return f"{value * 1e12:g} pC" if value >= 1e-12 else f"{value * 1e15:g} fC"
-
-
-def charge_text(found):
-    """A critical charge in fC, never an end value given as the charge itself."""
-    if found.kind == "low fails":
-        return f"upset at Qmin ({coulombs(found.low)})"
-    if found.kind == "high holds":
-        return f"no upset up to Qmax ({coulombs(found.high)})"
-    text = f"{found.low * 1e15:.3g} to {found.high * 1e15:.3g}"
-    return text if found.converged else text + f" (wider than {TOLERANCE * 100:g} % after {found.steps} steps)"
-
-
-def middle(found):
-    """The middle of a bracket, None where the search ended at an end."""
-    return (found.low + found.high) / 2 if found.kind == "bracket" else None
+Search, searched, following, outcome = qcrit.Search, qcrit.searched, qcrit.following, qcrit.outcome
+coulombs, charge_text, middle       = qcrit.coulombs, qcrit.charge_text, qcrit.middle
 
 
 def agrees(first, second, factor=AGREEMENT):
@@ -766,150 +643,14 @@ def capacitances(text, copies, vdd):
 # Search decks: strikes and widened keepers
 # ------------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Block:
-    """One search of a deck: the input levels before and after SET_AT, the checked levels and the search."""
-
-    before: tuple    # (A, B) levels up to SET_AT
-    after:  tuple    # (A, B) levels from SET_AT
-    checks: tuple    # (node, level) read at the check time
-    search: Search
-    sign:   int   = 1    # +1 pulls the struck node down, -1 up
-    params: tuple = ()   # (name, value) set for this block alone
-
-
-def pulse(node, rise=RISE, fall=FALL, at=STRIKE_AT):
-    """The strike source: the charge in coulombs is the parameter charge."""
-    return (f"istrike {node} 0 exp(0 {{sign*charge/{fall - rise:.6g}}} {at:.12g} {rise:.6g} {at:.12g} "
-            f"{fall:.6g})")
+Block, pulse, search_results = qcrit.Block, qcrit.pulse, qcrit.search_results
 
 
 def search_deck(title, corner, netlists, calls, param, blocks, check_at, probes, extra=(), params=None):
-    """A deck that runs each block's search of param in a control loop and prints every run."""
-    vdd = corner.vdd
-    stop = check_at + 0.1e-9
-    defaults = {param: blocks[0].search.low, "sign": 1, "aset": 0, "bset": 0, "ahold": 0, "bhold": 0} | (params or {})
-    lines = [f"* {title}", spice.header(corner), ".param " + " ".join(f"{k}={v:g}" for k, v in defaults.items()),
-             *netlists, f"vdd vdd 0 {vdd:.9g}", "vss vss 0 0"]
-    for pin in ("a", "b"):
-        lines.append(f"v{pin} {pin} 0 pwl(0 {{{pin}set}} {SET_AT - RAMP / 2:.12g} {{{pin}set}} "
-                     f"{SET_AT + RAMP / 2:.12g} {{{pin}hold}})")
-    lines += [*calls, f"cload y 0 {LOAD:g}", *extra, OPTIONS, ".control", "set wr_singlescale", "set run = 0"]
-
-    limit = SHARE * vdd
-    for index, block in enumerate(blocks):
-        search = block.search
-        measures = [f"m_{node.lower()}" for node, _ in block.checks]
-        pairs = list(zip(measures, block.checks))
-        fails = " or ".join(f"abs({m} - {level * vdd:.9g}) gt {limit:.9g}" for m, (_, level) in pairs)
-        values = " ".join(f"{m} = $&{m}" for m in measures)
-        begin = ["        set phase = 2", f"        set value = {search.first:.6e}"]
-        if converged(search.low, search.high, search.tolerance):
-            begin = ["        set done = 1"]
-        lines += [
-            f"* block {index}: inputs {block.before} then {block.after}",
-            f"alterparam aset = {block.before[0] * vdd:.9g}",
-            f"alterparam bset = {block.before[1] * vdd:.9g}",
-            f"alterparam ahold = {block.after[0] * vdd:.9g}",
-            f"alterparam bhold = {block.after[1] * vdd:.9g}",
-            f"alterparam sign = {block.sign}",
-            *(f"alterparam {name} = {value:.9g}" for name, value in block.params),
-            f"set value = {search.low:.6e}", f"set lo = {search.low:.6e}", f"set hi = {search.high:.6e}",
-            "set phase = 0", "set step = 0", "set below = 1", "set above = 1", "set done = 0",
-            "while $done = 0",
-            f"  alterparam {param} = $value",
-            "  reset",
-            f"  tran {STRIKE_STEP:g} {stop:.12g} 0 {STRIKE_STEP:g}",
-            *(f"  meas tran {m} find v({node.lower()}) at={check_at:.12g}" for m, (node, _) in pairs),
-            f"  let fails = {fails}",
-            f"  wrdata block{index}_run{{$run}}.txt {' '.join(f'v({p})' for p in probes)}",
-            f'  echo "point block = {index} run = $run value = $value fails = $&fails {values}"',
-            "  let run = $run + 1",
-            '  set run = "$&run"',
-            "  let lo = $lo",
-            "  let hi = $hi",
-            "  let value = $value",
-            "  let phase = $phase",
-            "  let below = $below",
-            "  let above = $above",
-            "  if phase eq 0",
-            "    if fails",
-            "      set done = 1",
-            "    else",
-            f"      set value = {search.high:.6e}",
-            "      set phase = 1",
-            "    end",
-            "  else",
-            "    if phase eq 1",
-            "      if fails",
-            *begin,
-            "      else",
-            "        set done = 1",
-            "      end",
-            "    else",
-            "      let step = $step + 1",
-            '      set step = "$&step"',
-            "      if fails",
-            "        let hi = value",
-            "        let above = 0",
-            "        set above = 0",
-            "      else",
-            "        let lo = value",
-            "        let below = 0",
-            "        set below = 0",
-            "      end",
-            '      set lo = "$&lo"',
-            '      set hi = "$&hi"',
-            f"      if (hi - lo le {search.tolerance:g} * hi) or (step ge {search.steps})",
-            "        set done = 1",
-            "      else",
-            "        if below and (hi / 2 gt lo)",
-            "          let next = hi / 2",
-            "        else",
-            "          if above and (2 * lo lt hi)",
-            "            let next = 2 * lo",
-            "          else",
-            "            let next = (lo + hi) / 2",
-            "          end",
-            "        end",
-            '        set value = "$&next"',
-            "      end",
-            "    end",
-            "  end",
-            "  destroy all",
-            "end"]
-    lines += [f'echo "{END}"', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def search_results(text, blocks, vdd):
-    """{block: (outcome, runs)} of a search log, where runs are its point lines; StudyError where a run's
-    decision differs from the driver's or the runs do not follow the search's rule."""
-    runs = {}
-    keys = ("block", "run", "value", "fails")
-    for line in study.points(text, keys, set()):
-        index = int(line["block"])
-        if not 0 <= index < len(blocks):
-            raise StudyError(f"block {index} is unknown")
-        runs.setdefault(index, []).append(line)
-    numbers = [int(line["run"]) for index in sorted(runs) for line in runs[index]]
-    if numbers != list(range(len(numbers))):
-        raise StudyError("the runs are not numbered in order")
-    found = {}
-    for index, block in enumerate(blocks):
-        if index not in runs:
-            raise StudyError(f"the log gives no run of block {index}")
-        history = []
-        for line in runs[index]:
-            if line["fails"] not in (0, 1):
-                raise StudyError(f"fails = {line['fails']:g} in run {line['run']:g}")
-            mine = any(off_level(line[f"m_{node.lower()}"], level, vdd) for node, level in block.checks)
-            if mine != bool(line["fails"]):
-                raise StudyError(f"run {line['run']:g} of block {index}: ngspice decided fails = {line['fails']:g}, "
-                                 f"the levels give {int(mine)}")
-            history.append((line["value"], mine))
-        found[index] = (outcome(block.search, history), runs[index])
-    return found
+    """The critical-charge bench's search deck on A and B with LOAD on y."""
+    body = [*netlists, *calls, f"cload y 0 {LOAD:g}", *extra]
+    return qcrit.search_deck(title, spice.header(corner), corner.vdd, body, ("a", "b"), param, blocks, check_at,
+                             probes, params)
 
 
 def strike_blocks(cell, node, start):
@@ -918,7 +659,7 @@ def strike_blocks(cell, node, start):
     for a, b, y in HOLD_STATES:
         level = stored(node, y)
         checks = tuple((n, stored(n, y)) for n in STATE_NODES[cell] + ("Y",))
-        blocks.append(Block((y, y), (a, b), checks, searched(QMIN, QMAX, start[(a, b, y)]), 1 if level else -1))
+        blocks.append(Block((y, y), (a, b), checks, searched(QMIN, QMAX, start[(a, b, y)]), (1 if level else -1,)))
     return blocks
 
 
@@ -958,33 +699,14 @@ def write_deck(corner, cells, write, ratio):
 # Strike figures
 # ------------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Glitch:
-    peak: float   # V, the greatest distance of Y from its rail
-    off:  float   # s, the time Y spends more than SHARE of VDD from its rail
-
-
-def glitch(time, volts, level, vdd, start, end):
-    """Y's excursion from its rail between start and end, with the time off linearly interpolated."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    inside = (time >= start) & (time <= end)
-    if inside.sum() < 2:
-        raise StudyError(f"the waves hold fewer than two points between {start:g} s and {end:g} s")
-    t, distance = time[inside], np.abs(volts[inside] - level * vdd)
-    limit = SHARE * vdd
-    d0, d1, span = distance[:-1], distance[1:], np.diff(t)
-    whole = (d0 > limit) & (d1 > limit)
-    part = (d0 > limit) != (d1 > limit)
-    high, low = np.maximum(d0, d1), np.minimum(d0, d1)
-    share = np.where(part, (high - limit) / np.where(part, high - low, 1.0), 0.0)
-    return Glitch(float(distance.max()), float(np.sum(span * whole) + np.sum(span * share * part)))
+Glitch, glitch, top_run = qcrit.Glitch, qcrit.glitch, qcrit.top_run
 
 
 def read_waves(path, probes, stop):
-    """{column: values} of a wrdata file that reaches stop; StudyError where it is missing, short or garbled."""
+    """qcrit.read_waves with its error as a StudyError."""
     try:
-        return spice.waves(path, [f"v({p})" for p in probes], stop)
-    except spice.SpiceError as error:
+        return qcrit.read_waves(path, probes, stop)
+    except QcritError as error:
         raise StudyError(str(error)) from None
 
 
@@ -1026,7 +748,7 @@ def parsed(key, reader, *args):
     """reader(*args) with key named in its error."""
     try:
         return reader(*args)
-    except StudyError as error:
+    except (StudyError, QcritError) as error:
         raise StudyError(f"{key}: {error}") from None
 
 
@@ -1315,9 +1037,9 @@ def report(results, run, corners):
         for node in STRUCK[INTERLOCKED]:
             for state, row in results["strike"][(corner.name, INTERLOCKED, node)].items():
                 rows.append([corner.process, node, state_text(state), "yes" if row["restored"] else "no",
-                             f"{row['node_peak']:.2f}", f"{row['glitch'].peak * 1e3:.1f}", pico(row["glitch"].off)])
+                             f"{row['node_peak']:.2f}", f"{row['glitch'].peak * 1e3:.1f}", pico(row["glitch"].width)])
                 glitches.append({"corner": corner, "node": node, "state": state, "peak": row["glitch"].peak,
-                                 "off": row["glitch"].off, "restored": row["restored"]})
+                                 "off": row["glitch"].width, "restored": row["restored"]})
     out += [table(f"Table 4. {coulombs(QMAX)} on each state node of avr_c2_x1",
                   ["Corner", "Node", "A, B, Y", "Restored", "Node excursion (V)", "Y glitch (mV)",
                    "Y time off (ps)"], rows, [10, 8, 10, 10, 18, 14, 14]), ""]
@@ -1538,6 +1260,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except StudyError as error:
+    except (StudyError, QcritError) as error:
         print(f"c2_study: {error}", file=sys.stderr)
         sys.exit(1)

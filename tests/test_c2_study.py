@@ -12,8 +12,6 @@ import pytest
 from avrel.characterise import spice
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
-CASES   = ROOT / "tests" / "cases"
-STANDIN = CASES / "c2_study_standin.sp"
 
 module = importlib.util.spec_from_file_location("c2_study", ROOT / "benches" / "c2_study.py")
 C = importlib.util.module_from_spec(module)
@@ -126,89 +124,6 @@ def test_stored_levels():
 
 
 # ------------------------------------------------------------------------------
-# Search rule
-# ------------------------------------------------------------------------------
-
-def simulate(search, threshold):
-    """The history of a search on a figure that fails from threshold on."""
-    history = []
-    while (value := C.following(search, history)) is not None:
-        history.append((value, value >= threshold))
-        assert len(history) < 20
-    return history
-
-
-def test_search_brackets_the_threshold():
-    search = C.Search(1e-16, 1e-12, 5e-15)
-    history = simulate(search, 8.3e-15)
-    found = C.outcome(search, history)
-    assert found.kind == "bracket" and found.converged
-    assert found.low < 8.3e-15 <= found.high
-    assert [value for value, _ in history[:4]] == [1e-16, 1e-12, 5e-15, 1e-14]
-    assert "8." in C.charge_text(found) and "Qm" not in C.charge_text(found)
-
-
-def test_search_halves_from_the_start():
-    search = C.Search(1e-16, 1e-12, 5e-15)
-    history = simulate(search, 1e-15)
-    assert [value for value, _ in history[2:5]] == [5e-15, 2.5e-15, 1.25e-15]
-
-
-def test_search_ends():
-    search = C.Search(1e-16, 1e-12, 5e-15)
-    low = C.outcome(search, simulate(search, 0.5e-16))
-    high = C.outcome(search, simulate(search, 2e-12))
-    assert (low.kind, len(simulate(search, 0.5e-16))) == ("low fails", 1)
-    assert (high.kind, len(simulate(search, 2e-12))) == ("high holds", 2)
-    assert C.charge_text(low) == "upset at Qmin (0.1 fC)"
-    assert C.charge_text(high) == "no upset up to Qmax (1 pC)"
-    assert C.middle(low) is None and C.middle(high) is None
-
-
-# bracket 10 to 9.51 is 4.9 % of its top, 10 to 9.49 is 5.1 %
-@pytest.mark.parametrize("lo, stops", [(9.51, True), (9.49, False)])
-def test_search_stops_at_the_tolerance(lo, stops):
-    search = C.Search(1.0, 100.0, 10.0)
-    history = [(1.0, False), (100.0, True), (10.0, True), (lo, False)]
-    assert (C.following(search, history) is None) == stops
-    if not stops:
-        assert C.following(search, history) == pytest.approx((lo + 10.0) / 2)
-
-
-def test_search_stops_after_eight_steps():
-    search = C.Search(1e-16, 1e-12, 1e-15)
-    history = simulate(search, 0.7e-12)
-    found = C.outcome(search, history)
-    assert len(history) == 2 + C.STEPS
-    assert found.steps == 8 and not found.converged
-    assert "wider than 5 % after 8 steps" in C.charge_text(found)
-
-
-def test_ends_within_the_tolerance_stop_the_search():
-    search = C.Search(0.98, 1.02, 10.0)
-    history = simulate(search, 1.0)
-    assert len(history) == 2 and C.outcome(search, history).kind == "bracket"
-
-
-@pytest.mark.parametrize("history", [
-    [(1e-16, False), (1e-12, True), (6e-15, True)],
-    [(1e-16, False), (1e-12, True)],
-    [(1e-16, True), (1e-12, True)],
-    [(1e-12, True)],
-    [],
-])
-def test_history_off_the_rule_fails(history):
-    with pytest.raises(C.StudyError):
-        C.outcome(C.Search(1e-16, 1e-12, 5e-15), history)
-
-
-def test_start_outside_the_ends_is_the_middle():
-    assert C.Search(1.0, 3.0, 5.0).first == 2.0
-    with pytest.raises(C.StudyError):
-        C.Search(2.0, 1.0, 1.5)
-
-
-# ------------------------------------------------------------------------------
 # Picks and agreement
 # ------------------------------------------------------------------------------
 
@@ -238,31 +153,13 @@ def test_overhead_is_the_sum_of_both_edges():
 
 
 # ------------------------------------------------------------------------------
-# Y's glitch
+# Crossings
 # ------------------------------------------------------------------------------
 
 def dip(depth):
     """Y at 1.2 V dipping linearly by depth from 3 ns to a point at 3.1 ns and back by 3.2 ns."""
     time = np.array([0, 3e-9, 3.1e-9, 3.2e-9, 8e-9])
     return time, np.array([VDD, VDD, VDD - depth, VDD, VDD])
-
-
-@pytest.mark.parametrize("depth, off", [(0.24, 100e-12), (EDGE, 0.0), (EDGE * 1.01, 200e-12 * 0.01 / 1.01)])
-def test_glitch(depth, off):
-    found = C.glitch(*dip(depth), 1, VDD, 2.9e-9, 8e-9)
-    assert found.peak == pytest.approx(depth)
-    assert found.off == pytest.approx(off, abs=1e-18)
-
-
-def test_glitch_of_a_low_y():
-    time, volts = dip(0.24)
-    found = C.glitch(time, VDD - volts, 0, VDD, 0, 8e-9)
-    assert (found.peak, found.off) == (pytest.approx(0.24), pytest.approx(100e-12))
-
-
-def test_glitch_needs_points():
-    with pytest.raises(C.StudyError):
-        C.glitch(*dip(0.24), 1, VDD, 9e-9, 10e-9)
 
 
 def test_no_crossing_fails():
@@ -334,104 +231,9 @@ def test_capacitance_fails_on_a_bad_log(old, new):
         C.capacitances(capacitance_log(copies).replace(old, new, 1), copies, VDD)
 
 
-def search_log(block, threshold, fails_of=None):
-    """The log of a block's search on a figure that fails from threshold on, its levels written to match."""
-    lines = []
-    for run, (value, fails) in enumerate(simulate(block.search, threshold)):
-        flag = fails if fails_of is None else fails_of(run, fails)
-        levels = " ".join(f"m_{n.lower()} = {(1 - level if fails else level) * VDD:.6g}" for n, level in block.checks)
-        lines.append(f"point block = 0 run = {run} value = {value:.6g} fails = {int(flag)} {levels}")
-    return "\n".join(lines + [C.END]) + "\n"
-
-
-def z_block():
-    return C.strike_blocks(C.REFERENCE, "Z", {state: 6e-15 for state in C.HOLD_STATES})[:1]
-
-
-def test_search_log_reads():
-    [block] = z_block()
-    [(found, runs)] = C.search_results(search_log(block, 8.3e-15), [block], VDD).values()
-    assert found.kind == "bracket" and found.low < 8.3e-15 <= found.high
-    assert len(runs) == 2 + found.steps
-
-
-@pytest.mark.parametrize("edit", ["decision", "step", "short", "garble", "cut", "order"])
-def test_search_log_fails(edit):
-    [block] = z_block()
-    text = search_log(block, 8.3e-15, (lambda run, fails: not fails if run == 3 else fails)
-                      if edit == "decision" else None)
-    lines = text.splitlines()
-    if edit == "step":
-        lines[3] = re.sub(r"value = \S+", "value = 9e-15", lines[3])
-    if edit == "short":
-        del lines[-2]
-    if edit == "garble":
-        lines[2] = lines[2].replace("fails = ", "fails = 1x")
-    if edit == "cut":
-        lines = lines[:-1]
-    if edit == "order":
-        lines[2], lines[3] = lines[3], lines[2]
-    with pytest.raises(C.StudyError):
-        C.search_results("\n".join(lines) + "\n", [block], VDD)
-
-
 # ------------------------------------------------------------------------------
-# ngspice: stand-in search, pulse charge and the function run
+# ngspice: the function run
 # ------------------------------------------------------------------------------
-
-# node capacitance of the stand-in and its upset charge 0.1 cz VDD
-CZ = 10e-15
-QC = 0.1 * CZ * VDD
-
-
-@pytest.fixture(scope="module")
-def standin(tmp_path_factory):
-    """One stand-in deck with the full search, both end cases and the 10 % limit just inside and outside.
-    The search starts at twice the upset charge, about where the plain cell's start lies."""
-    cases = {"search": (CZ, C.searched(C.QMIN, C.QMAX, 2 * QC)),
-             "low": (0.5e-15, C.searched(C.QMIN, C.QMAX, 0.5e-15 * VDD)),
-             "high": (20e-12, C.searched(C.QMIN, C.QMAX, 20e-12 * VDD)),
-             "limit": (CZ, C.searched(0.98 * QC, 1.02 * QC, QC))}
-    blocks = []
-    for case, (cz, search) in cases.items():
-        checks = (("Z", 1), ("Y", 0))
-        blocks.append(C.Block((0, 0), (0, 1), checks, search, 1, (("cz", cz),)))
-    call = "xdut a b y vdd vss z c2_standin"
-    text = C.search_deck("c2 study stand-in", TYP, [STANDIN.read_text()], [call], "charge", blocks,
-                         C.STRIKE_AT + C.SETTLE, ("z", "y"), [C.pulse("z")], {"cz": CZ})
-    folder = tmp_path_factory.mktemp("standin")
-    log = C.run_one(folder, text)
-    found = C.search_results(log, blocks, VDD)
-    return {case: found[k] for k, case in enumerate(cases)}
-
-
-def test_standin_search_finds_the_upset_charge(standin):
-    found, runs = standin["search"]
-    assert found.kind == "bracket" and found.converged
-    assert found.low < QC * 1.001 and found.high > QC * 0.999
-    assert (found.high - found.low) / found.high <= C.TOLERANCE
-
-
-def test_standin_ends(standin):
-    assert standin["low"][0].kind == "low fails" and len(standin["low"][1]) == 1
-    assert standin["high"][0].kind == "high holds" and len(standin["high"][1]) == 2
-
-
-def test_standin_ten_percent_limit(standin):
-    found, runs = standin["limit"]
-    assert [(line["value"], line["fails"]) for line in runs] == [(pytest.approx(0.98 * QC, rel=1e-5), 0),
-                                                                 (pytest.approx(1.02 * QC, rel=1e-5), 1)]
-    assert runs[0]["m_z"] == pytest.approx(VDD - 0.098 * VDD, rel=1e-3)
-
-
-@pytest.mark.parametrize("sign, volts", [(1, -1.0), (-1, 1.0)])
-def test_pulse_charge_and_direction(tmp_path, sign, volts):
-    text = "\n".join(["* c2 study pulse into 1 pF", f".param charge={C.QMAX:g} sign={sign}", C.pulse("m"),
-                      "cm m 0 1p", ".control", "tran 1p 4n", "meas tran vm find v(m) at=4n",
-                      'echo "point vm = $&vm"', f'echo "{C.END}"', ".endc", ".end"])
-    [found] = C.study.points(C.run_one(tmp_path, text), ("vm",), set())
-    assert found["vm"] == pytest.approx(volts, rel=0.01)
-
 
 @pytest.fixture(scope="module")
 def function_run(tmp_path_factory):
