@@ -36,7 +36,7 @@ PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+
 
 .DEFAULT_GOAL := all
 .NOTPARALLEL:
-.PHONY: all setup gds lef extract lib verilog block signoff test views lsup-compare c2-study clean
+.PHONY: all setup gds lef extract lib verilog block signoff test views lsup-compare c2-study hardening-study clean
 
 # ------------------------------------------------------------------------------
 # Pipeline
@@ -110,6 +110,12 @@ lsup-compare: extract
 # test nor CI may call it.
 c2-study: $(PY)
 	$(IN_SCRATCH) $(PY) benches/c2_study.py
+
+# hardening-study runs the critical-charge searches on the extracted
+# avr_c2_x1 and the plain C-element and writes section 7 of
+# doc/hardening.rst with its plot, so neither all, test nor CI may call it.
+hardening-study: extract
+	$(IN_SCRATCH) $(PY) benches/hardening_study.py
 
 clean:
 	rm -rf build

@@ -171,24 +171,22 @@ def test_views_is_no_prerequisite(goal, last):
     assert "target 'views'" not in trace
 
 
-@pytest.mark.parametrize("goal, last", [("all", "signoff"), ("test", "test")])
-def test_lsup_compare_is_no_prerequisite(goal, last):
-    trace = make(ROOT, "-n", "--trace", goal).stdout
-    assert f"update target '{last}'" in trace
-    assert "target 'lsup-compare'" not in trace
-    assert "lsup_compare.py" not in trace
+STUDIES = [("lsup-compare", "benches/lsup_compare.py"), ("c2-study", "benches/c2_study.py"),
+           ("hardening-study", "benches/hardening_study.py")]
 
 
 @pytest.mark.parametrize("goal, last", [("all", "signoff"), ("test", "test")])
-def test_c2_study_is_no_prerequisite(goal, last):
+@pytest.mark.parametrize("target, script", STUDIES)
+def test_study_is_no_prerequisite(goal, last, target, script):
     trace = make(ROOT, "-n", "--trace", goal).stdout
     assert f"update target '{last}'" in trace
-    assert "target 'c2-study'" not in trace
-    assert "c2_study.py" not in trace
+    assert f"target '{target}'" not in trace
+    assert pathlib.Path(script).name not in trace
 
 
-def test_c2_study_runs_the_driver():
-    assert "benches/c2_study.py" in make(ROOT, "-n", "c2-study").stdout
+@pytest.mark.parametrize("target, script", STUDIES)
+def test_study_runs_its_driver(target, script):
+    assert script in make(ROOT, "-n", target).stdout
 
 
 # ------------------------------------------------------------------------------

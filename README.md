@@ -11,7 +11,7 @@ Two commands are used on a fresh machine, and both create the Python venv in .ve
 | `make` | builds the cell GDS and LEF views, extracts the cells, characterises them into Liberty and Verilog models, places and routes the block avrel_pipe under build/, and runs `signoff run signoff/avrel.toml` |
 | `make test` | runs the unit tests in tests/ with pytest |
 
-The targets that `make`, `make test` and CI call write only under build/ and into .venv. The developer target `make views` copies the built LEF abstracts, Liberty files and Verilog models into lef/, lib/ and verilog/ for a commit and is never called by `make`, `make test` or CI. The developer target `make lsup-compare` runs the comparison of the two up-converters on their extracted netlists and writes its report, doc/lsup_compare.rst, with its plots. It is not called by `make`, `make test` or CI either. The developer target `make c2-study` runs the topology study of the interlocked C-element avr_c2_x1 on its schematic beside a plain C-element and writes its report, doc/c2_study.rst, with its plot. It is not called by `make`, `make test` or CI either. The hardening rules HR.1 to HR.4 are checked by `python -m avrel.qa.hardening`, which doc/hardening.rst describes, and signoff runs the same check through its bench hardening. signoff's rebuilt check compares each committed view with the one just built. The Liberty files in lib/ and the specify blocks of the models in verilog/ are written by the characteriser in avrel/characterise, which doc/characterise.rst describes. `make clean` removes build/.
+The targets that `make`, `make test` and CI call write only under build/ and into .venv. The developer target `make views` copies the built LEF abstracts, Liberty files and Verilog models into lef/, lib/ and verilog/ for a commit and is never called by `make`, `make test` or CI. The developer target `make lsup-compare` runs the comparison of the two up-converters on their extracted netlists and writes its report, doc/lsup_compare.rst, with its plots. It is not called by `make`, `make test` or CI either. The developer target `make c2-study` runs the topology study of the interlocked C-element avr_c2_x1 on its schematic beside a plain C-element and writes its report, doc/c2_study.rst, with its plot. It is not called by `make`, `make test` or CI either. The hardening rules HR.1 to HR.4 are checked by `python -m avrel.qa.hardening`, which doc/hardening.rst describes, and signoff runs the same check through its bench hardening. The developer target `make hardening-study` runs the critical-charge searches on the extracted avr_c2_x1 and on the plain C-element, with their overhead and hand calculation, and writes section 7 of doc/hardening.rst with its plot. It is not called by `make`, `make test` or CI either. signoff runs the same searches on avr_c2_x1 at both corners through its bench qcrit (benches/qcrit.py, with avrel/qcrit.py), which holds every single-node strike to no upset up to 1 pC. signoff's rebuilt check compares each committed view with the one just built. The Liberty files in lib/ and the specify blocks of the models in verilog/ are written by the characteriser in avrel/characterise, which doc/characterise.rst describes. `make clean` removes build/.
 
 ## 2. Sign-off
 
