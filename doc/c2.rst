@@ -430,6 +430,10 @@ VDD.
 A strike on N1 or N3, which gate the guard gate, moves Y by up to 235 mV for
 up to 62.5 ps. A strike on N2 or N4 moves Y by less than 50 mV.
 
+These strikes were run on the schematic. The critical charge of every node of
+the extracted cell, in every state and at both corners, and the two-node
+strikes beside the node spacing are given in the Hardening rules, section 7.
+
 4.4 Plain reference
 -------------------
 
