@@ -1,5 +1,5 @@
 * ==========================================================================
-* c2_study_standin.sp  Ideal C-element stand-in with one state node
+* qcrit_standin.sp  Ideal C-element stand-in with one state node
 * ==========================================================================
 
 * Z takes !A from the set vector and is left on cz alone from 0.9 ns, so a
