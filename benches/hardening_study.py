@@ -436,7 +436,8 @@ def section(results, pairs, run):
                    f"{'same' if same else 'opposite'} values) in the state "
                    f"{state_head(storage, storage.states[weakest.state])}.")
     out += ["", f".. figure:: {PLOT}", "",
-            "   Figure 1. Two-node upset charge per node against the spacing of the pair", ""]
+            "   Figure 1. Two-node upset charge per node against the spacing of the pair; the points of the two "
+            "corners are drawn 0.02 um either side of the spacing", ""]
 
     # 7.4 plain reference and overhead
     out += ["7.4 Plain reference and overhead", "--------------------------------", ""]
