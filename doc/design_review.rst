@@ -147,8 +147,13 @@ Table 1 lists the thirteen findings.
      - serious
      - The search simulates both ends first and reports "no upset up to
        Qmax" or "upset at Qmin".
-     - Unit tests of the search with a node that never flips and one that
-       flips at the lowest charge (``plan:study_hardening``).
+     - avrel/qcrit.py holds the search of the bench ``qcrit`` and of the
+       hardening study. tests/test_qcrit.py runs it on a figure that never
+       fails and on one that fails at the lowest charge
+       (test_search_ends), and on an ngspice stand-in whose node never
+       flips and one that flips at Qmin (test_standin_ends). The tables of
+       the Hardening rules, section 7, write "no upset" or "upset at Qmin"
+       where an end decides.
    * - 12
      - The hardening study at 20 bisection steps would take about 20 minutes
        on two cores and push CI to about 65 minutes.
@@ -315,8 +320,7 @@ and 114 nA (ff) from VDDH at VDD 1.08 V. Table 4 gives the case with its fix.
 ================================
 
 The Design review of the plan, section 3, adds five findings for the step-2
-work. Table 5 lists them with the run that covers each one. Finding 18 is
-covered in part by avr_c2_x1 and its study.
+work. Table 5 lists them with the run that covers each one.
 
 .. list-table:: Table 5. Findings of the step-2 review
    :header-rows: 1
@@ -391,11 +395,18 @@ covered in part by avr_c2_x1 and its study.
      - serious
      - The single-node target is 1 pC, and the same-value pairs are placed
        farthest apart.
-     - On the hand netlist of avr_c2_x1, 1 pC on each of N1 to N4 in each of
-       the four hold states left the state unchanged at tt and ss, 32 runs
-       of ``make c2-study`` at 4fde6c7, while the plain C-element upset at
-       6.0 fC (ss) and 8.2 fC (tt) on its inner node (doc/c2.rst, section 4).
-       The layout places N1 with N3 and N2 with N4 farthest apart (doc/c2.rst,
-       section 5). The critical-charge bench on the extracted cell with its
-       1 pC row and the two-node table is not built yet
-       (``plan:study_hardening``).
+     - The bench ``qcrit`` (benches/qcrit.py) strikes every net of the
+       extracted avr_c2_x1 with a drain or source, in each of its four hold
+       and two driven states and in each sense of its junctions, at both
+       corners in every sign-off run. Its row ``c2_x1_single_upsets`` holds
+       the count of strikes that upset the cell at or below 1 pC to 0. The
+       run of ``make hardening-study`` at commit 7ee739a (Hardening rules,
+       section 7) found no upset in the 108 searches of each corner and
+       gives the two-node table beside the spacing of each pair. The
+       extracted cell does not bear out the premise that the same-value
+       pairs are the weak ones. Its least two-node charge is 7.05 to
+       7.26 fC per node at ss, on N1 and N2, a pair of opposite values at
+       the 2.00 um minimum, and every opposite pair upsets below every
+       same-value pair. This stands as ``case:c2_opposite_pairs_weakest`` in
+       ``signoff/pending``. In the same run the plain C-element upset at
+       5.99 to 6.16 fC (ss) and 8.16 to 8.53 fC (tt) on Z.
