@@ -12,6 +12,7 @@ import numpy as np
 
 from avrel import ngspice
 from avrel.characterise import spice
+from avrel.qa import hardening
 
 # ------------------------------------------------------------------------------
 # Pulse, stimulus and levels
@@ -466,15 +467,8 @@ def read_netlist(path, name):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise QcritError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
-    lines = []
-    for number, line in enumerate(text.split("\n"), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-
     ports, body, devices, ended = None, [], [], False
-    for number, line in lines:
+    for number, line in hardening.logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -6,7 +6,6 @@ import argparse
 import datetime
 import os
 import pathlib
-import shlex
 import sys
 import time
 
@@ -543,11 +542,6 @@ def replaced(text, lines):
 # Command line
 # ------------------------------------------------------------------------------
 
-def command(argv):
-    python = os.path.relpath(sys.executable, ROOT) if sys.executable.startswith(str(ROOT)) else "python3"
-    return shlex.join([python, GENERATOR, *argv])
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(description="Critical-charge study of the extracted avr_c2_x1")
@@ -570,7 +564,7 @@ def main(argv=None):
     results = study_run(corners, cells, args.folder, args.workers)
     minutes = (time.monotonic() - started) / 60
     found = [r["found"][name] for r in results.values() for name in (CELL, REFERENCE)]
-    run = {"command": command(argv), "commit": made_by, "date": datetime.date.today().isoformat(),
+    run = {"command": compare.command(argv, GENERATOR), "commit": made_by, "date": datetime.date.today().isoformat(),
            "minutes": minutes, "workers": args.workers or len(os.sched_getaffinity(0)),
            "decks": sum(f.decks for f in found), "runs": sum(f.runs for f in found)}
 

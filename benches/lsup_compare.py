@@ -656,9 +656,9 @@ def parse_netlists(pairs):
     return given
 
 
-def command(argv):
+def command(argv, generator=GENERATOR):
     python = os.path.relpath(sys.executable, ROOT) if sys.executable.startswith(str(ROOT)) else "python3"
-    return shlex.join([python, GENERATOR, *argv])
+    return shlex.join([python, generator, *argv])
 
 
 def main(argv=None):
