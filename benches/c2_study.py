@@ -728,14 +728,11 @@ def top_run(runs, value):
 
 def run_one(folder, text, limit=ngspice.POINTS):
     """Runs one deck in its own folder with one thread and the kit's OSDI models; returns its log."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
+    for old in pathlib.Path(folder).glob("*.txt"):
         old.unlink()
     try:
-        init = spice.spiceinit().splitlines()
-        return ngspice.run(folder, text, folder.name, limit, init=init)
-    except (ngspice.RunError, spice.SpiceError) as error:
+        return qcrit.run_one(folder, text, limit, init=True)
+    except QcritError as error:
         raise StudyError(str(error)) from None
 
 
