@@ -358,6 +358,16 @@ The six spacings of avr_c2_x1 in Table 4 equal the least distance that
 KLayout's own DRC engine (Region.separation_check with Euclidian metrics)
 finds between the same diffusions.
 
+tests/test_qcrit.py holds the unit tests of the critical-charge searches of
+section 7 (avrel/qcrit.py and the bench ``qcrit``). They run the search just
+inside and just past its 5 % stop and up to its eighth step, both end cases,
+a node that does not exist, and missing, cut and garbled ngspice logs, which
+must fail. An ngspice stand-in whose node upsets at a known charge checks the
+search and the 10 % level just inside and just past it, and a pulse into
+1 pF checks its charge and sense. The hand calculation of section 7.5 runs
+at one point, on Z of the plain cell in the state A = 0, B = 1, Y = 0 at tt,
+and must lie within a factor of 1.4 of the search's figure.
+
 
 6. Limits of the check
 ======================
