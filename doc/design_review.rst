@@ -160,9 +160,15 @@ Table 1 lists the thirteen findings.
      - serious
      - The search brackets from the node's capacitance times VDD, stops at
        5 % (at most eight steps) and runs one ngspice process per node.
-     - ``.ci/run`` prints each stage's wall time now. The two-core CI run
-       under 60 minutes with the hardening study waits for the study
-       (``plan:study_hardening``).
+     - ``.ci/run`` prints each stage's wall time. The bench ``qcrit`` runs
+       108 single-node and 24 two-node searches of avr_c2_x1 at each corner
+       in 20 ngspice processes and prints its counts of searches and strike
+       transients with its time. In
+       ``taskset -c 0,1 signoff run signoff/avrel.toml --only spec`` on
+       2026-12-20, with the bench at commit 5fbbfbc, its two corners ran
+       side by side in 1.74 and 1.81 min (361 and 363 strike transients),
+       within the 4.1 min of the whole spec group, against the plan's
+       8 minutes for the critical charge of every storage cell.
    * - 13
      - The block merged both grants into one pipeline, which needs an OR gate
        the library lacks, and a waiting requester saw the other's
