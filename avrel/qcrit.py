@@ -402,8 +402,8 @@ def read_waves(path, probes, stop):
 # Netlists
 # ------------------------------------------------------------------------------
 
-MOS    = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.I)
-NAME   = re.compile(r"[a-z][a-z0-9_]*")
+MOS     = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.I)
+NAME    = re.compile(r"[a-z][a-z0-9_]*")
 PASSIVE = re.compile(r"[CR]\S*\s+\S+\s+\S+\s+\S+.*", re.I)
 
 
