@@ -415,6 +415,7 @@ class Device:
     source: str
     bulk:   str
     model:  str
+    params: tuple = ()   # the words after the model, as written
 
     @property
     def sense(self):
@@ -485,9 +486,12 @@ def read_netlist(path, name):
             ended = True
             continue
         if keyword[0] in "xm" and len(words) >= 6 and MOS.fullmatch(words[5]):
+            # A CDL device becomes a call of the kit's subcircuit, and keeps
+            # the name of that call.
+            called = ("X" + line.strip()) if keyword[0] == "m" else line.strip()
             nets = [net.lower() for net in words[1:5]]
-            devices.append(Device(words[0].upper(), *nets, words[5].lower()))
-            body.append(("X" + line.strip()) if keyword[0] == "m" else line.strip())
+            devices.append(Device(called.split()[0].upper(), *nets, words[5].lower(), tuple(words[6:])))
+            body.append(called)
         elif PASSIVE.fullmatch(line.strip()):
             body.append(line.strip())
         else:

@@ -89,12 +89,11 @@ def keeper_deck(corner, netlist):
     for device in netlist.devices:
         if device.drain != "z" or device.gate != "y":
             continue
-        params = next(line for line in netlist.body if line.split()[0] == device.name).split()[6:]
         gate = "0" if device.sense == qcrit.UP else "vdd"
         source = "vdd" if device.sense == qcrit.UP else "0"
         k = len(found)
         found[k] = device
-        lines += [" ".join([device.name, f"z{k}", gate, source, source, device.model, *params]),
+        lines += [" ".join([device.name, f"z{k}", gate, source, source, device.model, *device.params]),
                   f"vz{k} z{k} 0 {corner.vdd / 2:.9g}"]
     if sorted(device.sense for device in found.values()) != [qcrit.UP, qcrit.DOWN]:
         raise StudyError(f"{REFERENCE} has no keeper pair on Z gated by Y")

@@ -149,7 +149,8 @@ def test_glitch_needs_points():
 def test_netlist_reads_devices_and_junctions():
     cell = Q.read_netlist(CELL, "qcrit_cell")
     assert cell.ports == ("A", "Y", "VDD", "VSS")
-    assert [device.name for device in cell.devices] == ["X0", "X1", "MN2", "X3", "X4", "X5"]
+    assert [device.name for device in cell.devices] == ["X0", "X1", "XMN2", "X3", "X4", "X5"]
+    assert cell.devices[2].params == ("w=0.3u", "l=0.13u") and cell.devices[1].params == ("w=0.5u", "l=0.13u")
     assert cell.inner == {"n1", "ns", "ps"}
     assert cell.junctions() == {"n1": (Q.UP, Q.DOWN), "ns": (Q.DOWN,), "ps": (Q.UP,), "y": (Q.UP, Q.DOWN)}
     text = cell.text(("n1", "ps"))
@@ -447,8 +448,7 @@ def test_plain_upset_charge_against_the_hand_calculation(tmp_path):
 
     keeper = next(device for device in netlist.devices if device.name == "XMKP")
     assert (keeper.drain, keeper.gate) == ("z", "y")
-    params = next(line for line in netlist.body if line.startswith("XMKP ")).split()[6:]
-    device = " ".join(["XMKP z 0 vdd vdd", keeper.model, *params])
+    device = " ".join(["XMKP z 0 vdd vdd", keeper.model, *keeper.params])
     log = Q.run_one(tmp_path / "keeper", KEEPER.format(header=spice.header(TYP), device=device, vdd=VDD,
                                                       half=VDD / 2, end=Q.END), init=True)
     [point] = Q.points(log, ("amps",))
