@@ -97,6 +97,17 @@ def read_list(path):
 # Schematic loops
 # ------------------------------------------------------------------------------
 
+def read_text(path):
+    """The text of a netlist file; HardeningError where it is missing or not text."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise HardeningError(f"{path}: no such file")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as error:
+        raise HardeningError(f"{path}: not readable ({error})") from None
+
+
 def logical_lines(text):
     """[(number, line)] of a SPICE text, each + continuation joined to the line it continues."""
     lines = []
@@ -110,15 +121,7 @@ def logical_lines(text):
 
 def read_cdl(path, cell):
     """[(name, drain, gate, source)] of the MOS devices of the cell's subcircuit."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise HardeningError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise HardeningError(f"{path}: not readable ({error})") from None
-
-    lines = logical_lines(text)
+    lines = logical_lines(read_text(path))
 
     # Every line is read, also those of other subcircuits, so that a garbled
     # file fails wherever it is garbled.
@@ -197,13 +200,7 @@ def extracted_groups(path, listing):
     HardeningError where the netlist holds no listed group, or a group's node
     is not a net on a loop of its cell.
     """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise HardeningError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise HardeningError(f"{path}: not readable ({error})") from None
+    text = read_text(path)
 
     circuits, cell = {}, None
     for _, line in logical_lines(text):
