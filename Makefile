@@ -42,7 +42,7 @@ PYENV_312 = $(shell pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+
 # Pipeline
 # ------------------------------------------------------------------------------
 
-all: setup gds lef lib verilog block signoff
+all: setup gds lef lib verilog kit-compare block signoff
 
 setup: $(PY)
 
@@ -76,6 +76,14 @@ lib: extract
 verilog: lib
 	$(PY) -m avrel.characterise.verilog
 
+# kit-compare extracts and characterises the kit's sg13g2_inv_1 and
+# sg13g2_buf_2 as the library's cells are, writes the study into
+# build/kit_compare/, and fails where a figure lies more than 1 % from the
+# committed doc/kit_compare.rst.
+.PHONY: kit-compare
+kit-compare: extract lib
+	$(PY) benches/kit_compare.py
+
 block: lef lib
 	mkdir -p build/block
 	openroad -no_init -no_splash -exit -log build/block/openroad.log block/flow.tcl
@@ -91,13 +99,18 @@ test: setup
 # Developer targets
 # ------------------------------------------------------------------------------
 
-# views copies the built abstracts, Liberty and Verilog models into the
-# committed folders, so neither all, test nor CI may call it.
+# views copies the built abstracts, Liberty and Verilog models and the kit
+# study into the committed folders, so neither all, test nor CI may call it.
+# The study is written without its comparison with the committed document,
+# which it replaces.
 views: lef lib verilog
 	cp build/lef/avr_*.lef lef/
 	mkdir -p lib
 	cp build/lib/avrel_*.lib lib/
 	cp build/verilog/avr_*.v verilog/
+	$(PY) benches/kit_compare.py --write-only
+	cp build/kit_compare/kit_compare.rst doc/kit_compare.rst
+	cp build/kit_compare/kit_compare.png doc/kit_compare.png
 
 # lsup-compare runs the PSLC against DCVS sweep on the extracted netlists and
 # writes doc/lsup_compare.rst with its plots, so neither all, test nor CI may

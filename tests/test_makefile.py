@@ -193,12 +193,13 @@ def test_study_runs_its_driver(target, script):
 # Developer target, which must be told apart
 # ------------------------------------------------------------------------------
 
-def test_views_writes_lef_liberty_and_verilog(tmp_path):
+def test_views_writes_lef_liberty_verilog_and_the_kit_study(tmp_path):
     folder = project_copy(tmp_path)
     cells = sorted(schematic.stem for schematic in (folder / "cells").glob("*.cdl"))
     corners = ("slow_1p08V_3p0V_125C", "typ_1p2V_3p3V_25C")
     wanted = [f"lef/{cell}.lef" for cell in cells] + [f"lib/avrel_{corner}.lib" for corner in corners]
-    assert writes_outside_build(folder, "views") == wanted + [f"verilog/{cell}.v" for cell in cells]
+    study = ["doc/kit_compare.png", "doc/kit_compare.rst"]
+    assert writes_outside_build(folder, "views") == study + wanted + [f"verilog/{cell}.v" for cell in cells]
 
 
 def test_dry_run_of_views_is_caught():

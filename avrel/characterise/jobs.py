@@ -141,12 +141,12 @@ def read_edges(job):
     return found
 
 
-def arc_job(corner, cell, arc, netlist, work, slews, steps, quick=None):
+def arc_job(corner, cell, arc, netlist, work, slews, steps, quick=None, loads=LOADS):
     """One deck of an arc: each side state at each slew and load, then its input edge at the quick slew for the pin's capacitance."""
     job = Job(corner, cell, arc.name, work / corner.name / cell.name / arc.name.replace("/", "_"), netlist, read=read_edges)
     job.settle = steps(spice.LOAD)
     for slew in slews:
-        for load in LOADS:
+        for load in loads:
             for side, stored in arc.starts:
                 job.trials.append(side_trial(cell, arc, side, stored, slew, load, steps(load)))
                 job.labels.append((arc, side, "edge"))
@@ -158,8 +158,13 @@ def arc_job(corner, cell, arc, netlist, work, slews, steps, quick=None):
 
 
 def step_function(probes, arcs):
-    """signoff's settling time at a load: four delays and five slews of the slowest arc at the first slew, at least LEAST."""
-    worst = [4 * found["delay"][0] + 5 * found["slew"][0] for arc in arcs for found in [tables(probes[arc.name], len(arc.sides))]]
+    """signoff's settling time at a load, from the probe runs of every arc."""
+    return table_steps([tables(probes[arc.name], len(arc.sides)) for arc in arcs])
+
+
+def table_steps(found):
+    """signoff's settling time at a load: four delays and five slews of the slowest of the tables at the first slew, at least LEAST."""
+    worst = [4 * entry["delay"][0] + 5 * entry["slew"][0] for entry in found]
     settle = np.max(worst, axis=0)
 
     def steps(load):
@@ -194,10 +199,10 @@ def leakage_job(corner, cell, netlist, work):
 # Whole run
 # ------------------------------------------------------------------------------
 
-def characterise(names, corners, netlists, work, workers=None):
-    """{(corner, cell): {"arcs": [(arc, tables)], "capacitance": {pin: {edge: F}}, "leakage": [(when, W)]}}."""
+def characterise(names, corners, netlists, work, workers=None, table=cells.CELLS):
+    """{(corner, cell): {"arcs": [(arc, tables)], "capacitance": {pin: {edge: F}}, "leakage": [(when, W)]}} of cells of table."""
     workers = workers or len(os.sched_getaffinity(0))
-    chosen = [cells.CELLS[name] for name in names]
+    chosen = [table[name] for name in names]
     timed = [(corner, cell) for corner in corners for cell in chosen if cells.arcs(cell)]
 
     # probe

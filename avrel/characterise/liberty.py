@@ -172,10 +172,10 @@ def cell_group(cell, corner, found, size, run):
     return lines + ["  }"]
 
 
-def write(path, corner, names, found, sizes, work):
+def write(path, corner, names, found, sizes, work, table=cells.CELLS):
     name = pathlib.Path(path).stem
     lines = header(name, corner)
     for cell_name in names:
-        lines += cell_group(cells.CELLS[cell_name], corner, found[corner.name, cell_name], sizes[cell_name], f"{work}/{corner.name}/{cell_name}")
+        lines += cell_group(table[cell_name], corner, found[corner.name, cell_name], sizes[cell_name], f"{work}/{corner.name}/{cell_name}")
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(path).write_text("\n".join(lines + ["}"]) + "\n")
