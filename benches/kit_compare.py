@@ -55,6 +55,9 @@ FIXED_SHARE  = 1e-6
 SLEW_ROUNDS  = 8
 SLEW_SHARE   = 1e-3
 
+# a delay ratio within this share of 1 is level in the text
+LEVEL = 0.05
+
 # the grid slew of the one-slew table and the plot
 SHOWN_SLEW = jobs.SLEWS[1]
 
@@ -469,7 +472,8 @@ def netlist_figures(path, cell):
     devices on the output."""
     [pin], [output] = [name.lower() for name in cell.inputs], [name.lower() for name in cell.outputs]
     found = {"gate": 0.0, "input wire": 0.0, "output wire": 0.0, "output diffusion": 0.0, "output width": 0.0,
-             "device width": 0.0}
+             "device width": 0.0, "stage": None}
+    gates = set()
     for line in pathlib.Path(path).read_text().splitlines():
         words = line.split()
         if not words:
@@ -480,6 +484,7 @@ def netlist_figures(path, cell):
             width = spice_number(params.get("w", "0"))
             found["gate"] += width * (gate == pin)
             found["output width"] += width * (output in (drain, source))
+            gates |= {gate} if output in (drain, source) else set()
             found["device width"] += width
             found["output diffusion"] += (drain == output) * spice_number(params.get("ad", "0"))
             found["output diffusion"] += (source == output) * spice_number(params.get("as", "0"))
@@ -487,6 +492,10 @@ def netlist_figures(path, cell):
             nodes, farads = {words[1].lower(), words[2].lower()}, spice_number(words[3])
             found["input wire"] += farads * (pin in nodes)
             found["output wire"] += farads * (output in nodes)
+
+    # a cell whose output devices A does not drive has a first stage, which drives them
+    if found["gate"] and gates - {pin}:
+        found["stage"] = found["output width"] / found["gate"]
     return found
 
 
@@ -605,6 +614,9 @@ def state_text(when, pin="A"):
     raise StudyError(f"the leakage state {when!r} gives no level of {pin}")
 
 
+WORDS = {2: "two", 4: "four"}
+
+
 def prose(value, scale=1.0):
     """A figure in the text, in three significant digits."""
     return f"{value / scale:.3g}"
@@ -649,7 +661,7 @@ def document(found, run):
     kit_text = plain_list(pair[1] for pair in pair_cells)
     verb = "is" if len(pair_cells) == 1 else "are"
     out += [f"{ours_text} {verb} set beside {kit_text} of the kit's standard-cell library, each Avrel cell beside the "
-            f"kit's cell of the same function and nominal drive. All {len(names)} cells are extracted from their GDS by "
+            f"kit's cell of the same function and nominal drive. All {WORDS[len(names)]} cells are extracted from their GDS by "
             "``signoff extract`` with the same rules and characterised by the same code, avrel/characterise, with "
             "the same decks, transient options, thresholds and measures. Every figure of this document comes from "
             f"the run of section 8 (``{run['command']}`` at commit {run['commit']}).", ""]
@@ -688,7 +700,8 @@ def document(found, run):
             "a ratio above 1 is a larger delay, capacitance, energy, leakage or area for Avrel.", ""]
 
     # 2. input capacitance and FO4
-    out += [f"2. Input capacitance and fanout of {FANOUT}", "=" * len(f"2. Input capacitance and fanout of {FANOUT}"), ""]
+    heading = f"2. Input capacitance and fanout of {WORDS[FANOUT]}"
+    out += [heading, "=" * len(heading), ""]
     fanout_number = number.count + 1
     out += [f"Table {fanout_number} gives the input capacitance of each cell, its FO{FANOUT} load and the "
             "input slews of its two arcs in the last round.", ""]
@@ -903,22 +916,37 @@ def losses(found, ratios):
             "load.", ""]
 
     # delay
-    sentences = []
+    out += [f"At equal fanout the delay of a cell follows its load per micrometre of output device, and that of a "
+            "buffer also the load of its first stage on the internal node.", ""]
     for pair in pairs:
         ours, kit = PAIRS[pair]
         mine, theirs = nets[ours], nets[kit]
         load = figures[typical][ours]["capacitance"]["mean"] / figures[typical][kit]["capacitance"]["mean"]
         drive = mine["output width"] / theirs["output width"]
-        delays = plain_list(f"{mean_delay(fanout[corner.name][ours]) / mean_delay(fanout[corner.name][kit]):.2f} "
-                            f"at {corner.name}" for corner in corners)
-        medians = plain_list(f"{np.median([ratios[corner.name, pair]['delay rise'], ratios[corner.name, pair]['delay fall']]):.2f} "
-                             f"at {corner.name}" for corner in corners)
-        sentences.append(f"The output devices of {ours} are {times(drive)} as wide as those of {kit}, but its FO{FANOUT} "
-                         f"load is {times(load)} as large, so each micrometre of output device drives "
-                         f"{times(load / drive)} the kit's load. Its mean FO{FANOUT} delay over that of {kit} is "
-                         f"{delays}. On the grid, where both drive the same loads, the median delay ratio is {medians}.")
-    out += [" ".join(sentences) + " At equal fanout the delay therefore carries the input wiring and the "
-            "output diffusion and wiring, which do not scale with the drive.", ""]
+        slower = {corner.name: mean_delay(fanout[corner.name][ours]) / mean_delay(fanout[corner.name][kit])
+                  for corner in corners}
+        delays = plain_list(f"{ratio:.2f} at {name}" for name, ratio in slower.items())
+        medians = plain_list(f"{np.median([ratios[name, pair]['delay rise'], ratios[name, pair]['delay fall']]):.2f} "
+                             f"at {name}" for name in slower)
+        text = (f"The output devices of {ours} are {times(drive)} as wide as those of {kit}, and its FO{FANOUT} "
+                f"load is {times(load)} as large, so each micrometre of output device drives {times(load / drive)} "
+                "the kit's load.")
+        if mine["stage"] and theirs["stage"]:
+            lighter = "less" if mine["stage"] < theirs["stage"] else "more"
+            text += (f" Its first stage carries {prose(mine['stage'])} um of output device per micrometre of its "
+                     f"own, against {prose(theirs['stage'])} um in {kit}, so its internal node is {lighter} heavily "
+                     "loaded.")
+        if all(ratio > 1 + LEVEL for ratio in slower.values()):
+            verdict = f"{ours} therefore loses at equal fanout"
+        elif all(ratio < 1 - LEVEL for ratio in slower.values()):
+            verdict = f"{ours} therefore wins at equal fanout"
+        elif all(abs(ratio - 1) <= LEVEL for ratio in slower.values()):
+            verdict = f"{ours} is therefore level with {kit} at equal fanout, within {percent(LEVEL)}"
+        else:
+            verdict = f"{ours} therefore loses at equal fanout at some corners and not at others"
+        text += (f" Its mean FO{FANOUT} delay over that of {kit} is {delays}, and {verdict}. On the grid, where "
+                 f"both drive the same loads, the median delay ratio is {medians}.")
+        out += [text, ""]
 
     # energy
     sentences = []
@@ -958,27 +986,32 @@ def plot(found, run, path):
     names = [name for pair in found["pairs"] for name in PAIRS[pair]]
     at = jobs.SLEWS.index(SHOWN_SLEW)
     loads = np.array(jobs.LOADS) * 1e15
-    figure_, axes = plt.subplots(1, len(corners), figsize=(7.2, 3.2), dpi=100, sharey=True)
-    for axis, corner in zip(np.atleast_1d(axes), corners):
+    canvas, axes = plt.subplots(1, len(corners), figsize=(7.2, 3.4), dpi=100, sharey=True, squeeze=False)
+    for axis, corner in zip(axes[0], corners):
         for k, name in enumerate(names):
             tables = figures[corner.name][name]["tables"]
             for edge, style in ((1, "-"), (0, "--")):
                 axis.plot(loads, tables[edge]["delay"][at] * 1e12, style, color=f"C{k}", linewidth=1.0,
                           marker="o", markersize=2.5, label=name if edge else None)
-            load = fanout[corner.name][name]["load"] * 1e15
-            axis.axvline(load, color=f"C{k}", linewidth=0.5, linestyle=":")
+            axis.axvline(fanout[corner.name][name]["load"] * 1e15, color=f"C{k}", linewidth=0.6, linestyle=":")
         axis.set_xscale("log")
-        axis.set_title(corner.name, fontsize=8)
+        axis.set_yscale("log")
+        axis.set_title(f"{corner.name}, input slew {figure(SHOWN_SLEW, 1e-12)} ps", fontsize=8)
         axis.set_xlabel("load (fF)", fontsize=8)
         axis.tick_params(labelsize=7)
-        axis.grid(True, linewidth=0.3)
-    np.atleast_1d(axes)[0].set_ylabel(f"delay at slew {figure(SHOWN_SLEW, 1e-12)} ps (ps)", fontsize=8)
-    np.atleast_1d(axes)[0].legend(fontsize=7, loc="upper left")
-    figure_.text(0.99, 0.01, f"generated by {GENERATOR}, {run['command']} at {run['commit']}", fontsize=5,
-                 ha="right", va="bottom", color="grey")
-    figure_.tight_layout()
-    figure_.savefig(path, metadata={"Software": GENERATOR, "Description": f"Generated by {GENERATOR}"})
-    plt.close(figure_)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0][0].set_ylabel("delay (ps)", fontsize=8)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    handles += [plt.Line2D([], [], color="black", linewidth=1.0), plt.Line2D([], [], color="black", linewidth=1.0,
+                                                                         linestyle="--"),
+                plt.Line2D([], [], color="black", linewidth=0.6, linestyle=":")]
+    labels += ["rise", "fall", f"FO{FANOUT} load"]
+    axes[0][0].legend(handles, labels, fontsize=6, loc="upper left")
+    canvas.text(0.99, 0.01, f"generated by {GENERATOR}, {run['command']} at {run['commit']}", fontsize=5,
+                ha="right", va="bottom", color="grey")
+    canvas.tight_layout()
+    canvas.savefig(path, metadata={"Software": GENERATOR, "Description": f"Generated by {GENERATOR}"})
+    plt.close(canvas)
 
 
 # ------------------------------------------------------------------------------

@@ -227,6 +227,17 @@ def test_netlist_figures_of_the_stand_in():
     assert found["output wire"] == pytest.approx(0.35e-15)
     assert found["output diffusion"] == pytest.approx(1.26e-12)
     assert found["output width"] == pytest.approx(1.86e-6)
+    assert found["stage"] is None
+
+
+def test_netlist_figures_of_a_buffer_give_its_first_stage():
+    found = K.netlist_figures(CASES / "kit_buf_standin.spice", BUF)
+    assert found["gate"] == pytest.approx(1.64e-6)
+    assert found["output width"] == pytest.approx(1.86e-6)
+    assert found["stage"] == pytest.approx(1.86 / 1.64)
+    assert found["input wire"] == pytest.approx(0.25e-15)
+    assert found["output wire"] == pytest.approx(0.7e-15)
+    assert found["output diffusion"] == pytest.approx(0.35e-12)
 
 # ------------------------------------------------------------------------------
 # Hand check of the power
