@@ -650,4 +650,115 @@ library (avrel_slow_1p08V_3p0V_125C) {
       fall_capacitance : 0.0140004;
     }
   }
+  /* avr_buf_x2: decks and logs of this corner under build/char/slow_1p08V_3p0V_125C/avr_buf_x2 */
+  cell (avr_buf_x2) {
+    area : 31.0464;
+    cell_leakage_power : 1136.44;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    leakage_power () { value : 1352.18; when : "!A&!X"; }
+    leakage_power () { value : 920.697; when : "A&X"; }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0755934, 0.120183, 0.147467, 0.191901, 0.265954, 0.388929, 0.593716", \
+            "0.11072, 0.15497, 0.182286, 0.226765, 0.301007, 0.423869, 0.629096", \
+            "0.144583, 0.189038, 0.216302, 0.260735, 0.335079, 0.458229, 0.663715", \
+            "0.196118, 0.24468, 0.27193, 0.3162, 0.390136, 0.51313, 0.7182", \
+            "0.268287, 0.325557, 0.353396, 0.397583, 0.471354, 0.593697, 0.798309", \
+            "0.366317, 0.438768, 0.469354, 0.514173, 0.587162, 0.709413, 0.914123", \
+            "0.500071, 0.593592, 0.631394, 0.681221, 0.755186, 0.876355, 1.07981" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0219252, 0.0730682, 0.110448, 0.173405, 0.279418, 0.456131, 0.750722", \
+            "0.02209, 0.0730759, 0.110417, 0.173683, 0.279298, 0.45629, 0.750809", \
+            "0.0249239, 0.073457, 0.110531, 0.173574, 0.27922, 0.455658, 0.749126", \
+            "0.0339677, 0.0773235, 0.112762, 0.174361, 0.279259, 0.456193, 0.750995", \
+            "0.0489162, 0.0875428, 0.119656, 0.178472, 0.281717, 0.456783, 0.749488", \
+            "0.0716285, 0.109563, 0.136237, 0.188605, 0.287121, 0.460433, 0.751548", \
+            "0.105166, 0.148847, 0.172142, 0.2157, 0.3029, 0.468194, 0.757686" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0766496, 0.123086, 0.150316, 0.194371, 0.267734, 0.389184, 0.591973", \
+            "0.110794, 0.156972, 0.18431, 0.228489, 0.301773, 0.423634, 0.625407", \
+            "0.142208, 0.188861, 0.216203, 0.260415, 0.333751, 0.455394, 0.658744", \
+            "0.187826, 0.238286, 0.266044, 0.310236, 0.383255, 0.505006, 0.707602", \
+            "0.247945, 0.305623, 0.334116, 0.378533, 0.451774, 0.573095, 0.774833", \
+            "0.32102, 0.391539, 0.422453, 0.467783, 0.540614, 0.661589, 0.863535", \
+            "0.403546, 0.493117, 0.529999, 0.579577, 0.653765, 0.774068, 0.975236" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0225403, 0.0707985, 0.105268, 0.162919, 0.260668, 0.423695, 0.69598", \
+            "0.0227234, 0.0708531, 0.105262, 0.162968, 0.260709, 0.423754, 0.695156", \
+            "0.0256692, 0.0713995, 0.105467, 0.163054, 0.26051, 0.423943, 0.695791", \
+            "0.033845, 0.0762298, 0.108521, 0.164632, 0.261195, 0.423633, 0.695568", \
+            "0.0480172, 0.0862017, 0.115984, 0.169693, 0.264153, 0.425296, 0.696185", \
+            "0.0700527, 0.106428, 0.132072, 0.180615, 0.270873, 0.429747, 0.698956", \
+            "0.103089, 0.142786, 0.165053, 0.206046, 0.287256, 0.439235, 0.705463" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00684743, 0.007512, 0.00760782, 0.00764835, 0.00767352, 0.00764334, 0.00753526", \
+            "0.00651115, 0.0070344, 0.00715232, 0.00725484, 0.00729506, 0.00731546, 0.00715325", \
+            "0.00643811, 0.00686767, 0.00699266, 0.00711733, 0.00716051, 0.0072127, 0.00707689", \
+            "0.00656235, 0.00686564, 0.00695459, 0.00708093, 0.00718857, 0.0072187, 0.00709679", \
+            "0.00707319, 0.00720597, 0.00730374, 0.00738416, 0.00737749, 0.00738725, 0.00722656", \
+            "0.00842884, 0.00822336, 0.0082842, 0.00833275, 0.00841671, 0.00848142, 0.00801131", \
+            "0.011532, 0.0108025, 0.0107347, 0.0107429, 0.0107323, 0.0107343, 0.0107216" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0116346, 0.0123705, 0.0124751, 0.0125416, 0.0125837, 0.0126067, 0.0126203", \
+            "0.0113108, 0.0119229, 0.0120621, 0.0121733, 0.0122516, 0.0123022, 0.012332", \
+            "0.0112429, 0.0117655, 0.0119174, 0.0120531, 0.0121604, 0.012235, 0.0122828", \
+            "0.0113578, 0.0117299, 0.0118767, 0.0120253, 0.0121578, 0.01226, 0.0123325", \
+            "0.0118531, 0.0120148, 0.0121336, 0.0122726, 0.0124131, 0.0125386, 0.0126376", \
+            "0.01317, 0.0129968, 0.0130641, 0.013166, 0.0132954, 0.0134248, 0.0135339", \
+            "0.016213, 0.0154942, 0.0154795, 0.0155115, 0.0155657, 0.0156769, 0.0157908" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.0043195;
+      rise_capacitance : 0.00431944;
+      fall_capacitance : 0.00431956;
+    }
+  }
 }

@@ -650,4 +650,115 @@ library (avrel_typ_1p2V_3p3V_25C) {
       fall_capacitance : 0.0142412;
     }
   }
+  /* avr_buf_x2: decks and logs of this corner under build/char/typ_1p2V_3p3V_25C/avr_buf_x2 */
+  cell (avr_buf_x2) {
+    area : 31.0464;
+    cell_leakage_power : 195.406;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    leakage_power () { value : 232.251; when : "!A&!X"; }
+    leakage_power () { value : 158.56; when : "A&X"; }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0488967, 0.0773737, 0.0947128, 0.122992, 0.170053, 0.248484, 0.378484", \
+            "0.0825695, 0.110845, 0.128217, 0.156603, 0.203689, 0.282279, 0.412388", \
+            "0.107896, 0.138098, 0.15545, 0.183641, 0.230649, 0.309198, 0.439778", \
+            "0.144106, 0.178296, 0.195832, 0.22399, 0.270978, 0.349101, 0.479584", \
+            "0.194209, 0.235499, 0.254023, 0.28222, 0.328776, 0.406981, 0.536729", \
+            "0.263624, 0.31517, 0.336745, 0.36656, 0.413054, 0.490533, 0.62047", \
+            "0.361711, 0.426183, 0.45377, 0.489194, 0.538569, 0.616344, 0.746345" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0138435, 0.0468499, 0.0711798, 0.111685, 0.180253, 0.294382, 0.484148", \
+            "0.0153628, 0.0470553, 0.07123, 0.111766, 0.179962, 0.294432, 0.483904", \
+            "0.0198128, 0.0488468, 0.0720448, 0.112038, 0.180055, 0.294386, 0.484717", \
+            "0.0270914, 0.0534727, 0.0751689, 0.113633, 0.180742, 0.294265, 0.483532", \
+            "0.0381663, 0.0633049, 0.0820969, 0.117975, 0.183177, 0.295244, 0.484827", \
+            "0.0546778, 0.0818806, 0.0978927, 0.128646, 0.189245, 0.298379, 0.487177", \
+            "0.0800097, 0.112025, 0.128304, 0.154718, 0.206999, 0.309496, 0.49321" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0508046, 0.079442, 0.0958991, 0.122361, 0.1663, 0.238889, 0.360006", \
+            "0.0823263, 0.110994, 0.127525, 0.154084, 0.19806, 0.270829, 0.392467", \
+            "0.104591, 0.13527, 0.152058, 0.178571, 0.222424, 0.295314, 0.416809", \
+            "0.134506, 0.168659, 0.185854, 0.212633, 0.256653, 0.329237, 0.450086", \
+            "0.171626, 0.211953, 0.230233, 0.257399, 0.301207, 0.373892, 0.495198", \
+            "0.214428, 0.264065, 0.285116, 0.314187, 0.358472, 0.430664, 0.551066", \
+            "0.25827, 0.320071, 0.346537, 0.380761, 0.428563, 0.502166, 0.623401" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0141619, 0.0433661, 0.0640152, 0.0988196, 0.157668, 0.256178, 0.420576", \
+            "0.0156847, 0.043652, 0.0642079, 0.0988856, 0.157709, 0.256402, 0.42037", \
+            "0.0197748, 0.046106, 0.0656666, 0.0995446, 0.157792, 0.25615, 0.420685", \
+            "0.0267281, 0.0510189, 0.0694862, 0.102373, 0.159335, 0.256879, 0.420338", \
+            "0.0375366, 0.0605944, 0.0769568, 0.107256, 0.162552, 0.259321, 0.421213", \
+            "0.053875, 0.078228, 0.0926108, 0.118994, 0.170022, 0.26312, 0.424972", \
+            "0.0790393, 0.10757, 0.121719, 0.144866, 0.189986, 0.276676, 0.433578" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00836653, 0.00919303, 0.00933153, 0.00942355, 0.00944986, 0.00944354, 0.00933772", \
+            "0.00799326, 0.00854543, 0.00870544, 0.00884582, 0.00897422, 0.00904909, 0.00896675", \
+            "0.00813457, 0.00851406, 0.00864951, 0.00880417, 0.00893636, 0.00903227, 0.00902879", \
+            "0.00872298, 0.00888863, 0.00900941, 0.00907239, 0.00911714, 0.00921472, 0.00919629", \
+            "0.010301, 0.0100458, 0.0101013, 0.0101924, 0.0103019, 0.0102779, 0.00997352", \
+            "0.0139281, 0.0129637, 0.0129711, 0.0129138, 0.012949, 0.0130251, 0.0130896", \
+            "0.0217604, 0.0197463, 0.0194481, 0.0193023, 0.0191603, 0.0191358, 0.0190953" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0144573, 0.0153892, 0.0155355, 0.0156323, 0.0156939, 0.0157315, 0.0157521", \
+            "0.0141223, 0.0148094, 0.0150093, 0.0151803, 0.0153131, 0.0154057, 0.0154643", \
+            "0.0142784, 0.0147859, 0.0149814, 0.0151732, 0.0153359, 0.0154593, 0.0155441", \
+            "0.014891, 0.0151345, 0.0153015, 0.0154846, 0.0156657, 0.0158185, 0.0159332", \
+            "0.0165037, 0.0163162, 0.0164208, 0.0165679, 0.0167409, 0.0169061, 0.0170444", \
+            "0.0201966, 0.0192791, 0.0192841, 0.0193537, 0.0194765, 0.0196318, 0.0197831", \
+            "0.0281171, 0.0260091, 0.0258367, 0.0257628, 0.0257706, 0.0258377, 0.0259738" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_transition : 2.5074;
+      capacitance : 0.0044635;
+      rise_capacitance : 0.00446356;
+      fall_capacitance : 0.00446345;
+    }
+  }
 }

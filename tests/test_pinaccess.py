@@ -305,7 +305,7 @@ def drt_access(tmp_path, cell):
     return points, counts
 
 
-@pytest.mark.parametrize("cell", ["avr_inv_x1", "avr_tie", "avr_lsup_x1", "avr_lsup_dcvs_x1", "avr_c2_x1"])
+@pytest.mark.parametrize("cell", ["avr_inv_x1", "avr_tie", "avr_lsup_x1", "avr_lsup_dcvs_x1", "avr_c2_x1", "avr_buf_x2"])
 def test_openroad_pin_access(tmp_path, capsys, cell):
     macro = next(m for m in pinaccess.read_lef(ROOT / "lef" / f"{cell}.lef") if m.name == cell)
     ours = pinaccess.access_points(macro)

@@ -381,6 +381,7 @@ def test_nodes_on_one_net_fail(tmp_path):
 @pytest.mark.parametrize("path, cell, loops", [
     (ROOT / "cells" / "avr_inv_x1.cdl", "avr_inv_x1",      []),
     (ROOT / "cells" / "avr_tie.cdl",    "avr_tie",         ["HI", "LO"]),
+    (ROOT / "cells" / "avr_buf_x2.cdl", "avr_buf_x2",      []),
     (PROBES,                            "mirror",          []),
     (CASES / "hardening_latch.cdl",     "hardening_latch", ["N1", "N2"]),
     (PROBES,                            "ring4",           ["N1", "N2", "N3", "N4"]),
@@ -623,13 +624,15 @@ def test_missing_or_garbled_netlist_fails(tmp_path, content):
 
 # Counted from the cell widths of the template. A rail run holds one site per
 # 0.48 um site, an inner run the sites from 0.22 um to its width less 0.22 um
-# on the 0.34 um grid, and doc/c2.rst gives the five inner-run contacts of
-# avr_c2_x1 (0.22, 6.00, 8.38, 9.74 and 10.08 um).
+# on the 0.34 um grid. doc/c2.rst gives the five inner-run contacts of
+# avr_c2_x1 (0.22, 6.00, 8.38, 9.74 and 10.08 um), and the four wires that
+# cross the rings of avr_buf_x2 leave it two (0.22 and 2.94 um).
 HAND_COUNTS = {
     # cell:       (width, inner contacts per run)
     "avr_fill":   (480, 1),
     "avr_inv_x1": (1920, 1),
     "avr_c2_x1":  (10560, 5),
+    "avr_buf_x2": (3360, 2),
 }
 
 

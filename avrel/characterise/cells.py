@@ -70,6 +70,7 @@ CELLS = {cell.name: cell for cell in (
     Cell("avr_lsup_x1",      {"A": "VDD"}, {"X": ("A", "VDDH")}),
     Cell("avr_lsup_dcvs_x1", {"A": "VDD"}, {"X": ("A", "VDDH")}),
     Cell("avr_c2_x1",        {"A": "VDD", "B": "VDD"}, {"Y": ("IQ", "VDD")}, {"IQ": "A&B|IQ&(A|B)"}),
+    Cell("avr_buf_x2",       {"A": "VDD"}, {"X": ("A", "VDD")}),
 )}
 
 
