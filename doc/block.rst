@@ -9,12 +9,13 @@ Block avrel_pipe
 
 avrel_pipe is the block in which the Avrel row cells are placed and routed, so
 that signoff can judge them in a real layout. This first version holds the
-cells that exist: a 1.2 V request passes two avr_inv_x1 into avr_lsup_x1, whose
-X leaves the block as a 3.3 V output. The DCVS up-converter avr_lsup_dcvs_x1
-takes the same buffered request to a second 3.3 V output, the monitor output
-of Avrel architecture, section 7. A third inverter returns the buffered
-request as a 1.2 V acknowledge. The C-element avr_c2_x1 joins the buffered
-request with an acknowledge that returns from outside, so its output done
+cells that exist: a 1.2 V request passes two avr_inv_x1 and the buffer
+avr_buf_x2 into avr_lsup_x1, whose X leaves the block as a 3.3 V output. The
+buffer drives the request's fanout of three. The DCVS up-converter
+avr_lsup_dcvs_x1 takes the same buffered request to a second 3.3 V output, the
+monitor output of Avrel architecture, section 7. A third inverter returns the
+request after the first inverter as a 1.2 V acknowledge. The C-element
+avr_c2_x1 joins the buffered request with an acknowledge that returns from outside, so its output done
 rises only after both have risen and falls only after both have fallen, as in
 one four-phase cycle. avr_tie holds one output high directly and another
 through an inverter. avr_fill fills every gap of the rows. The full
@@ -98,7 +99,7 @@ is cut off or places no component, or a missing file stops it.
 3. Results
 ==========
 
-Table 3 gives the figures of the run of `make block` on commit 09446c5
+Table 3 gives the figures of the run of `make block` on commit cf64574
 (2026-12-20), from build/block/openroad.log and signoff's routed check.
 
 .. table:: Table 3. Block figures
@@ -106,14 +107,14 @@ Table 3 gives the figures of the run of `make block` on commit 09446c5
    ============================ =====================================
    Figure                       Value
    ============================ =====================================
-   Instances                    8 cells and 97 avr_fill
-   Utilisation                  59.6 % of the core (143 of 240 sites)
-   Signal wire                  281 um (53 um Metal1, 206 um Metal2,
-                                21 um Metal3)
-   Signal vias                  37
+   Instances                    9 cells and 90 avr_fill
+   Utilisation                  62.5 % of the core (150 of 240 sites)
+   Signal wire                  300 um (52 um Metal1, 218 um Metal2,
+                                30 um Metal3)
+   Signal vias                  44
    Detailed-route violations    0
    signoff routed, DRC          no violation in the kit's KLayout deck
-   signoff routed, LVS          64 devices match
+   signoff routed, LVS          70 devices match
    ============================ =====================================
 
 signoff's routed check leaves out the block's timing, antennas and metal
@@ -153,6 +154,8 @@ the same cell alone (block/pinaccess_check.tcl).
    avr_c2_x1        A   4     4                     4
    avr_c2_x1        B   4     4                     4
    avr_c2_x1        Y   5     5                     5
+   avr_buf_x2       A   4     4                     4
+   avr_buf_x2       X   10    10                    10
    ================ === ===== ===================== ===============
 
 Every point of the count is one that OpenROAD also finds. OpenROAD takes one

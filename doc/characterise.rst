@@ -33,8 +33,8 @@ them.
    slow_1p08V_3p0V_125C    ss      1.08 V 3.00 V 125 C  lib/avrel_slow_1p08V_3p0V_125C.lib
    ======================= ======= ====== ====== ====== ==========================================
 
-The files hold avr_inv_x1, avr_tie and the up-converters avr_lsup_x1 and
-avr_lsup_dcvs_x1. avr_fill has no logic and is judged by its own bench. The
+The files hold avr_inv_x1, the buffer avr_buf_x2, avr_tie and the
+up-converters avr_lsup_x1 and avr_lsup_dcvs_x1. avr_fill has no logic and is judged by its own bench. The
 characteriser also describes the C-element avr_c2_x1, which stores its output,
 and section 7 gives the method for such a cell. Each
 file carries voltage_map entries for VDD, VDDH and VSS, and each cell its
@@ -142,7 +142,8 @@ comment, and the generator replaces an earlier block of its own.
 
 Table 3 gives the main figures of the committed Liberty files at the grid point
 of the specify blocks (slew 0.0966 ns, load 0.0234 pF). The files were written
-by ``make views`` on 2026-12-20 and committed in 09446c5. For avr_c2_x1 the
+by ``make views`` on 2026-12-20 and last committed in cf64574, which added
+avr_buf_x2. The entries of the other cells are unchanged since 09446c5. For avr_c2_x1 the
 rise is that of A to Y when B is high and the fall that of A to Y when B is
 low, and the input capacitance is that of A (B has 14.5 fF at tt and 14.3 fF
 at ss); its leakage is the mean of its six states.
@@ -154,6 +155,8 @@ at ss); its leakage is the mean of its six states.
    ================ ======================= ========= ========= ========= ========= ========== ============
    avr_inv_x1       typ_1p2V_3p3V_25C       0.103     0.101     0.085     0.073     4.55       55.4
    avr_inv_x1       slow_1p08V_3p0V_125C    0.140     0.141     0.128     0.118     4.40       372
+   avr_buf_x2       typ_1p2V_3p3V_25C       0.111     0.111     0.047     0.044     4.46       195
+   avr_buf_x2       slow_1p08V_3p0V_125C    0.155     0.157     0.073     0.071     4.32       1136
    avr_lsup_x1      typ_1p2V_3p3V_25C       0.667     1.600     0.307     0.370     12.2       41.1
    avr_lsup_x1      slow_1p08V_3p0V_125C    1.314     2.836     0.555     0.596     11.6       389
    avr_lsup_dcvs_x1 typ_1p2V_3p3V_25C       0.758     1.381     0.335     0.297     8.83       41.2

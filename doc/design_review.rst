@@ -9,9 +9,9 @@ Design review table
 
 This table holds every finding of the Design review of the plan, sections 1
 and 3, with the fix made for it and the test or run that covers it. The library
-now contains the row template and six cells (avr_inv_x1, avr_tie, avr_fill,
-the up-converters avr_lsup_x1 and avr_lsup_dcvs_x1, and the C-element
-avr_c2_x1).
+now contains the row template and seven cells (avr_inv_x1, avr_tie, avr_fill,
+the up-converters avr_lsup_x1 and avr_lsup_dcvs_x1, the C-element avr_c2_x1
+and the buffer avr_buf_x2).
 Where a finding concerns a part that is not built yet, the table names the
 issue step that will cover it and the key in ``signoff/pending`` that holds it
 open until then. Severity is given as the design review marks it.

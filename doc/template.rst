@@ -120,6 +120,16 @@ space, and it holds a Via1 with V1.c1 on both sides. Gates pass from the N
 region to the P band in Metal1 between poly contacts, because poly may not
 cross the ring Activ.
 
+A gate contact lies in the gap between its device and the ring run, where its
+Metal1 comes within M1.b of the run's Metal1. Every gate contact of a 1.2 V
+cell therefore lies under a wire that crosses the ring, whose cut of the run's
+Metal1 and contacts makes room for it. In avr_buf_x2 the net N1 joins the
+drains of the input stage to the gates of the output stage, whose contacts lie
+over the output stage's left source column, 0.51 um right of the drains. N1
+crosses the rings on two wires, one on the drains and one on the gate
+contacts. Their cuts of the ring runs meet, so a link between the two rings
+joins the wires without coming near a run's Metal1.
+
 
 5. Island clearances and the VDDH track
 =======================================
