@@ -614,7 +614,7 @@ def state_text(when, pin="A"):
     raise StudyError(f"the leakage state {when!r} gives no level of {pin}")
 
 
-WORDS = {2: "two", 4: "four"}
+WORDS = {1: "one", 2: "two", 3: "three", 4: "four"}
 
 
 def prose(value, scale=1.0):
@@ -682,9 +682,10 @@ def document(found, run):
     out += list_table(f"Table {number.next()}. Corners", ["Corner", "Process", "VDD (V)", "Temperature (C)"], rows)
     out += [""]
     out += [f"Two comparisons are made, because a fixed load rewards the larger cell. At equal fanout each cell "
-            f"drives {FANOUT} times its own input capacitance (FO{FANOUT}), so each is judged as it would be in a "
-            "chain of like cells. The input capacitance is the characteriser's pin capacitance, the mean of its "
-            "rise and fall figures. The input edge of each arc has the slew of the cell's own output edge in the "
+            f"drives {WORDS[FANOUT]} times its own input capacitance (FO{FANOUT}), a load in proportion to its own "
+            "input as in a chain of like cells. The load is a capacitor of that value, as in the Liberty tables, "
+            "and not copies of the cell. The input capacitance is the characteriser's pin capacitance, the mean "
+            "of its rise and fall figures. The input edge of each arc has the slew of the cell's own output edge in the "
             f"same direction at FO{FANOUT}, as in such a chain. The first input slews are the fixed point of "
             "the cell's slew tables. Every FO4 figure is then simulated directly at the FO4 load with the "
             "characteriser's deck and measures, not interpolated, and each round takes the output slews of the "
