@@ -84,8 +84,12 @@ block: lef lib
 signoff:
 	signoff run signoff/avrel.toml
 
-test: setup
-	$(IN_SCRATCH) $(PY) -m pytest -q -o cache_dir=$(PYTEST_CACHE) tests
+# The tests simulate the extracted netlists that the reported figures come
+# from, so they need extract. pytest-xdist runs one worker on each core that
+# this process may use, and keeps each xdist_group of tests, which share one
+# costly fixture, on one worker.
+test: extract
+	$(IN_SCRATCH) $(PY) -m pytest -q -n $$(nproc) --dist loadgroup -o cache_dir=$(PYTEST_CACHE) tests
 
 # ------------------------------------------------------------------------------
 # Developer targets

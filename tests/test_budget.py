@@ -2,10 +2,12 @@
 # test_budget.py  Template test layouts through the kit's DRC deck
 # ==============================================================================
 
-import concurrent.futures
-import os
+import collections
+import re
 import sys
+import xml.etree.ElementTree as ET
 
+import klayout.db as db
 import pytest
 
 from avrel import budget, kitdrc
@@ -16,19 +18,82 @@ from avrel.tech import RULES as R
 SHRINK = 5
 BROKEN = {"budget_pband": "pSD.d1", "budget_nregion": "TGO.b", "budget_island": "NW.b1"}
 
+# The deck takes about 10 s to start, so every layout goes through one run.
+# Each is flattened into one top cell PITCH right of the one before, beyond
+# the reach of every rule, and each violation goes to the layout whose box,
+# widened by MARGIN, holds all its points.
+TOP    = "budget_runs"
+PITCH  = 200.0   # um
+MARGIN = 10.0    # um
+POINT  = re.compile(r"(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?),(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)", re.I)
+PCELL  = "island_pcell"
+
+pytestmark = pytest.mark.xdist_group("budget")
+
+# ------------------------------------------------------------------------------
+# One run of every layout
+# ------------------------------------------------------------------------------
+
+def placed(paths, out):
+    """One GDS of {name: GDS} with each top cell flattened into TOP, PITCH right of the one before; {name: DBox}."""
+    layout, top, boxes = db.Layout(), None, {}
+    for index, (name, path) in enumerate(paths.items()):
+        source = db.Layout()
+        source.read(str(path))
+        cells = source.top_cells()
+        if len(cells) != 1:
+            raise kitdrc.DrcError(f"{path} has {len(cells)} top cells")
+        if top is None:
+            layout.dbu = source.dbu
+            top = layout.create_cell(TOP)
+        elif source.dbu != layout.dbu:
+            raise kitdrc.DrcError(f"{path} has a database unit of {source.dbu} um, not {layout.dbu} um")
+        copy = layout.create_cell(name)
+        copy.copy_tree(cells[0])
+        shift = db.DTrans(index * PITCH, 0.0)
+        top.insert(db.DCellInstArray(copy.cell_index(), shift))
+        boxes[name] = cells[0].dbbox().transformed(shift)
+    top.flatten(-1, True)
+    layout.write(str(out))
+    return boxes
+
+
+def attributed(report, boxes):
+    """{name: {rule: count}} of a report on a placed GDS, each item given to the one widened box holding it."""
+    kitdrc.violations(report)
+    found = {name: {} for name in boxes}
+    for item in ET.parse(report).getroot().find("items"):
+        rule = item.findtext("category", "").strip("'")
+        cell = item.findtext("cell")
+        if cell != TOP:
+            raise kitdrc.DrcError(f"{report}: a {rule} item lies in cell {cell}, not in {TOP}")
+        points = [db.DPoint(float(x), float(y)) for value in item.iter("value") for x, y in POINT.findall(value.text or "")]
+        if not points:
+            raise kitdrc.DrcError(f"{report}: a {rule} item gives no position")
+        holders = [name for name, box in boxes.items() if all(box.enlarged(MARGIN, MARGIN).contains(p) for p in points)]
+        if len(holders) != 1:
+            raise kitdrc.DrcError(f"{report}: a {rule} item at {points[0]} lies in {len(holders)} layouts")
+        found[holders[0]][rule] = found[holders[0]].get(rule, 0) + 1
+    return found
+
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
+    """{(layout, shrink) or PCELL: {rule: count}} of the budget layouts, whole and short, and of the island drawn
+    with the sg13_hv_pmos PCell."""
     folder = tmp_path_factory.mktemp("budget")
-    jobs = {}
-    for name, builder in budget.BUILDERS.items():
-        for shrink in (0, SHRINK):
-            key = (name, shrink)
-            jobs[key] = write(builder(shrink), folder / f"{name}_{shrink}.gds")
-    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {key: pool.submit(kitdrc.run, path, folder / f"run_{key[0]}_{key[1]}") for key, path in jobs.items()}
-    return {key: future.result() for key, future in futures.items()}
+    paths = {(name, shrink): write(builder(shrink), folder / f"{name}_{shrink}.gds")
+             for name, builder in budget.BUILDERS.items() for shrink in (0, SHRINK)}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(devices, "OWN", set())
+        paths[PCELL] = write(budget.budget_island.__wrapped__(0), folder / f"{PCELL}.gds")
+
+    boxes = placed({path.stem: path for path in paths.values()}, folder / f"{TOP}.gds")
+    total = kitdrc.run(folder / f"{TOP}.gds", folder / "run")
+    [report] = (folder / "run").glob("*_full.lyrdb")
+    found = attributed(report, boxes)
+    assert sum((collections.Counter(rules) for rules in found.values()), collections.Counter()) == total
+    return {key: found[path.stem] for key, path in paths.items()}
 
 
 @pytest.mark.parametrize("name", budget.LAYOUTS)
@@ -43,13 +108,64 @@ def test_budget_short_by_5nm_breaks_its_rule(results, name):
 
 # The sg13_hv_pmos PCell in place of the own drawing: its ThickGateOx reaches the
 # VDDH ring, whose tap then needs NW.e1 of NWell.
-def test_hv_pmos_pcell_breaks_the_island(tmp_path, monkeypatch):
+def test_hv_pmos_pcell_breaks_the_island(results, monkeypatch):
     monkeypatch.setattr(devices, "OWN", set())
     island = budget.budget_island.__wrapped__(0)
     oxide = view(island).shapes("ThickGateOx").bbox()
     assert oxide.width() == 2 * devices.SD + R["Gat.a4"] + 2 * R["NW.c1"]
-    found = kitdrc.run(write(island, tmp_path / "island_pcell.gds"), tmp_path / "run")
-    assert "NW.e1" in found
+    assert "NW.e1" in results[PCELL]
+
+
+# placing and attributing
+
+def square_gds(path, cell, left):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    top.shapes(layout.layer(1, 0)).insert(db.DBox(left, 0, left + 1, 1))
+    layout.write(str(path))
+    return path
+
+
+def test_placed_layouts_lie_flat_and_apart(tmp_path):
+    paths = {name: square_gds(tmp_path / f"{name}.gds", name, left) for name, left in (("one", 0), ("two", 5))}
+    boxes = placed(paths, tmp_path / "both.gds")
+    assert boxes == {"one": db.DBox(0, 0, 1, 1), "two": db.DBox(PITCH + 5, 0, PITCH + 6, 1)}
+    layout = db.Layout()
+    layout.read(str(tmp_path / "both.gds"))
+    assert [cell.name for cell in layout.each_cell()] == [TOP]
+    squares = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(1, 0)))
+    assert sorted(str(square.bbox().to_dtype(layout.dbu)) for square in squares.each()) == \
+        sorted(str(box) for box in boxes.values())
+
+
+def report(tmp_path, *items):
+    """A report of (rule, cell, value) items."""
+    item = "<item><category>'{}'</category><cell>{}</cell><values><value>{}</value></values></item>"
+    path = tmp_path / "placed.lyrdb"
+    path.write_text("<report-database><items>" + "".join(item.format(*one) for one in items) + "</items></report-database>")
+    return path
+
+
+BOXES = {"one": db.DBox(0, 0, 1, 1), "two": db.DBox(PITCH, 0, PITCH + 1, 1)}
+
+
+def test_each_item_goes_to_its_layout(tmp_path):
+    path = report(tmp_path, ("M1.b", TOP, "edge-pair: (0.1,0.2;0.1,0.8)/(0.3,0.8;0.3,0.2)"),
+                  ("M1.b", TOP, f"box: ({PITCH + 0.5},0.5;{PITCH + 1 + MARGIN - 0.01},1)"),
+                  ("Act.b", TOP, f"polygon: ({PITCH},0;{PITCH},1;{PITCH + 1},1)"))
+    assert attributed(path, BOXES) == {"one": {"M1.b": 1}, "two": {"M1.b": 1, "Act.b": 1}}
+
+
+@pytest.mark.parametrize("value, cell, message", [
+    (f"box: (0.5,0.5;{1 + MARGIN + 0.01},1)",             TOP,   "lies in 0 layouts"),
+    (f"edge-pair: (0.5,0.5;0.5,1)/({PITCH},0;{PITCH},1)", TOP,   "lies in 0 layouts"),
+    ("box: (0.5,0.5;0.6,0.6)",                            "one", "lies in cell one"),
+    ("text: 'no position'",                               TOP,   "gives no position"),
+])
+def test_item_outside_one_layout_fails(tmp_path, value, cell, message):
+    with pytest.raises(kitdrc.DrcError, match=message):
+        attributed(report(tmp_path, ("M1.b", cell, value)), BOXES)
 
 
 # report reader

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from avrel.characterise import spice
+from test_lsup_benches import extracted_netlist
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -189,32 +190,36 @@ def test_comparison_at_another_corner_fails():
 
 
 # ------------------------------------------------------------------------------
-# ngspice: the schematic cells at tt
+# ngspice: the three cells at tt
 # ------------------------------------------------------------------------------
 
-def test_schematic_run_against_its_waves(tmp_path):
-    columns = ["v(a)", "v(y_schematic)", "i(vdd_schematic)"]
-    text = O.deck(TYP, O.read_cells(SCHEMATICS))
+def test_run_against_its_waves(tmp_path):
+    """The extracted avr_c2_x1, its schematic and the plain cell in one deck, as the hardening study runs them."""
+    extracted_netlist("avr_c2_x1")
+    checked = (O.EXTRACTED, O.SCHEMATIC)
+    columns = ["v(a)", *(f"v(y_{cell})" for cell in checked), *(f"i(vdd_{cell})" for cell in checked)]
+    text = O.deck(TYP, O.read_cells(O.CELLS))
     text = text.replace(f'echo "{O.qcrit.END}"', f"set wr_singlescale\nwrdata waves.txt {' '.join(columns)}\n"
                         f'echo "{O.qcrit.END}"')
-    delays, energies = O.results(O.qcrit.run_one(tmp_path, text, init=True), SCHEMATICS)
+    delays, energies = O.results(O.qcrit.run_one(tmp_path, text, init=True), O.CELLS)
     waves = spice.waves(tmp_path / "waves.txt", columns, O.edge(len(O.VECTORS)))
     time = waves["time"]
-
-    # A rise of the schematic from the waves
     arc = O.find_arc("Arise")
     start, end = O.window(arc)
-    delay = (O.c2_study.crossing(time, waves["v(y_schematic)"], TYP.vdd / 2, start, True)
-             - O.c2_study.crossing(time, waves["v(a)"], TYP.vdd / 2, start, True))
-    assert delays[O.SCHEMATIC]["Arise"] == pytest.approx(delay, abs=0.5e-12)
 
-    # its energy: VDD's charge over the window less the current at its end
-    inside = np.concatenate([[start], time[(time > start) & (time < end)], [end]])
-    amperes = -np.interp(inside, time, waves["i(vdd_schematic)"])
-    energy = TYP.vdd * (np.trapezoid(amperes, inside) - amperes[-1] * (end - start))
-    assert energies[O.SCHEMATIC]["Arise"] == pytest.approx(energy, rel=1e-3)
+    for cell in checked:
+        # A rise from the waves
+        delay = (O.c2_study.crossing(time, waves[f"v(y_{cell})"], TYP.vdd / 2, start, True)
+                 - O.c2_study.crossing(time, waves["v(a)"], TYP.vdd / 2, start, True))
+        assert delays[cell]["Arise"] == pytest.approx(delay, abs=0.5e-12), cell
+
+        # its energy: VDD's charge over the window less the current at its end
+        inside = np.concatenate([[start], time[(time > start) & (time < end)], [end]])
+        amperes = -np.interp(inside, time, waves[f"i(vdd_{cell})"])
+        energy = TYP.vdd * (np.trapezoid(amperes, inside) - amperes[-1] * (end - start))
+        assert energies[cell]["Arise"] == pytest.approx(energy, rel=1e-3), cell
 
     # a rising Y takes at least the load's C V^2 from VDD
-    for cell in SCHEMATICS:
+    for cell in O.CELLS:
         assert all(energies[cell][name] > O.LOAD * TYP.vdd ** 2 for name in ("Arise", "Brise"))
         assert all(0 < value < 1e-9 for value in delays[cell].values())

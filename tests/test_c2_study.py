@@ -248,6 +248,7 @@ def first_rise(time, volts, after):
     return float(np.interp(VDD / 2, volts[k - 1:k + 1], time[k - 1:k + 1]))
 
 
+@pytest.mark.xdist_group("c2_study_function_run")
 def test_function_and_one_delay(function_run):
     log, folder = function_run
     found = C.function_results(log, folder, VDD)
@@ -262,6 +263,7 @@ def test_function_and_one_delay(function_run):
 
 
 @pytest.mark.parametrize("value, failing", [(0.9 * VDD, False), (0.9 * VDD - 0.001, True)])
+@pytest.mark.xdist_group("c2_study_function_run")
 def test_function_limit_on_the_run(function_run, value, failing):
     log, folder = function_run
     line = next(line for line in log.splitlines() if line.startswith("point vector = 6 "))
@@ -271,6 +273,7 @@ def test_function_limit_on_the_run(function_run, value, failing):
 
 
 @pytest.mark.parametrize("edit", ["cut", "garble", "waves"])
+@pytest.mark.xdist_group("c2_study_function_run")
 def test_function_fails_on_a_bad_log(function_run, tmp_path, edit):
     log, folder = function_run
     if edit == "waves":

@@ -11,7 +11,7 @@ import pytest
 
 from avrel.characterise import __main__ as command
 from avrel.characterise import cells, jobs, liberty, liberty_read, measure, spice
-from test_lsup_benches import for_ngspice, ngspice
+from test_lsup_benches import extracted_netlist, for_ngspice, ngspice
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -556,11 +556,9 @@ def test_corners_of_the_locked_limits(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_delays_and_slews_against_a_hand_written_deck(tmp_path):
-    """Both edges of avr_inv_x1 at the last slew and the first load, tt, 25 C, where rise and fall differ by half.
-
-    CI's tests run before any extraction, so both sides simulate the schematic.
-    """
-    text = for_ngspice(INV.read_text())
+    """Both edges of the extracted avr_inv_x1 at the last slew and the first load, tt, 25 C, where rise and fall
+    differ by half."""
+    text = extracted_netlist("avr_inv_x1")
     netlist = tmp_path / "avr_inv_x1.spice"
     netlist.write_text(text)
     cell, found = cells.CELLS["avr_inv_x1"], {}
@@ -583,8 +581,9 @@ def test_delays_and_slews_against_a_hand_written_deck(tmp_path):
 
 
 def test_when_conditioned_delays_against_a_hand_written_deck(tmp_path):
-    """The rise of Y from A when B and its fall when !B, at the first slew and load, tt, 25 C, which differ by half."""
-    text = for_ngspice(C2.read_text())
+    """The rise of Y from A when B and its fall when !B of the extracted avr_c2_x1, at the first slew and load, tt,
+    25 C, which differ by half."""
+    text = extracted_netlist("avr_c2_x1")
     netlist = tmp_path / "avr_c2_x1.spice"
     netlist.write_text(text)
     found = {}
@@ -613,8 +612,9 @@ def test_when_conditioned_delays_against_a_hand_written_deck(tmp_path):
 
 
 def test_hold_state_leakage_against_a_hand_written_deck(tmp_path):
-    """A = 0 and B = 1 holding Y = 1 at tt, 25 C. The deck sets the schematic's state nodes, and the characteriser drives only its ports."""
-    text = for_ngspice(C2.read_text())
+    """A = 0 and B = 1 holding Y = 1 in the extracted avr_c2_x1 at tt, 25 C. The deck sets the state nodes, whose
+    names the extraction keeps, and the characteriser drives only its ports."""
+    text = extracted_netlist("avr_c2_x1")
     netlist = tmp_path / "avr_c2_x1.spice"
     netlist.write_text(text)
     job = jobs.leakage_job(TYP, ELEMENT, netlist, tmp_path / "work")

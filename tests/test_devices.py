@@ -63,11 +63,13 @@ def cells():
 
 
 @pytest.mark.parametrize("cell, kind, width, length", CASES)
+@pytest.mark.xdist_group("devices_cells")
 def test_cell_holds_the_pcell(cells, cell, kind, width, length):
     assert differences(cells[cell], kind, width, length) == []
 
 
 @pytest.mark.parametrize("width, length", [(805, 130), (795, 130), (800, 150)])
+@pytest.mark.xdist_group("devices_cells")
 def test_other_size_differs(cells, width, length):
     assert differences(cells["avr_inv_x1"], "sg13_lv_nmos", width, length) != []
 

@@ -167,6 +167,7 @@ def built(tmp_path_factory):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.xdist_group("lef_built")
 def test_size_is_boundary(built, cell):
     gds, out = built
     name, size, _ = read_macro((out / f"{cell}.lef").read_text())
@@ -175,6 +176,7 @@ def test_size_is_boundary(built, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.xdist_group("lef_built")
 def test_pins_follow_schematic(built, cell):
     _, out = built
     _, _, pins = read_macro((out / f"{cell}.lef").read_text())
@@ -185,6 +187,7 @@ def test_pins_follow_schematic(built, cell):
         assert use == USES.get(pin, "SIGNAL"), pin
 
 
+@pytest.mark.xdist_group("lef_built")
 def test_committed_lef_equals_fresh_write(built):
     _, out = built
     for committed in sorted((ROOT / "lef").glob("avr_*.lef")):

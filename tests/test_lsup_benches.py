@@ -16,8 +16,8 @@ CASES     = ROOT / "tests" / "cases"
 LSUP      = ROOT / "benches" / "lsup.sp"
 POWERUP   = ROOT / "benches" / "powerup.sp"
 CHECK     = CASES / "lsup_check.sp"
-EXTRACTED = ROOT / "build" / "extracted" / "avr_lsup_x1.spice"
-SCHEMATIC = ROOT / "cells" / "avr_lsup_x1.cdl"
+EXTRACTED = ROOT / "build" / "extracted"
+PSLC      = "avr_lsup_x1"
 DCVS      = "avr_lsup_dcvs_x1"
 
 KIT     = "ihp-sg13g2"
@@ -333,45 +333,38 @@ def for_ngspice(cdl):
     return re.sub(r"(?im)^(m\S*)", r"X\1", cdl)
 
 
-def cell_netlist(extracted=EXTRACTED, schematic=SCHEMATIC):
-    """(kind, text): the extracted netlist once signoff extract has written it, else the schematic."""
-    if isinstance(extracted, str):
-        extracted, schematic = ROOT / "build" / "extracted" / f"{extracted}.spice", ROOT / "cells" / f"{extracted}.cdl"
-    if extracted.is_file():
-        return "extracted", extracted.read_text()
-    if not schematic.is_file():
-        raise SpiceError(f"neither {extracted} nor {schematic} exists")
-    return "schematic", for_ngspice(schematic.read_text())
+def extracted_netlist(cell=PSLC, folder=EXTRACTED):
+    """The text of the netlist that signoff extract writes for a cell, which every reported figure comes from.
+
+    A missing netlist fails, and the schematic never stands in for it.
+    """
+    path = pathlib.Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise SpiceError(f"the extracted netlist {path} does not exist; make extract writes it")
+    return path.read_text()
 
 
-def test_netlist_switch(tmp_path):
-    extracted, schematic = tmp_path / "avr_lsup_x1.spice", tmp_path / "avr_lsup_x1.cdl"
-    schematic.write_text(".SUBCKT avr_lsup_x1 A X VDD VDDH VSS\nMN1 Q A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n")
-    kind, text = cell_netlist(extracted, schematic)
-    assert kind == "schematic" and "\nXMN1 Q A" in text
+def test_missing_extracted_netlist_fails_without_the_schematic(tmp_path):
+    schematic = tmp_path / f"{PSLC}.cdl"
+    schematic.write_text(f".SUBCKT {PSLC} A X VDD VDDH VSS\nMN1 Q A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n")
+    with pytest.raises(SpiceError, match=rf"{re.escape(str(tmp_path / PSLC))}\.spice does not exist; make extract"):
+        extracted_netlist(PSLC, tmp_path)
 
-    extracted.write_text(".subckt avr_lsup_x1 A X VDD VDDH VSS\nX0 Q A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
-    assert cell_netlist(extracted, schematic) == ("extracted", extracted.read_text())
-
-    schematic.unlink()
-    extracted.unlink()
-    with pytest.raises(SpiceError):
-        cell_netlist(extracted, schematic)
+    extracted = tmp_path / f"{PSLC}.spice"
+    extracted.write_text(f".subckt {PSLC} A X VDD VDDH VSS\nX0 Q A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    assert extracted_netlist(PSLC, tmp_path) == extracted.read_text()
+    with pytest.raises(SpiceError, match=rf"{DCVS}\.spice does not exist"):
+        extracted_netlist(DCVS, tmp_path)
 
 
-NETLIST = cell_netlist()
-
-
-@pytest.mark.parametrize("netlist", [NETLIST], ids=[NETLIST[0]])
-def test_second_simulation_agrees(tmp_path, record_property, netlist):
-    kind, text = netlist
-    record_property("netlist", kind)
+def test_second_simulation_agrees(tmp_path):
+    text = extracted_netlist()
     vdd, vddh = 1.2, 3.3
 
     # lsup.sp as signoff runs it at tt, 1.2 V, 3.3 V, 25 C
     bench = tmp_path / "bench"
     bench.mkdir()
-    (bench / "cells.spice").write_text(text + cell_netlist(DCVS)[1])
+    (bench / "cells.spice").write_text(text + extracted_netlist(DCVS))
     log = ngspice(bench_deck(LSUP, vdd, vddh, bench / "cells.spice", tt_header(25)), bench, signoff_init())
     printed_rise, printed_fall = figure(log, "lsup_x1_rise_ns"), figure(log, "lsup_x1_fall_ns")
 
@@ -382,7 +375,7 @@ def test_second_simulation_agrees(tmp_path, record_property, netlist):
     ngspice(CHECK.read_text(), check)
     rise, fall = edge_times(*waveform(check / "lsup_check.txt"), vdd, vddh)
 
-    print(f"{kind} netlist: lsup.sp rise {printed_rise:.3f} ns fall {printed_fall:.3f} ns, "
+    print(f"extracted netlist: lsup.sp rise {printed_rise:.3f} ns fall {printed_fall:.3f} ns, "
           f"second simulation rise {rise:.3f} ns fall {fall:.3f} ns")
     assert agrees(printed_rise, rise), (printed_rise, rise)
     assert agrees(printed_fall, fall), (printed_fall, fall)

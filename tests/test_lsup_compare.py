@@ -10,7 +10,7 @@ import pytest
 
 from avrel import ngspice
 from avrel.characterise import spice
-from test_lsup_benches import CASES, ROOT, agrees, cell_netlist, columns, crossing
+from test_lsup_benches import CASES, ROOT, agrees, columns, crossing, extracted_netlist
 
 spec = importlib.util.spec_from_file_location("lsup_compare", ROOT / "benches" / "lsup_compare.py")
 C = importlib.util.module_from_spec(spec)
@@ -19,6 +19,7 @@ S = C.study
 
 STANDIN = CASES / "lsup_compare_standin.sp"
 CHECK   = CASES / "lsup_compare_check.sp"
+SETTLED = CASES / "lsup_compare_hold.sp"
 CHARGE  = CASES / "lsup_compare_charge.sp"
 
 PSLC    = "avr_lsup_x1"
@@ -281,10 +282,12 @@ def standin(tmp_path_factory):
 
 
 @pytest.mark.parametrize("case", LIMITS)
+@pytest.mark.xdist_group("lsup_compare_standin")
 def test_standin_limit(standin, case):
     assert standin[case]["converts"] == LIMITS[case][1], standin[case]["reasons"]
 
 
+@pytest.mark.xdist_group("lsup_compare_standin")
 def test_standin_detector_counts_in_its_own_column(standin):
     found = standin["rise91"]
     assert found["det_na_a0"] > 1000 and found["det_na_a1"] > 1000
@@ -293,6 +296,7 @@ def test_standin_detector_counts_in_its_own_column(standin):
     assert standin["a0_99"]["na_a0"] == pytest.approx(9.9, abs=0.01)
 
 
+@pytest.mark.xdist_group("lsup_compare_standin")
 def test_standin_delay(standin):
     found = standin["late199"]
     assert found["tplh_ns"] == pytest.approx(19.9, abs=0.05)
@@ -313,17 +317,13 @@ def test_broken_run_fails(tmp_path, case, message):
 # Checks against hand-written decks
 # ------------------------------------------------------------------------------
 
-# These simulate the extracted PSLC once signoff extract has written it, and
-# its schematic before (the test stage of CI runs before extraction).
-NETLIST = cell_netlist()
-
 # VDD window of the lowest-VDD check at tt, 25 C, VDDH 3.3 V, around the
-# lowest converting VDD of both netlists
+# lowest converting VDD of the extracted PSLC
 WINDOW = [0.74, 0.76, 0.78, 0.80, 0.82, 0.84]
 
 
 def driver(folder, vdds, condition=TYPICAL):
-    cell = C.netlist(NETLIST[1], PSLC)
+    cell = C.netlist(extracted_netlist(PSLC), PSLC)
     found, _ = C.sweep([condition], {PSLC: cell}, folder, vdds)
     return found[condition]
 
@@ -352,11 +352,14 @@ def printed(log, name):
     return float(found[0])
 
 
-def check_run(folder, vdd, vddh):
-    """Waveform and settled figures of the hand-written check deck."""
-    cell, _ = C.netlist(NETLIST[1], PSLC)
-    log = hand(folder, CHECK, vdd, vddh, {"cell.spice": cell})
-    time, a, x = columns(folder / "lsup_compare_check.txt", ["time", "v(ae)", "v(xe)"])
+def check_run(folder, vdd, vddh, hold=True):
+    """Waveform of the hand-written check deck, and the settled figures of its hold deck unless hold is False."""
+    cell, _ = C.netlist(extracted_netlist(PSLC), PSLC)
+    hand(folder / "edges", CHECK, vdd, vddh, {"cell.spice": cell})
+    time, a, x = columns(folder / "edges" / "lsup_compare_check.txt", ["time", "v(ae)", "v(xe)"])
+    if not hold:
+        return time, a, x, None
+    log = hand(folder / "hold", SETTLED, vdd, vddh, {"cell.spice": cell})
     settled = {name: printed(log, f"hand_{name}") for name in ("x_a0", "x_a1", "na_a0", "na_a1")}
     return time, a, x, settled
 
@@ -372,10 +375,9 @@ def hand_converts(time, a, x, settled, vdd, vddh):
     return bool(edges and held and max(settled["na_a0"], settled["na_a1"]) <= 10)
 
 
-@pytest.mark.parametrize("netlist", [NETLIST], ids=[NETLIST[0]])
-def test_edges_match_second_simulation(tmp_path, typical, record_property, netlist):
-    record_property("netlist", netlist[0])
-    time, a, x, _ = check_run(tmp_path, 1.2, 3.3)
+@pytest.mark.xdist_group("lsup_compare_typical")
+def test_edges_match_second_simulation(tmp_path, typical):
+    time, a, x, _ = check_run(tmp_path, 1.2, 3.3, hold=False)
     rise = crossing(time, a, 0.6, True, 0)
     fall = crossing(time, a, 0.6, False, rise)
     again = crossing(time, a, 0.6, True, fall)
@@ -385,13 +387,11 @@ def test_edges_match_second_simulation(tmp_path, typical, record_property, netli
     rise_time = crossing(time, x, 2.97, True, again) - crossing(time, x, 0.33, True, again)
     hand_ns = {"tphl_ns": tphl, "tplh_ns": tplh, "fall_ns": fall_time, "rise_ns": rise_time}
     for name, seconds in hand_ns.items():
-        print(f"{netlist[0]} netlist: {name} driver {typical[name]:.3f} ns, second simulation {seconds * 1e9:.3f} ns")
+        print(f"extracted netlist: {name} driver {typical[name]:.3f} ns, second simulation {seconds * 1e9:.3f} ns")
         assert agrees(typical[name], seconds * 1e9), name
 
 
-@pytest.mark.parametrize("netlist", [NETLIST], ids=[NETLIST[0]])
-def test_lowest_vdd_matches_hand_deck(tmp_path, record_property, netlist):
-    record_property("netlist", netlist[0])
+def test_lowest_vdd_matches_hand_deck(tmp_path):
     found = driver(tmp_path / "driver", WINDOW)
     low = C.lowest({vdd: values["converts"] for vdd, values in found.items()})
     assert low.vdd is not None and low.vdd > WINDOW[0] and not low.gaps, \
@@ -400,13 +400,13 @@ def test_lowest_vdd_matches_hand_deck(tmp_path, record_property, netlist):
     below = round(low.vdd - C.VDD_STEP, 6)
     verdicts = {vdd: hand_converts(*check_run(tmp_path / f"hand_{vdd:g}", vdd, 3.3), vdd, 3.3)
                 for vdd in (low.vdd, below)}
-    print(f"{netlist[0]} netlist: lowest converting VDD {low.vdd:.2f} V, hand deck converts {verdicts}")
+    print(f"extracted netlist: lowest converting VDD {low.vdd:.2f} V, hand deck converts {verdicts}")
     assert verdicts == {low.vdd: True, below: False}
 
 
 def charge_run(folder, vdd, vddh):
     """Node voltages {state: {node: V}} and capacitance matrices {state: {row: {column: F}}} of the hand deck."""
-    cell, ports = C.netlist(NETLIST[1], PSLC)
+    cell, ports = C.netlist(extracted_netlist(PSLC), PSLC)
     text = re.sub(rf"(?im)^(\.subckt\s+{PSLC}\s.*)$", lambda m: m[1] + " " + " ".join(INNER), cell, count=1)
     log = hand(folder, CHARGE, vdd, vddh, {"open.spice": text})
     assert "end of run" in log
@@ -451,15 +451,17 @@ def charge(tmp_path_factory):
 # falling X the inner charge alone. The falling edge draws short-circuit
 # charge besides, and misses by more than 30 %; it stands as the listed miss
 # case:lsup_compare_energy_fall in signoff/pending, and strict makes a pass
-# fail until that row is removed.
-FALL_MISS = pytest.mark.xfail(reason="listed miss case:lsup_compare_energy_fall", strict=True)
+# fail until that row is removed. Any error other than the missed tolerance,
+# such as a missing netlist, fails.
+FALL_MISS = pytest.mark.xfail(reason="listed miss case:lsup_compare_energy_fall, 0.305 pJ against 0.181 pJ on the "
+                                      "extracted netlist, 69 % over where 30 % is allowed",
+                              raises=AssertionError, strict=True)
 
 
 @pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=FALL_MISS)])
-@pytest.mark.parametrize("netlist", [NETLIST], ids=[NETLIST[0]])
-def test_energy_per_edge_matches_charge(typical, charge, record_property, netlist, edge):
-    record_property("netlist", netlist[0])
+@pytest.mark.xdist_group("lsup_compare_typical")
+def test_energy_per_edge_matches_charge(typical, charge, edge):
     driven = typical[f"e_{edge}_h_pj"]
-    print(f"{netlist[0]} netlist: VDDH energy of the {edge} of X {driven:.4f} pJ, from the capacitance matrix "
+    print(f"extracted netlist: VDDH energy of the {edge} of X {driven:.4f} pJ, from the capacitance matrix "
           f"{charge[edge]:.4f} pJ")
     assert driven == pytest.approx(charge[edge], rel=0.3)

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from test_lsup_benches import CASES, ROOT, cell_netlist, figure, ngspice
+from test_lsup_benches import CASES, ROOT, extracted_netlist, figure, ngspice
 from test_vdd_loss_bench import HEADER, signoff_variables
 
 CONFIG = ROOT / "signoff" / "avrel.toml"
@@ -178,9 +178,8 @@ def test_hot_bench_needs_the_signoff_variables(signoff_environment, monkeypatch)
 # Second simulation at ff, 125 C, VDD 1.08 V, VDDH 3.6 V, A high
 # ------------------------------------------------------------------------------
 
-def test_hot_current_agrees_with_a_settled_transient(signoff_environment, monkeypatch, capsys, record_property):
-    kind, text = cell_netlist()
-    record_property("netlist", kind)
+def test_hot_current_agrees_with_a_settled_transient(signoff_environment, monkeypatch, capsys):
+    text = extracted_netlist()
     netlist = signoff_environment / "avr_lsup_x1.spice"
     netlist.write_text(text)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
@@ -194,5 +193,5 @@ def test_hot_current_agrees_with_a_settled_transient(signoff_environment, monkey
     check.mkdir()
     (check / "avr_lsup_x1.spice").write_text(text)
     settled = figure(ngspice(CHECK.read_text(), check), "check_iddh_na")
-    print(f"{kind} netlist: lsup_hot {swept:.4g} nA, settled transient {settled:.4g} nA")
+    print(f"extracted netlist: lsup_hot {swept:.4g} nA, settled transient {settled:.4g} nA")
     assert swept == pytest.approx(settled, rel=0.05)

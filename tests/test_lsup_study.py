@@ -165,11 +165,13 @@ def standin(tmp_path_factory):
 
 
 @pytest.mark.parametrize("case", LIMITS)
+@pytest.mark.xdist_group("lsup_study_standin")
 def test_limit(standin, case):
     [values] = standin[case]
     assert L.converts(values, 3.3) == LIMITS[case][1]
 
 
+@pytest.mark.xdist_group("lsup_study_standin")
 def test_standin_delay(standin):
     [values] = standin["late199"]
     assert values["tphl_ns"] == pytest.approx(19.9, abs=0.05)

@@ -75,10 +75,10 @@ def snapshot(folder):
     return state
 
 
-def writes_outside_build(folder, *targets):
+def writes_outside_build(folder, *targets, settings=None):
     """Paths outside build/ that `make TARGETS` adds, changes or removes in folder."""
     before = snapshot(folder)
-    make(folder, *targets)
+    make(folder, *targets, settings=settings)
     after = snapshot(folder)
     changed = {key for key in before.keys() | after.keys() if before.get(key) != after.get(key)}
     return sorted(key for key in changed if key != "build" and not key.startswith("build/"))
@@ -138,21 +138,33 @@ def committed_writes(lines, root=ROOT):
 # Targets that CI calls
 # ------------------------------------------------------------------------------
 
-def test_gds_and_lef_write_only_build(tmp_path):
-    folder = project_copy(tmp_path)
-    assert writes_outside_build(folder, "gds", "lef") == []
+# Each build imports gdsfactory, which takes most of its seconds, so the tests
+# of one group share one build and run on one pytest-xdist worker.
+@pytest.fixture(scope="module")
+def gds_and_lef(tmp_path_factory):
+    """(project copy, paths written outside build/, HOME, TMPDIR) of `make gds lef` with an empty HOME and TMPDIR."""
+    top = tmp_path_factory.mktemp("gds_and_lef")
+    folder = project_copy(top / "project")
+    home, scratch = top / "home", top / "tmp"
+    home.mkdir()
+    scratch.mkdir()
+    written = writes_outside_build(folder, "gds", "lef", settings={"HOME": str(home), "TMPDIR": str(scratch)})
+    return folder, written, home, scratch
+
+
+@pytest.mark.xdist_group("gds_and_lef")
+def test_gds_and_lef_write_only_build(gds_and_lef):
+    folder, written, _, _ = gds_and_lef
+    assert written == []
     for schematic in (folder / "cells").glob("*.cdl"):
         assert (folder / "build" / "gds" / f"{schematic.stem}.gds").is_file()
         assert (folder / "build" / "lef" / f"{schematic.stem}.lef").is_file()
     assert (folder / ".venv").is_symlink()
 
 
-def test_gds_and_lef_write_nothing_into_home_or_tmpdir(tmp_path):
-    folder = project_copy(tmp_path / "project")
-    home, scratch = tmp_path / "home", tmp_path / "tmp"
-    home.mkdir()
-    scratch.mkdir()
-    make(folder, "gds", "lef", settings={"HOME": str(home), "TMPDIR": str(scratch)})
+@pytest.mark.xdist_group("gds_and_lef")
+def test_gds_and_lef_write_nothing_into_home_or_tmpdir(gds_and_lef):
+    folder, _, home, scratch = gds_and_lef
     assert sorted(home.iterdir()) == [] and sorted(scratch.iterdir()) == []
     assert (folder / "build" / "gds" / "avr_inv_x1.gds").is_file()
 
@@ -189,12 +201,37 @@ def test_study_runs_its_driver(target, script):
     assert script in make(ROOT, "-n", target).stdout
 
 
+def updated(folder, goal):
+    """Targets in the order that `make -n GOAL` would update them in folder."""
+    return re.findall(r"update target '([^']+)'", make(folder, "-n", "--trace", goal).stdout)
+
+
+def test_test_runs_after_extraction():
+    order = updated(ROOT, "test")
+    assert order[-1] == "test" and "extract" in order[:-1]
+
+
+def test_test_without_extraction_is_caught(tmp_path):
+    text = (ROOT / "Makefile").read_text()
+    assert text.count("\ntest: extract\n") == 1
+    (tmp_path / "Makefile").write_text(text.replace("\ntest: extract\n", "\ntest: setup\n"))
+    assert "extract" not in updated(tmp_path, "test")
+
+
 # ------------------------------------------------------------------------------
 # Developer target, which must be told apart
 # ------------------------------------------------------------------------------
 
 def test_views_writes_lef_liberty_and_verilog(tmp_path):
     folder = project_copy(tmp_path)
+
+    # The copy characterises avr_inv_x1 alone, which still writes both Liberty
+    # files and takes seconds. The characterise stage of CI runs every cell.
+    makefile = folder / "Makefile"
+    text = makefile.read_text()
+    assert text.count("\t$(PY) -m avrel.characterise\n") == 1
+    makefile.write_text(text.replace("\t$(PY) -m avrel.characterise\n", "\t$(PY) -m avrel.characterise --cells avr_inv_x1\n"))
+
     cells = sorted(schematic.stem for schematic in (folder / "cells").glob("*.cdl"))
     corners = ("slow_1p08V_3p0V_125C", "typ_1p2V_3p3V_25C")
     wanted = [f"lef/{cell}.lef" for cell in cells] + [f"lib/avrel_{corner}.lib" for corner in corners]
@@ -210,22 +247,41 @@ def test_dry_run_of_views_is_caught():
 # Detection on modified Makefiles
 # ------------------------------------------------------------------------------
 
-def test_gds_copying_into_lef_is_caught(tmp_path):
-    folder = project_copy(tmp_path)
-    add_to_recipe(folder, "gds", "cp lef/avrel_site.lef lef/avr_stray.lef")
-    assert writes_outside_build(folder, "gds") == ["lef/avr_stray.lef"]
+# fault: recipe line added to gds, and the paths outside build/ that it writes
+FAULTS = {
+    "lef":       ("cp lef/avrel_site.lef lef/avr_stray.lef",                            ["lef/avr_stray.lef"]),
+    "committed": ("echo >> verilog/avr_inv_x1.v",                                       ["verilog/avr_inv_x1.v"]),
+    "past":      ("mkdir -p build/stray buildx && touch build/stray/kept buildx/stray", ["buildx", "buildx/stray"]),
+}
 
 
-def test_gds_changing_a_committed_file_is_caught(tmp_path):
-    folder = project_copy(tmp_path)
-    add_to_recipe(folder, "gds", "echo >> verilog/avr_inv_x1.v")
-    assert writes_outside_build(folder, "gds") == ["verilog/avr_inv_x1.v"]
+@pytest.fixture(scope="module")
+def faulty_gds(tmp_path_factory):
+    """Paths outside build/ that `make gds` writes in a copy whose gds recipe holds every line of FAULTS."""
+    folder = project_copy(tmp_path_factory.mktemp("faulty_gds"))
+    for line, _ in FAULTS.values():
+        add_to_recipe(folder, "gds", line)
+    return writes_outside_build(folder, "gds")
 
 
-def test_folder_just_past_build_is_caught(tmp_path):
-    folder = project_copy(tmp_path)
-    add_to_recipe(folder, "gds", "mkdir -p build/stray buildx && touch build/stray/kept buildx/stray")
-    assert writes_outside_build(folder, "gds") == ["buildx", "buildx/stray"]
+@pytest.mark.xdist_group("faulty_gds")
+def test_every_fault_and_nothing_else_is_caught(faulty_gds):
+    assert faulty_gds == sorted(path for _, paths in FAULTS.values() for path in paths)
+
+
+@pytest.mark.xdist_group("faulty_gds")
+def test_gds_copying_into_lef_is_caught(faulty_gds):
+    assert [path for path in faulty_gds if path.startswith("lef/")] == FAULTS["lef"][1]
+
+
+@pytest.mark.xdist_group("faulty_gds")
+def test_gds_changing_a_committed_file_is_caught(faulty_gds):
+    assert [path for path in faulty_gds if path.startswith("verilog/")] == FAULTS["committed"][1]
+
+
+@pytest.mark.xdist_group("faulty_gds")
+def test_folder_just_past_build_is_caught(faulty_gds):
+    assert [path for path in faulty_gds if path.startswith("build")] == FAULTS["past"][1]
 
 
 def test_garbled_makefile_fails(tmp_path):

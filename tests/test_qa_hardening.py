@@ -173,6 +173,7 @@ def named(name, *values):
 
 
 @pytest.mark.parametrize("name", [named(name) for name in BUILT])
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_edited_built_cell(built, tmp_path, name):
     case = BUILT[name]
     listing = hardening.read_list(LISTING)
@@ -190,6 +191,7 @@ def test_edited_built_cell(built, tmp_path, name):
 
 
 @pytest.mark.parametrize("name", CELLS)
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_clean_built_cell_passes(built, name):
     result = hardening.check(name, built / f"{name}.gds", ROOT / "cells" / f"{name}.cdl", hardening.read_list(LISTING))
     assert found(result) == []
@@ -513,6 +515,7 @@ def command(*args):
                           capture_output=True, text=True, cwd=ROOT)
 
 
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_command_passes_clean_cells(built, tmp_path):
     report = tmp_path / "report" / "hardening.txt"
     done = command("--gds", built, "--list", LISTING, "--report", report)
@@ -522,6 +525,7 @@ def test_command_passes_clean_cells(built, tmp_path):
     assert report.read_text().splitlines() == lines
 
 
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_command_fails_on_violations(built, tmp_path):
     edited(BUILT["fill_rail_contact"], built, tmp_path)
     done = command("avr_fill", "--gds", tmp_path, "--list", LISTING)
@@ -536,6 +540,7 @@ def test_command_error_exits_2(tmp_path):
     assert done.stderr == f"hardening: {tmp_path / 'avr_fill.gds'}: no such file\n"
 
 
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_bench_prints_no_violations(built, tmp_path):
     shutil.copytree(built, tmp_path / "build" / "gds")
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
@@ -570,6 +575,7 @@ def bench(built, folder, netlist):
                           capture_output=True, text=True, cwd=folder, env=environment)
 
 
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_bench_ties_the_nodes_to_the_extracted_cell(built, tmp_path):
     done = bench(built, tmp_path, c2_extracted(tmp_path / "cells.spice"))
     assert done.returncode == 0, done.stderr
@@ -577,6 +583,7 @@ def test_bench_ties_the_nodes_to_the_extracted_cell(built, tmp_path):
     assert (tmp_path / "hardening.txt").read_text() == done.stdout
 
 
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_bench_fails_on_a_netlist_without_a_listed_cell(built, tmp_path):
     done = bench(built, tmp_path, CASES / "hardening_extracted.spice")
     assert done.returncode == 1 and done.stdout == ""
@@ -634,6 +641,7 @@ HAND_COUNTS = {
 
 
 @pytest.mark.parametrize("name", HAND_COUNTS)
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_contact_counts_match_a_hand_count(built, name):
     width, inner = HAND_COUNTS[name]
     rail_sites = width // 480
@@ -643,6 +651,7 @@ def test_contact_counts_match_a_hand_count(built, name):
     assert f"{sites} sites, {contacts} contacts, {sites - contacts} sites cut" in result.summary["HR.2"]
 
 
+@pytest.mark.xdist_group("qa_hardening_built")
 def test_c2_spacing_agrees_with_klayout_separation_check(built):
     path = built / "avr_c2_x1.gds"
     diffusions = nodes.trace(path, ["N1", "N2", "N3", "N4"])

@@ -271,10 +271,12 @@ def c2_pairs(tmp_path_factory):
     return nodes.spacings(path, RING)
 
 
+@pytest.mark.xdist_group("qa_nodes_c2_pairs")
 def test_c2_nodes_keep_hr1(c2_pairs):
     assert [(a, b) for a, b, nm, _ in c2_pairs if nm < HR1] == []
 
 
+@pytest.mark.xdist_group("qa_nodes_c2_pairs")
 def test_c2_same_value_pairs_are_farthest(c2_pairs):
     same = [nm for _, _, nm, is_same in c2_pairs if is_same]
     other = [nm for _, _, nm, is_same in c2_pairs if not is_same]

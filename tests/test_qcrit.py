@@ -378,6 +378,7 @@ def standin(tmp_path_factory):
     return {case: found[k] for k, case in enumerate(cases)}
 
 
+@pytest.mark.xdist_group("qcrit_standin")
 def test_standin_search_finds_the_upset_charge(standin):
     found, runs = standin["search"]
     assert found.kind == "bracket" and found.converged
@@ -385,11 +386,13 @@ def test_standin_search_finds_the_upset_charge(standin):
     assert (found.high - found.low) / found.high <= Q.TOLERANCE
 
 
+@pytest.mark.xdist_group("qcrit_standin")
 def test_standin_ends(standin):
     assert standin["low"][0].kind == "low fails" and len(standin["low"][1]) == 1
     assert standin["high"][0].kind == "high holds" and len(standin["high"][1]) == 2
 
 
+@pytest.mark.xdist_group("qcrit_standin")
 def test_standin_ten_percent_limit(standin):
     found, runs = standin["limit"]
     assert [(line["value"], line["fails"]) for line in runs] == [(pytest.approx(0.98 * QC, rel=1e-5), 0),

@@ -292,6 +292,7 @@ def test_site_lef_matches_template():
     assert site_mismatches(read_site(SITE_LEF)) == []
 
 
+@pytest.mark.xdist_group("template_drawn")
 def test_datasheet_table_matches_template(expected):
     assert mismatches(read_table(DOC), expected) == []
 
@@ -313,22 +314,26 @@ def edited(tmp_path, old, new):
     return copy
 
 
+@pytest.mark.xdist_group("template_drawn")
 def test_value_off_by_5nm_is_caught(tmp_path, expected):
     copy = edited(tmp_path, "   * - Site width\n     - 0.48\n", "   * - Site width\n     - 0.485\n")
     found = mismatches(read_table(copy), expected)
     assert len(found) == 1 and "'Site width'" in found[0]
 
 
+@pytest.mark.xdist_group("template_drawn")
 def test_track_count_off_by_one_is_caught(tmp_path, expected):
     copy = edited(tmp_path, "9.24 (22 tracks)", "9.24 (23 tracks)")
     assert len(mismatches(read_table(copy), expected)) == 1
 
 
+@pytest.mark.xdist_group("template_drawn")
 def test_missing_row_is_caught(tmp_path, expected):
     copy = edited(tmp_path, "   * - Ring contact pitch\n     - 0.34\n     - Cnt.a + Cnt.b\n", "")
     assert mismatches(read_table(copy), expected) == ["no row 'Ring contact pitch'"]
 
 
+@pytest.mark.xdist_group("template_drawn")
 def test_unknown_row_is_caught(tmp_path, expected):
     copy = edited(tmp_path, "   * - Ring contact pitch\n", "   * - Ring contact spacing\n")
     assert len(mismatches(read_table(copy), expected)) == 2
@@ -434,6 +439,7 @@ def contact_centres(canvas):
 
 
 @pytest.mark.parametrize("name", CELLS)
+@pytest.mark.xdist_group("template_drawn")
 def test_rail_runs_contact_on_site_centres(drawn, name):
     canvas = drawn[name]
     width = canvas.shapes("prBoundary").bbox().width()
@@ -443,6 +449,7 @@ def test_rail_runs_contact_on_site_centres(drawn, name):
 
 
 @pytest.mark.parametrize("name", CELLS)
+@pytest.mark.xdist_group("template_drawn")
 def test_inner_runs_on_ring_grid(drawn, name):
     canvas = drawn[name]
     width = canvas.shapes("prBoundary").bbox().width()
@@ -453,6 +460,7 @@ def test_inner_runs_on_ring_grid(drawn, name):
 
 
 @pytest.mark.parametrize("name", CELLS)
+@pytest.mark.xdist_group("template_drawn")
 def test_signal_pins_on_metal2_tracks(drawn, name):
     canvas = drawn[name]
     width = canvas.shapes("prBoundary").bbox().width()

@@ -12,8 +12,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from test_lsup_benches import (CASES, DCVS, NUMBER, ROOT, SUPPLIES, SpiceError, bench_deck, both, cell_netlist, columns,
-                               crossing, figure, kit_folder, ngspice, printed, signoff_init)
+from test_lsup_benches import (CASES, DCVS, NUMBER, ROOT, SUPPLIES, SpiceError, bench_deck, both, columns, crossing,
+                               extracted_netlist, figure, kit_folder, ngspice, printed, signoff_init)
 
 VDD_LOSS = ROOT / "benches" / "vdd_loss.sp"
 LSUP_SF  = ROOT / "benches" / "lsup_sf.py"
@@ -358,36 +358,24 @@ def test_comparison_catches_double_and_swapped_times():
     assert not loss_agrees(-computed, computed)
 
 
-NETLIST = cell_netlist()
+# MCR, the NMOS capacitor from VLIM to VSS, holds the charge that clears Q at
+# -40 C; the schematic without wiring clears before VDD reaches 0.3 V.
+RESERVOIR = re.compile(r"(?im)^X\S*\s+VSS\s+vlim\s+VSS\s+VSS\s+sg13_hv_nmos\s.*\bw=1\.5u\s+l=2u\b")
 
 
-def without_reservoir(kind, text):
-    """The schematic without MCR, the netlist as extracted.
-
-    The schematic, with no junction or wiring capacitance, clears before VDD
-    reaches 0.3 V at this point, where the bench prints 0 and the waveform has
-    no clear time, so its check runs the detector without the capacitor.
-    """
-    return re.sub(r"(?im)^XMCR\s.*\n", "", text) if kind == "schematic" else text
+def test_extracted_netlist_keeps_its_reservoir():
+    assert len(RESERVOIR.findall(extracted_netlist())) == 1
+    assert not RESERVOIR.search(extracted_netlist().replace("l=2u", "l=0.6u"))
 
 
-def test_schematic_loses_only_its_reservoir():
-    text = "XMNC Q CLR VSS VSS sg13_hv_nmos w=0.6u l=0.45u\nXMCR VSS VLIM VSS VSS sg13_hv_nmos w=1.5u l=2u\n"
-    assert without_reservoir("schematic", text) == "XMNC Q CLR VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n"
-    assert without_reservoir("extracted", text) == text
-
-
-@pytest.mark.parametrize("netlist", [NETLIST], ids=[NETLIST[0]])
-def test_second_simulation_of_the_loss_agrees(tmp_path, record_property, netlist):
-    kind, text = netlist
-    record_property("netlist", kind)
+def test_second_simulation_of_the_loss_agrees(tmp_path):
+    text = extracted_netlist()
     vdd, vddh, temp = 1.08, 3.0, -40
-    text = without_reservoir(kind, text)
 
     # vdd_loss.sp as signoff runs it at ss
     bench = tmp_path / "bench"
     bench.mkdir()
-    (bench / "cells.spice").write_text(text + without_reservoir(*cell_netlist(DCVS)))
+    (bench / "cells.spice").write_text(text + extracted_netlist(DCVS))
     log = ngspice(bench_deck(VDD_LOSS, vdd, vddh, bench / "cells.spice", ss_header(temp)), bench, signoff_init())
     printed_us = clear_figure(log)
     if printed_us is None:
@@ -400,5 +388,5 @@ def test_second_simulation_of_the_loss_agrees(tmp_path, record_property, netlist
     ngspice(CHECK.read_text(), check)
     computed_us = clear_time(*columns(check / "vdd_loss_check.txt", ["time", "v(vdd)", "v(x)"]), vddh)
 
-    print(f"{kind} netlist: vdd_loss.sp {printed_us:.4f} us, second simulation {computed_us:.4f} us")
+    print(f"extracted netlist: vdd_loss.sp {printed_us:.4f} us, second simulation {computed_us:.4f} us")
     assert loss_agrees(printed_us, computed_us), (printed_us, computed_us)

@@ -27,6 +27,10 @@ Vb b 0 pwl(0 0 0.4845n 0 0.5155n 1.2 4.4845n 1.2 4.5155n 0)
 Xdut a b y vdd 0 avr_c2_x1
 Cy y 0 1f
 
+* At the default reltol the run of the extracted cell stops at the fall of
+* A with a time step too small, so the tolerance is tightened.
+.option reltol=1e-4
+
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi

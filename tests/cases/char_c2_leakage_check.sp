@@ -22,7 +22,7 @@ Vb  b   0 1.2
 
 Xdut a b y vdd 0 avr_c2_x1
 
-* The state nodes of the schematic are set to the hold state of Y = 1
+* The state nodes of the cell are set to the hold state of Y = 1
 * (N1 and N3 low, N2 and N4 high), from which the operating point starts.
 .nodeset v(xdut.n1)=0 v(xdut.n2)=1.2 v(xdut.n3)=0 v(xdut.n4)=1.2 v(y)=1.2 v(xdut.yb)=0
 .option gmin=1e-15 abstol=1e-15

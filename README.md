@@ -9,7 +9,7 @@ Two commands are used on a fresh machine, and both create the Python venv in .ve
 | Command | Action |
 |---------|--------|
 | `make` | builds the cell GDS and LEF views, extracts the cells, characterises them into Liberty and Verilog models, places and routes the block avrel_pipe under build/, and runs `signoff run signoff/avrel.toml` |
-| `make test` | runs the unit tests in tests/ with pytest |
+| `make test` | builds the cell GDS and LEF views, extracts the cells and runs the unit tests in tests/ with pytest, one pytest-xdist worker on each core that the process may use |
 
 The targets that `make`, `make test` and CI call write only under build/ and into .venv. The developer target `make views` copies the built LEF abstracts, Liberty files and Verilog models into lef/, lib/ and verilog/ for a commit and is never called by `make`, `make test` or CI. The developer target `make lsup-compare` runs the comparison of the two up-converters on their extracted netlists and writes its report, doc/lsup_compare.rst, with its plots. It is not called by `make`, `make test` or CI either. The developer target `make c2-study` runs the topology study of the interlocked C-element avr_c2_x1 on its schematic beside a plain C-element and writes its report, doc/c2_study.rst, with its plot. It is not called by `make`, `make test` or CI either. The hardening rules HR.1 to HR.4 are checked by `python -m avrel.qa.hardening`, which doc/hardening.rst describes, and signoff runs the same check through its bench hardening. The developer target `make hardening-study` runs the critical-charge searches on the extracted avr_c2_x1 and on the plain C-element, with their overhead and hand calculation, and writes section 7 of doc/hardening.rst with its plot. It is not called by `make`, `make test` or CI either. signoff runs the same searches on avr_c2_x1 at both corners through its bench qcrit (benches/qcrit.py, with avrel/qcrit.py), which holds every single-node strike to no upset up to 1 pC. signoff's rebuilt check compares each committed view with the one just built. The Liberty files in lib/ and the specify blocks of the models in verilog/ are written by the characteriser in avrel/characterise, which doc/characterise.rst describes. `make clean` removes build/.
 
@@ -33,6 +33,8 @@ Table 2 lists the versions of the main packages.
 | ihp-gdsfactory | 2.0.1, installed with --no-deps | Makefile |
 | klayout (Python module) | 0.30.12 | requirements.txt |
 | pytest | 9.2.0 | requirements.txt |
+| pytest-xdist | 3.9.0 | requirements.txt |
+| execnet (used by pytest-xdist) | 2.1.2 | requirements.txt |
 
 The architecture names gdsfactory 9.51.x and ihp-gdsfactory 2.0.1. PyPI serves every exact version pinned here, so no stand-in is needed.
 
@@ -54,7 +56,7 @@ tests/test_tech.py reads the package's layer map (layers.yaml) as a data file an
 
 ## 4. Continuous integration
 
-.ci/run works from a fresh clone and needs nothing in HOME. It installs the Debian packages it uses when they are missing, creates the venv with `make setup`, and then runs `make test` and the parts of `make` as four stages: views (`make gds lef`), characterise (`make lib verilog`, which first runs `signoff extract`), block (`make block`, which places and routes avrel_pipe) and signoff (`make signoff`). Each stage calls make with -o for the targets of the stages before it, so that none runs twice. Each stage prints its wall time. The run fails when a stage fails or when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, and it ends by printing signoff/pending.
+.ci/run works from a fresh clone and needs nothing in HOME. It installs the Debian packages it uses when they are missing, creates the venv with `make setup`, and then runs the parts of `make` and `make test` as six stages: views (`make gds lef`), extract (`make extract`, which runs `signoff extract`), test (`make test`), characterise (`make lib verilog`), block (`make block`, which places and routes avrel_pipe) and signoff (`make signoff`). The test stage runs after extraction, because the second simulation of each reported figure runs on the extracted netlist that the figure came from (build/extracted/CELL.spice). A test that needs such a netlist fails when it is missing, with a message that names the netlist and `make extract`, and never falls back to the schematic. Each stage calls make with -o for the targets of the stages before it, so that none runs twice, and tests/test_ci.py checks this order with make's dry run. Each stage prints its wall time. The run fails when a stage fails or when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, and it ends by printing signoff/pending.
 
 Table 3 lists the tools that must be on PATH.
 
