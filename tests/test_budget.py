@@ -18,10 +18,11 @@ from avrel.tech import RULES as R
 SHRINK = 5
 BROKEN = {"budget_pband": "pSD.d1", "budget_nregion": "TGO.b", "budget_island": "NW.b1"}
 
-# The deck takes about 10 s to start, so every layout goes through one run.
-# Each is flattened into one top cell PITCH right of the one before, beyond
-# the reach of every rule, and each violation goes to the layout whose box,
-# widened by MARGIN, holds all its points.
+# A run of the deck takes about 10 s even on a small layout, so every layout
+# goes through one run. Each is flattened into one top cell PITCH right of
+# the one before, far beyond the 20 um of LU.b, the longest distance of the
+# deck's rules on the layers drawn here, and each violation goes to the
+# layout whose box, widened by MARGIN, holds all its points.
 TOP    = "budget_runs"
 PITCH  = 200.0   # um
 MARGIN = 10.0    # um
