@@ -225,12 +225,14 @@ def test_test_without_extraction_is_caught(tmp_path):
 def test_views_writes_lef_liberty_verilog_and_the_kit_study(tmp_path):
     folder = project_copy(tmp_path)
 
-    # The copy characterises avr_inv_x1 alone, which still writes both Liberty
-    # files and takes seconds. The characterise stage of CI runs every cell.
+    # The copy characterises the two cells that the kit study reads, which
+    # still writes both Liberty files and takes seconds. The characterise
+    # stage of CI runs every cell.
     makefile = folder / "Makefile"
     text = makefile.read_text()
     assert text.count("\t$(PY) -m avrel.characterise\n") == 1
-    makefile.write_text(text.replace("\t$(PY) -m avrel.characterise\n", "\t$(PY) -m avrel.characterise --cells avr_inv_x1\n"))
+    makefile.write_text(text.replace("\t$(PY) -m avrel.characterise\n",
+                                     "\t$(PY) -m avrel.characterise --cells avr_inv_x1 avr_buf_x2\n"))
 
     cells = sorted(schematic.stem for schematic in (folder / "cells").glob("*.cdl"))
     corners = ("slow_1p08V_3p0V_125C", "typ_1p2V_3p3V_25C")
