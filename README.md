@@ -8,7 +8,7 @@ Two commands are used on a fresh machine, and both create the Python venv in .ve
 
 | Command | Action |
 |---------|--------|
-| `make` | builds the cell GDS and LEF views, extracts the cells, characterises them into Liberty and Verilog models, places and routes the block avrel_pipe under build/, and runs `signoff run signoff/avrel.toml` |
+| `make` | builds the cell GDS and LEF views, extracts the cells, characterises them into Liberty and Verilog models, runs the study of avr_inv_x1 and avr_buf_x2 beside the kit's cells, places and routes the block avrel_pipe under build/, and runs `signoff run signoff/avrel.toml` |
 | `make test` | builds the cell GDS and LEF views, extracts the cells and runs the unit tests in tests/ with pytest, one pytest-xdist worker on each core that the process may use |
 
 The targets that `make`, `make test` and CI call write only under build/ and into .venv. The developer target `make views` copies the built LEF abstracts, Liberty files and Verilog models into lef/, lib/ and verilog/ for a commit and is never called by `make`, `make test` or CI. The developer target `make lsup-compare` runs the comparison of the two up-converters on their extracted netlists and writes its report, doc/lsup_compare.rst, with its plots. It is not called by `make`, `make test` or CI either. The developer target `make c2-study` runs the topology study of the interlocked C-element avr_c2_x1 on its schematic beside a plain C-element and writes its report, doc/c2_study.rst, with its plot. It is not called by `make`, `make test` or CI either. `make kit-compare` extracts the kit's sg13g2_inv_1 and sg13g2_buf_2, characterises them with the library's own code and writes the study of avr_inv_x1 and avr_buf_x2 beside them to build/kit_compare/. It fails where a figure lies more than 1 % from the committed doc/kit_compare.rst or where its power check misses its hand figure, and `make` and CI's characterise stage run it after `make lib`. `make views` also copies that study into doc/kit_compare.rst with its plot. The hardening rules HR.1 to HR.4 are checked by `python -m avrel.qa.hardening`, which doc/hardening.rst describes, and signoff runs the same check through its bench hardening. The developer target `make hardening-study` runs the critical-charge searches on the extracted avr_c2_x1 and on the plain C-element, with their overhead and hand calculation, and writes section 7 of doc/hardening.rst with its plot. It is not called by `make`, `make test` or CI either. signoff runs the same searches on avr_c2_x1 at both corners through its bench qcrit (benches/qcrit.py, with avrel/qcrit.py), which holds every single-node strike to no upset up to 1 pC. signoff's rebuilt check compares each committed view with the one just built. The Liberty files in lib/ and the specify blocks of the models in verilog/ are written by the characteriser in avrel/characterise, which doc/characterise.rst describes. `make clean` removes build/.
@@ -56,7 +56,7 @@ tests/test_tech.py reads the package's layer map (layers.yaml) as a data file an
 
 ## 4. Continuous integration
 
-.ci/run works from a fresh clone and needs nothing in HOME. It installs the Debian packages it uses when they are missing, creates the venv with `make setup`, and then runs the parts of `make` and `make test` as six stages: views (`make gds lef`), extract (`make extract`, which runs `signoff extract`), test (`make test`), characterise (`make lib verilog`), block (`make block`, which places and routes avrel_pipe) and signoff (`make signoff`). The test stage runs after extraction, because the second simulation of each reported figure runs on the extracted netlist that the figure came from (build/extracted/CELL.spice). A test that needs such a netlist fails when it is missing, with a message that names the netlist and `make extract`, and never falls back to the schematic. Each stage calls make with -o for the targets of the stages before it, so that none runs twice, and tests/test_ci.py checks this order with make's dry run. Each stage prints its wall time. The run fails when a stage fails or when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, and it ends by printing signoff/pending.
+.ci/run works from a fresh clone and needs nothing in HOME. It installs the Debian packages it uses when they are missing, creates the venv with `make setup`, and then runs the parts of `make` and `make test` as six stages: views (`make gds lef`), extract (`make extract`, which runs `signoff extract`), test (`make test`), characterise (`make lib verilog kit-compare`), block (`make block`, which places and routes avrel_pipe) and signoff (`make signoff`). The test stage runs after extraction, because the second simulation of each reported figure runs on the extracted netlist that the figure came from (build/extracted/CELL.spice). A test that needs such a netlist fails when it is missing, with a message that names the netlist and `make extract`, and never falls back to the schematic. Each stage calls make with -o for the targets of the stages before it, so that none runs twice, and tests/test_ci.py checks this order with make's dry run. Each stage prints its wall time. The run fails when a stage fails or when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, and it ends by printing signoff/pending.
 
 Table 3 lists the tools that must be on PATH.
 
