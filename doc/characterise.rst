@@ -182,11 +182,16 @@ capacitance, leakage states and energy.
 
 tests/test_characterise.py compares both edges of avr_inv_x1 at the last slew
 and the first load with the hand-written deck tests/cases/char_inv_check.sp, in
-which rise and fall differ by more than half. CI's tests run before extraction,
-so that test simulates the schematic on both sides. Run here by hand on the
-extracted netlist at the second slew and load, the hand-written deck gave a
-cell_rise of 102.815 ps and a rise slew of 84.21 ps, against 102.829 ps and
-84.84 ps in the typical Liberty.
+which rise and fall differ by more than half. The test stage of CI runs after
+extraction, and both sides simulate the extracted netlist build/extracted/
+avr_inv_x1.spice, from which the Liberty figures come. A missing netlist fails
+the test with the netlist named. In the run of ``pytest -s
+tests/test_characterise.py -k hand_written`` at commit 23f4b5d the
+characteriser gave a cell_rise of 85.98 ps and a cell_fall of 186.40 ps,
+against 86.07 ps and 186.39 ps from the hand-written deck. Run by hand
+earlier on the same netlist at the second slew and load, the hand-written deck
+gave a cell_rise of 102.815 ps and a rise slew of 84.21 ps, against
+102.829 ps and 84.84 ps in the typical Liberty.
 
 
 7. Cells that store state
@@ -290,26 +295,29 @@ tests/test_characterise.py compares the arcs from A at the first slew and load
 (tt, 25 C) with the hand-written deck tests/cases/char_c2_check.sp, which writes
 the state by driving B first. It compares the leakage of the hold state A = 0,
 B = 1, Y = 1 with tests/cases/char_c2_leakage_check.sp, which sets the state
-nodes of the schematic by nodeset. Both sides simulate the schematic. Table 5
+nodes by nodeset. Both sides simulate the extracted netlist
+build/extracted/avr_c2_x1.spice, and a missing netlist fails the tests. Table 5
 gives the figures of ``pytest -s tests/test_characterise.py -k hand_written``
-on 2026-12-20.
+at commit 23f4b5d on 2026-12-20.
 
-.. table:: Table 5. avr_c2_x1 against hand-written decks, tt, 25 C
+.. table:: Table 5. Extracted avr_c2_x1 against hand-written decks, tt, 25 C
 
    ================================ ============= =================
    Figure                           Characteriser Hand-written deck
    ================================ ============= =================
-   cell_rise, when B                111.13 ps     111.19 ps
-   rise_transition, when B          61.68 ps      61.92 ps
-   cell_fall, when !B               170.13 ps     167.75 ps
-   fall_transition, when !B         39.32 ps      40.10 ps
-   Leakage, A = 0, B = 1, Y = 1     322.60 pW     322.60 pW
+   cell_rise, when B                224.94 ps     224.98 ps
+   rise_transition, when B          210.05 ps     210.39 ps
+   cell_fall, when !B               335.92 ps     333.87 ps
+   fall_transition, when !B         127.73 ps     128.69 ps
+   Leakage, A = 0, B = 1, Y = 1     307.52 pW     307.52 pW
    ================================ ============= =================
 
-The fall and its slew lie 1.4 % and 1.9 % from the hand-written deck, which
-takes time steps of 2 ps at most, because the characteriser keeps the transient
-options of signoff's arcs check. The test allows 3 %. Rise and fall differ by
-half, and the two hold states at A = 0, B = 1 differ by 8 % (298.59 pW with
-Y = 0), so a swapped edge or a swapped state fails the test.
+The fall and its slew lie 0.6 % and 0.7 % from the hand-written deck, which
+takes time steps of 2 ps at most and runs with reltol 1e-4, because at the
+default tolerance it stopped on the extracted cell with a time step too small
+at the fall of A. The characteriser keeps the transient options of signoff's
+arcs check. The test allows 3 %. The fall is 1.49 times the rise, and the two
+hold states at A = 0, B = 1 differ by 6.4 % (288.96 pW with Y = 0), so a
+swapped edge or a swapped state fails the test.
 tests/test_verilog_specify.py holds Liberty cases with one-edge groups in
 either order, and one with a rise and no fall, which must fail.
