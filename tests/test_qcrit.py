@@ -15,6 +15,7 @@ import pytest
 
 from avrel import ngspice, qcrit as Q
 from avrel.characterise import spice
+from test_lsup_benches import NUMBER, SpiceError, extracted_netlist, ngspice as run_deck
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
@@ -461,6 +462,206 @@ def test_plain_upset_charge_against_the_hand_calculation(tmp_path):
     hand = Q.hand_charge(found.caps[(0, "z")], VDD / 2, amps)
     ratio = hand / Q.middle(down.outcome)
     assert 1 / 1.4 < ratio < 1.4, f"hand {hand * 1e15:.2f} fC against {Q.middle(down.outcome) * 1e15:.2f} fC"
+
+# ------------------------------------------------------------------------------
+# Second simulation on the extracted avr_c2_x1
+# ------------------------------------------------------------------------------
+
+HARDENING  = ROOT / "doc" / "hardening.rst"
+SHOWN      = "doc/hardening.rst"
+EXTRACTED  = ROOT / "build" / "extracted"
+PAIR_CHECK = CASES / "qcrit_pair_check.sp"
+PORTS      = ("A", "B", "Y", "VDD", "VSS")
+STATE      = "A = 0, B = 1, Y = 1"
+HELD       = {"n1": 0, "n2": 1, "n3": 0, "n4": 1, "y": 1}
+ONE_PC     = 1e-12
+BRACKET    = re.compile(r"(\d+(?:\.\d+)?) to (\d+(?:\.\d+)?)")
+
+# signed charges of the hand-written deck: a positive charge pulls its node down
+DOWN, UP = 1, -1
+
+
+class TableError(Exception):
+    pass
+
+
+def list_table(text, number):
+    """(title, rows) of the list-table numbered number in an RST text, each row a list of cell texts."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith(f".. list-table:: Table {number}. ")]
+    if len(starts) != 1:
+        raise TableError(f"{SHOWN}: {len(starts)} tables numbered {number}, not one")
+    title, rows = lines[starts[0]].split("::", 1)[1].strip(), []
+    for line in lines[starts[0] + 1:]:
+        if not line.strip() or line.startswith("   :"):
+            continue
+        if not line.startswith("   "):
+            break
+        if match := re.fullmatch(r"   \* - (.*)", line):
+            rows.append([match[1].strip()])
+        elif (match := re.fullmatch(r"     - (.*)", line)) and rows:
+            rows[-1].append(match[1].strip())
+        else:
+            raise TableError(f"{SHOWN}: Table {number} has an unreadable line {line!r}")
+    if len(rows) < 2:
+        raise TableError(f"{SHOWN}: Table {number} has no rows")
+    return title, rows
+
+
+def committed_entry(text, number, row, column):
+    """(title, entry) of the row whose first cells are row, under the column head column."""
+    title, rows = list_table(text, number)
+    head = rows[0]
+    if head.count(column) != 1:
+        raise TableError(f"{SHOWN}: Table {number} has no column {column}")
+    found = [cells for cells in rows[1:] if tuple(cells[:len(row)]) == tuple(row)]
+    if len(found) != 1:
+        raise TableError(f"{SHOWN}: Table {number} has {len(found)} rows {' '.join(row)}, not one")
+    if len(found[0]) != len(head):
+        raise TableError(f"{SHOWN}: Table {number} row {' '.join(row)} has {len(found[0])} cells, not {len(head)}")
+    return title, found[0][head.index(column)]
+
+
+def bracket_of(entry):
+    """(low, high) in coulombs of an entry 'low to high' in fC."""
+    match = BRACKET.fullmatch(entry)
+    if not match:
+        raise TableError(f"{SHOWN}: the entry {entry!r} is no bracket 'low to high' in fC")
+    return float(match[1]) * 1e-15, float(match[2]) * 1e-15
+
+
+def document():
+    if not HARDENING.is_file():
+        raise TableError(f"{HARDENING} does not exist")
+    return HARDENING.read_text()
+
+
+def with_state_nodes(text):
+    """The extracted avr_c2_x1 with n1 to n4 added to the ports of its .subckt line, by editing that line alone."""
+    found = re.findall(r"(?im)^\.subckt\s+avr_c2_x1\s+(.*)$", text)
+    if len(found) != 1:
+        raise SpiceError(f"the netlist has {len(found)} .subckt lines of avr_c2_x1, not one")
+    if tuple(port.upper() for port in found[0].split()) != PORTS:
+        raise SpiceError(f"avr_c2_x1 has the ports {found[0].strip()}, not {' '.join(PORTS)}")
+    nets = {word.lower() for line in text.splitlines() if line[:1].lower() in ("x", "m")
+            for word in line.split()[1:5]}
+    if missing := [node for node in HELD if node != "y" and node not in nets]:
+        raise SpiceError(f"avr_c2_x1 has no state node {' '.join(missing)}")
+    return re.sub(r"(?im)^(\.subckt\s+avr_c2_x1\s+.*?)\s*$", r"\1 n1 n2 n3 n4", text, count=1)
+
+
+def strike(folder, netlist, qn1, qn2):
+    """{before_net, after_net, least_y: volts} of the hand-written deck with the charges qn1 and qn2."""
+    folder.mkdir()
+    (folder / "avr_c2_x1_nodes.spice").write_text(with_state_nodes(netlist))
+    (folder / "charges.spice").write_text(f".param qn1={qn1:.6e} qn2={qn2:.6e}\n")
+    log = run_deck(PAIR_CHECK.read_text(), folder)
+    names = [f"{phase}_{net}" for phase in ("before", "after") for net in HELD] + ["least_y"]
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^{name}\s*=\s*({NUMBER})\b", log)
+        if not match:
+            raise SpiceError(f"the log in {folder} gives no {name}")
+        found[name] = float(match[1])
+    return found
+
+
+def flipped(found):
+    """The state nodes and Y that lie more than 10 % of VDD off their levels 5 ns after the strike; SpiceError
+    where the cell was not in the hold state before it."""
+    for net, level in HELD.items():
+        if abs(found[f"before_{net}"] - level * VDD) > EDGE:
+            raise SpiceError(f"{net} lies at {found[f'before_{net}']:.3f} V before the strike, off the hold state")
+    return [net for net, level in HELD.items() if abs(found[f"after_{net}"] - level * VDD) > EDGE]
+
+
+def levels_text(found):
+    return ", ".join(f"{net.upper()} {found[f'after_{net}']:.3f} V" for net in HELD)
+
+
+# Struck each toward its own level at 1.1 times the upper end, the cell
+# holds, so a swapped sense in the deck would fail the second case.
+@pytest.mark.parametrize("senses, end, factor, upsets", [
+    ((UP, DOWN), 0, 0.9, False),
+    ((UP, DOWN), 1, 1.1, True),
+    ((DOWN, UP), 1, 1.1, False),
+], ids=["away-0.9-low", "away-1.1-high", "toward-1.1-high"])
+def test_pair_strike_on_the_extracted_cell_against_table_10(tmp_path, senses, end, factor, upsets):
+    """N1 and N2 of the extracted avr_c2_x1 struck together in the hold state A = 0, B = 1, Y = 1 at tt, against
+    the bracket that the committed doc/hardening.rst gives for them."""
+    netlist = extracted_netlist("avr_c2_x1", EXTRACTED)
+    title, entry = committed_entry(document(), 10, ("N1 and N2",), STATE)
+    assert "avr_c2_x1 at typ_1p2V_3p3V_25C" in title and "charge per node (fC)" in title
+    charge = factor * bracket_of(entry)[end]
+
+    found = strike(tmp_path / "pair", netlist, senses[0] * charge, senses[1] * charge)
+    upset = flipped(found)
+    print(f"Table 10 gives {entry} fC; {charge * 1e15:.3f} fC per node, N1 {Q.SENSES[senses[0]]}, "
+          f"N2 {Q.SENSES[senses[1]]}: 5 ns after the strike {levels_text(found)}, least Y {found['least_y']:.3f} V")
+    assert bool(upset) == upsets, f"flipped: {' '.join(upset) or 'none'}"
+
+
+def test_one_pc_on_n1_of_the_extracted_cell_against_table_7(tmp_path):
+    """1 pC pulling N1 up in the hold state A = 0, B = 1, Y = 1 at tt, which the committed Table 7 gives as no
+    upset up to Qmax."""
+    netlist = extracted_netlist("avr_c2_x1", EXTRACTED)
+    title, entry = committed_entry(document(), 7, ("N1", "up"), STATE)
+    assert "avr_c2_x1 at typ_1p2V_3p3V_25C" in title and entry == "no upset"
+
+    found = strike(tmp_path / "single", netlist, UP * ONE_PC, 0.0)
+    upset = flipped(found)
+    print(f"Table 7 gives {entry}; 1 pC on N1, up: 5 ns after the strike {levels_text(found)}, "
+          f"least Y {found['least_y']:.3f} V")
+    assert not upset, f"flipped: {' '.join(upset)}"
+
+
+def test_missing_extracted_cell_fails_without_the_schematic(tmp_path):
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True)
+    (folder / "avr_c2_x1.cdl").write_text((ROOT / "cells" / "avr_c2_x1.cdl").read_text())
+    with pytest.raises(SpiceError, match=r"build/extracted/avr_c2_x1\.spice does not exist; make extract"):
+        extracted_netlist("avr_c2_x1", folder)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt avr_c2_x1 A B Y VDD VSS", ".subckt avr_c2_x2 A B Y VDD VSS", "0 .subckt lines"),
+    (".subckt avr_c2_x1 A B Y VDD VSS", ".subckt avr_c2_x1 B A Y VDD VSS", "has the ports B A Y"),
+    (" n3 ", " n9 ", "no state node n3"),
+], ids=["other-cell", "swapped-ports", "no-n3"])
+def test_netlist_without_its_ports_or_state_nodes_fails(old, new, message):
+    text = ".subckt avr_c2_x1 A B Y VDD VSS\n" + "\n".join(
+        f"X{k} {a} {b} VSS VSS sg13_lv_nmos w=0.15u l=0.3u" for k, (a, b) in enumerate(
+            [("n1", "n2"), ("n2", "n3"), ("n3", "n4"), ("n4", "n1"), ("Y", "n1")])) + "\n.ends\n"
+    assert with_state_nodes(text).splitlines()[0] == ".subckt avr_c2_x1 A B Y VDD VSS n1 n2 n3 n4"
+    assert old in text
+    with pytest.raises(SpiceError, match=message):
+        with_state_nodes(text.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("   * - N1 and N2\n", "   * - N1 and N5\n", "0 rows N1 and N2"),
+    ("     - 8.86 to 9.09\n", "     - 8.86 to\n", "no bracket"),
+    ("     - A = 0, B = 1, Y = 1\n     - A = 1", "     - A = 0, B = 1, Y = 2\n     - A = 1", "no column"),
+    (".. list-table:: Table 10.", ".. list-table:: Table 13.", "0 tables numbered 10"),
+    ("     - 9.78 to 10.2\n", "", "has 6 cells, not 7"),
+], ids=["no-row", "garbled-entry", "no-column", "no-table", "short-row"])
+def test_table_10_without_its_entry_fails(old, new, message):
+    text = document()
+    start = text.index(".. list-table:: Table 10.")
+    assert old in text[start:]
+    text = text[:start] + text[start:].replace(old, new, 1)
+    with pytest.raises(TableError, match=message):
+        bracket_of(committed_entry(text, 10, ("N1 and N2",), STATE)[1])
+
+
+@pytest.mark.parametrize("volts, upset", [(EDGE, False), (EDGE * 1.01, True)])
+def test_flip_just_past_ten_percent(volts, upset):
+    found = {f"{phase}_{net}": level * VDD for phase in ("before", "after") for net, level in HELD.items()}
+    found["after_n1"] = volts
+    assert (flipped(found) == ["n1"]) == upset
+    found["before_n2"] = VDD - EDGE * 1.01
+    with pytest.raises(SpiceError, match="n2 lies at"):
+        flipped(found)
 
 # ------------------------------------------------------------------------------
 # Bench
