@@ -416,3 +416,102 @@ work. Table 5 lists them with the run that covers each one.
        same-value pair. This stands as ``case:c2_opposite_pairs_weakest`` in
        ``signoff/pending``. In the same run the plain C-element upset at
        5.99 to 6.16 fC (ss) and 8.16 to 8.53 fC (tt) on Z.
+
+
+6. Findings of the step-3 review
+================================
+
+The Design review of the plan, section 4, adds five findings for the step-3
+work. Table 6 lists them with the run that covers each one. Findings 19, 21
+and 23 concern avr_lsup_x2, avr_c2r_x1 and the power-up rows, which are not
+built yet, and the keys of ``signoff/pending`` hold them open.
+
+.. list-table:: Table 6. Findings of the step-3 review
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - During a VDDH ramp with VDD and A at 0, X of avr_lsup_x1's schematic
+       peaks at 0.81 V at tt, while the power-up rows judge only the
+       settled X.
+     - serious
+     - X stays below 10 % of the final VDDH throughout ramps from 1 us to
+       10 ms, as an own row of every converter on the extracted cells.
+     - Not built yet. ``plan:avr_lsup_x2`` and ``plan:study_powerup`` hold
+       it open until the power-up bench records the peak.
+   * - 20
+     - The test stage ran before extraction, so in CI the second simulation
+       of each reported figure ran on the schematic while the figures came
+       from the extracted netlists.
+     - moderate
+     - The test stage runs after extraction, and a test that needs an
+       extracted netlist fails when it is missing, with the netlist and
+       ``make extract`` named, and never falls back to the schematic.
+     - .ci/run runs the stages views, extract, test, characterise, block
+       and signoff, and tests/test_ci.py holds that order
+       (test_tests_run_after_extraction_and_before_characterisation, with
+       a stage moved before extraction failing). ``make test`` depends on
+       ``make extract`` (tests/test_makefile.py,
+       test_test_runs_after_extraction). The second simulations on the extracted netlists are, at tt and
+       25 C unless named: avr_lsup_x1's delays
+       (tests/test_lsup_benches.py, test_second_simulation_agrees), the
+       study's edges, lowest converting VDD and energy per edge
+       (tests/test_lsup_compare.py, test_edges_match_second_simulation,
+       test_lowest_vdd_matches_hand_deck, test_energy_per_edge_matches_charge),
+       the static VDDH current at ff and 125 C
+       (tests/test_lsup_hot.py), the clear on loss of VDD at ss and -40 C
+       (tests/test_vdd_loss_bench.py), and Liberty entries and leakage of
+       avr_inv_x1 and avr_c2_x1 (tests/test_characterise.py, the three
+       tests named hand_written), and the critical charge of avr_c2_x1.
+       tests/test_qcrit.py strikes N1 and N2 of the extracted cell in the
+       state A = 0, B = 1, Y = 1 with a hand-written deck
+       (tests/cases/qcrit_pair_check.sp): 0.9 times the lower end of the
+       bracket of Hardening rules, Table 10, is restored, 1.1 times its
+       upper end upsets the cell, the same charge with each node struck
+       toward its own level is restored, and 1 pC on N1 is restored
+       (test_pair_strike_on_the_extracted_cell_against_table_10,
+       test_one_pc_on_n1_of_the_extracted_cell_against_table_7). The
+       falling energy per edge stays the listed miss
+       ``case:lsup_compare_energy_fall``.
+   * - 21
+     - A reset on RN of avr_c2r_x1 shorter than 120 to 150 ps at tt (225 to
+       250 ps at ss and -40 C) is ignored in the hold state Y = 1.
+     - moderate
+     - Liberty carries min_pulse_width, recovery and removal of RN, and an
+       own row holds the shortest clearing reset at ss and -40 C.
+     - Not built yet. ``plan:avr_c2r_x1`` holds it open.
+   * - 22
+     - At a fixed 10 fF load avr_inv_x1 looked faster than sg13g2_inv_1,
+       while at a fanout of four of itself the two were level and
+       avr_inv_x1 drew more charge. A fixed load rewards the larger cell.
+     - moderate
+     - The kit study reports input capacitance and compares delay and
+       energy both at a fanout of four of each cell's own input
+       capacitance and on the shared Liberty grid, and runs in CI within
+       the characterisation stage.
+     - ``make kit-compare`` (benches/kit_compare.py) runs in the
+       characterise stage of .ci/run and fails where a figure lies more
+       than 1 % from the committed doc/kit_compare.rst. That document
+       (Avrel logic cells against the kit's standard cells, sections 2
+       and 3) gives the FO4 tables beside the grid ratios. On the extracted
+       cells the mean FO4 delay of avr_inv_x1 is 1.23 (tt) and 1.24 (ss)
+       times that of sg13g2_inv_1, with 1.47 times its input capacitance,
+       so the two are not level once the wiring is extracted, while its
+       median grid delay is 0.93 times the kit's. avr_buf_x2 is 1.01 times
+       sg13g2_buf_2 at both corners. tests/test_kit_compare.py checks the
+       FO4 load, the comparison with the document and a hand-written FO4
+       deck of sg13g2_inv_1. Driving four real copies gives about 15 %
+       less delay than four input capacitances, which stands as
+       ``case:kit_fo4_copies``.
+   * - 23
+     - The area goal of avr_lsup_x2 leaned on the empty P band of
+       avr_lsup_x1, which only 1.2 V PMOS may use.
+     - moderate
+     - The goal stays at 230.63 um2, reached only by packing the N region,
+       with the fingers stated before drawing.
+     - Not built yet. ``plan:avr_lsup_x2`` holds it open.
