@@ -368,6 +368,15 @@ search and the 10 % level just inside and just past it, and a pulse into
 at one point, on Z of the plain cell in the state A = 0, B = 1, Y = 0 at tt,
 and must lie within a factor of 1.4 of the search's figure.
 
+A second simulation checks the figures of the extracted avr_c2_x1 in every
+test run. The hand-written deck tests/cases/qcrit_pair_check.sp holds the
+cell in the state A = 0, B = 1, Y = 1 at tt and strikes N1 and N2 together.
+At 0.9 times the lower end of the bracket of Table 10 the cell is restored,
+and at 1.1 times its upper end it is upset. The same charge with each node
+struck toward its own level is restored, so a swapped sense fails, and 1 pC
+on N1 pulled up is restored, as Table 7 gives. The deck runs on
+build/extracted/avr_c2_x1.spice, and a missing netlist fails the tests.
+
 
 6. Limits of the check
 ======================
