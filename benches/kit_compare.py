@@ -1097,8 +1097,8 @@ def commit():
     try:
         head = git("rev-parse", "--short", "HEAD")
         changed = git("status", "--porcelain", "--untracked-files=no")
-    except (OSError, subprocess.CalledProcessError):
-        return "none", "the folder is no git work tree"
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise StudyError(f"git could not name the commit of the run: {error}") from None
     return head, "tracked files changed since the commit" if changed else "a clean tree"
 
 

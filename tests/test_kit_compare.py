@@ -342,3 +342,11 @@ def test_fo4_delay_against_four_copies(fo4_check, edge):
     print(f"sg13g2_inv_1 FO4 {edge} at tt: {reported[edge] * 1e12:.2f} ps reported, "
           f"{hand[f'copies_{edge}'] * 1e12:.2f} ps by the hand-written deck into four copies of itself")
     assert hand[f"copies_{edge}"] == pytest.approx(reported[edge], rel=0.05)
+
+
+def test_run_outside_a_git_tree_fails(tmp_path, monkeypatch):
+    # make test puts TMPDIR under build/, inside the project's own work tree
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    monkeypatch.setattr(K, "ROOT", tmp_path)
+    with pytest.raises(K.StudyError, match="git could not name the commit"):
+        K.commit()
