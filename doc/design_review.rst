@@ -257,7 +257,10 @@ each sets.
        VDD with A = 1 and VDDH held on the extracted cell, and the own rows
        lsup_x1_vdd_loss (X below 10 % of VDDH within 10 us at both corners,
        -40 C, 25 C and 125 C) and lsup_x1_static_iddh (at most 100 nA at
-       typ, 25 C) of signoff/avrel.toml gate it in every sign-off run.
+       typ, 25 C) of signoff/avrel.toml gate it in every sign-off run. The
+       clear row runs from rest with VDD falling in 1 us; after A has
+       toggled, or with a slower fall, the clear at -40 C exceeds 10 us
+       (``case:lsup_vdd_loss_after_activity``).
      - none (was ``case:lsup_vdd_loss``)
    * - 3
      - No row covers sf (slow NMOS, fast PMOS), the converters' worst
@@ -311,15 +314,16 @@ and 114 nA (ff) from VDDH at VDD 1.08 V. Table 4 gives the case with its fix.
      - The diodes MD1 and MD2 are 1.5/0.6 um and MPD is 0.3/2.0 um, which
        lowers VLIM and the leakage of MPD. The capacitor MCR (1.5/2.0 um)
        on VLIM and the CLR track beside QB keep the clear on loss of VDD
-       fast at -40 C (doc/lsup.rst, section 7).
+       from rest fast at -40 C (doc/lsup.rst, section 7).
      - Met.
      - The own rows lsup_x1_static_hot and lsup_dcvs_x1_static_hot run
        benches/lsup_hot.py on the extracted cells at tt, ss, ff, sf and fs,
        125 C, VDDH 3.6 V, VDD 1.08 V to 1.65 V, A = 0 and A = 1: 4.45 nA at
        worst (ff, A = 1) against 10 nA. The rows lsup_x1_vdd_loss and
-       lsup_dcvs_x1_vdd_loss hold the clear at both corners: 0.313 us at
-       worst. doc/lsup.rst, section 7, gives every process. The pending
-       row ``case:lsup_x1_static_hot`` is removed.
+       lsup_dcvs_x1_vdd_loss hold the clear at both corners, from rest with
+       VDD falling in 1 us: 0.313 us at worst. doc/lsup.rst, section 7,
+       gives every process. The pending row ``case:lsup_x1_static_hot`` is
+       removed.
 
 
 5. Findings of the step-2 review

@@ -1523,28 +1523,22 @@ sf at 125 C it sits at 0.68 to 0.88 of VDDH while the cell draws 31 uA to
 
 On loss of VDD with VDDH held, X therefore falls to VSS and stays there while
 VDDH is held, and the cell then draws only leakage from VDDH. Signoff checks
-this on the extracted netlist with the bench benches/vdd_loss.sp, in which VDD
-and A fall together from the corner's VDD to 0 in 1 us from 5 us while VDDH is
-held. The row lsup_x1_vdd_loss allows at most 10 us from VDD falling through
-0.3 V to X below 10 % of VDDH, at the typical and slow corners at -40 C, 25 C
-and 125 C. The row lsup_x1_static_iddh allows at most 100 nA of VDDH current
-with both supplies up, the higher of A = 0 and A = 1, at the typical corner
-and 25 C. The run of ``signoff sim signoff/avrel.toml vdd_loss`` on 2026-12-20
-gave clear times of 0.065 us, 0.0082 us and 0.0049 us at the typical corner
-(tt, VDD 1.2 V, VDDH 3.3 V) at -40 C, 25 C and 125 C, and 1.77 us, 0.46 us and
-0.13 us at the slow corner (ss, VDD 1.08 V, VDDH 3.0 V). The static VDDH
-current was 0.038 nA at the typical corner and 25 C, 1.68 nA at the typical
-corner and 125 C, and 0.14 nA at the slow corner and 125 C.
+this on the extracted netlist with the bench benches/vdd_loss.sp, in which A
+is tied to VDD and held high from the operating point, and VDD falls from the
+corner's VDD to 0 in 1 us from 5 us while VDDH is held. The row
+lsup_x1_vdd_loss allows at most 10 us from VDD falling through 0.3 V to X
+below 10 % of VDDH, at the typical and slow corners at -40 C, 25 C and 125 C,
+and holds for this fall from rest only (section 7). The row
+lsup_x1_static_iddh allows at most 100 nA of VDDH current with both supplies
+up, the higher of A = 0 and A = 1, at the typical corner and 25 C. Section 7.3
+gives the figures of both rows from the current sign-off run.
 
 The signoff bench counts from the crossing of VDD. It takes the first time
 point at or after the crossing at which X lies below 10 % of VDDH, and its
 steps are at most 10 ns long. Where X is already below the limit when VDD
-crosses 0.3 V, the time is therefore 0 or less than one step. The 0.0082 us
-and 0.0049 us of the typical corner are shorter than one step, so there X was
-below the limit within one step of the crossing. Table 8 and Table 9 (section
-6) instead interpolate the crossing of X, which can come before that of VDD,
-and give a negative time there. At the slow corner and -40 C the extracted
-netlist clears in 1.77 us, against 0.455 us for the schematic in Table 8.
+crosses 0.3 V, the time is therefore 0 or less than one step. Table 8 and
+Table 9 (section 6) instead interpolate the crossing of X, which can come
+before that of VDD, and give a negative time there.
 
 
 6. Loss of VDD: ways to a safe state
@@ -2021,7 +2015,11 @@ from VDDH. The detector must draw at most 10 nA at every process at 125 C and
 VDDH 3.6 V, with A low and with A high, for every VDD from 1.08 V up to the
 1.2 V devices' rated 1.65 V (the kit's SG13G2 Process Specification, sections
 2.1 and 2.2). It must also still clear X within 10 us of VDD falling through
-0.3 V at every process, at -40 C, 25 C and 125 C, with VDDH 3.0 V and 3.6 V.
+0.3 V at every process, at -40 C, 25 C and 125 C, with VDDH 3.0 V and 3.6 V,
+for VDD falling to 0 in 1 us with A held high since power-up. After A has
+toggled, or when VDD falls more slowly, the clear at -40 C takes longer than
+10 us (seen at ss and tt, VDDH 3.0 V): activity of A drains VLIM, and the
+diodes refill it slowly when cold.
 
 7.1 Detector variants on the schematic
 --------------------------------------
@@ -2228,9 +2226,9 @@ loss benches of sections 4 to 6 on the schematic, with
 fdd3d09 (11 min 18 s with two workers). At every point of Table 5, X stays
 below 0.001 of VDDH after both ramps, QB sits at VDDH, and the VDDH current is
 at most 0.66 nA (ff, 3.6 V, 125 C). X follows A at every point of Table 7 for
-either supply order. On loss of VDD, X falls below 10 % of VDDH within
-0.040 us of VDD crossing 0.3 V at every point (fs, 3.0 V, 125 C), and the
-detector remains the way that section 6 keeps.
+either supply order. On loss of VDD from rest, VDD falling in 1 us, X falls
+below 10 % of VDDH within 0.040 us of VDD crossing 0.3 V at every point (fs,
+3.0 V, 125 C), and the detector remains the way that section 6 keeps.
 
 Two own rows of signoff/avrel.toml hold the detector of both converters on
 their extracted netlists in every sign-off run. lsup_x1_static_hot and
@@ -2240,9 +2238,15 @@ kit's tt, ss, ff, sf and fs sections at 125 C and VDDH 3.6 V, sweeps VDD from
 greatest VDDH current. The bench fails where X leaves its rail by more than
 10 % of VDDH over the sweep. The rows lsup_x1_vdd_loss and
 lsup_dcvs_x1_vdd_loss hold the clear time at both corners at -40 C, 25 C and
-125 C. In the sign-off run on commit fdd3d09, avr_lsup_x1 drew at most
-4.45 nA (ff, A high, VDD 1.08 V) and cleared within 0.313 us (slow corner,
--40 C), and avr_lsup_dcvs_x1 gave the same figures within 0.001 nA.
+125 C, for VDD falling in 1 us with A held high since power-up (section 5).
+No row holds the clear after A has toggled or with a slower fall of VDD
+(section 7; the row case:lsup_vdd_loss_after_activity of signoff/pending).
+In the spec group of the sign-off run on commit 9be95dc (2026-12-21),
+avr_lsup_x1 drew at most 4.45 nA (ff, A high, VDD 1.08 V), cleared within
+0.313 us (slow corner, -40 C) and drew 0.0012 nA at the typical corner and
+25 C (lsup_x1_static_iddh), and avr_lsup_dcvs_x1 gave the same figures within
+0.001 nA. The sign-off run on commit fdd3d09 gave the same greatest current
+and clear time.
 tests/test_lsup_hot.py compares the swept current at ff, 1.08 V and A high
 with a transient of 50 us that averages the settled current (tests/cases/
 lsup_hot_check.sp), within 5 %.
@@ -2275,10 +2279,11 @@ Table 12 lists the runs behind the figures of this document.
      - benches/lsup.sp through benches/lsup_sf.py
      - 2026-12-20
      - sf conversion in section 3
-   * - ``signoff sim signoff/avrel.toml vdd_loss`` (extracted netlist)
-     - benches/vdd_loss.sp
-     - 2026-12-20
-     - loss of VDD in section 5
+   * - ``signoff run signoff/avrel.toml --only spec -v`` at 9be95dc
+       (extracted netlists, 2 min 17 s on eight cores)
+     - benches/vdd_loss.sp, benches/lsup_hot.sp through benches/lsup_hot.py
+     - 2026-12-21
+     - section 7.3
    * - ``.venv/bin/python -m pytest -q tests/test_lsup_study.py`` (72
        tests passed)
      - benches/lsup_sizing.sp, benches/lsup_study_loss.sp,

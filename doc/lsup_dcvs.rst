@@ -205,7 +205,8 @@ netlist.
    * - lsup_dcvs_x1_converts_sf, sf, VDD 1.08 V
      - 1 at every point
      - 1 at all 4 points, rise 2.37 ns to 3.40 ns, fall 2.14 ns to 3.22 ns
-   * - lsup_dcvs_x1_vdd_loss, clear time on loss of VDD
+   * - lsup_dcvs_x1_vdd_loss, clear time on loss of VDD, from rest, VDD
+       falling in 1 us
      - at most 10 us
      - at most 0.313 us (slow corner, -40 C)
    * - lsup_dcvs_x1_static_iddh, typical corner, 25 C
