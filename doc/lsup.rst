@@ -2245,8 +2245,7 @@ In the spec group of the sign-off run on commit 9be95dc (2026-12-21),
 avr_lsup_x1 drew at most 4.45 nA (ff, A high, VDD 1.08 V), cleared within
 0.313 us (slow corner, -40 C) and drew 0.0012 nA at the typical corner and
 25 C (lsup_x1_static_iddh), and avr_lsup_dcvs_x1 gave the same figures within
-0.001 nA. The sign-off run on commit fdd3d09 gave the same greatest current
-and clear time.
+0.001 nA.
 tests/test_lsup_hot.py compares the swept current at ff, 1.08 V and A high
 with a transient of 50 us that averages the settled current (tests/cases/
 lsup_hot_check.sp), within 5 %.
@@ -2306,11 +2305,6 @@ Table 12 lists the runs behind the figures of this document.
        (11 min 18 s with two workers)
      - benches/powerup_study.sp, benches/lsup_study_loss.sp,
        benches/lsup_sizing.sp
-     - 2026-12-20
-     - section 7.3
-   * - ``signoff run signoff/avrel.toml`` at fdd3d09 (extracted netlists)
-     - benches/lsup_hot.sp through benches/lsup_hot.py,
-       benches/vdd_loss.sp
      - 2026-12-20
      - section 7.3
 
